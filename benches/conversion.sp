@@ -1,0 +1,64 @@
+* conversion : whole channel, 900 MHz LO, carrier step and tag tone
+* ============================================================================
+* conversion.sp : conversion gain, gain drop and settling, two channels
+* ============================================================================
+* Channel 1 takes the -5 dBm carrier at receive start and the tone; channel 2
+* takes the tone alone. Both share the LO, clock and counter.
+
+.include cells/bias.spice
+.include cells/mixer.spice
+.include cells/opamp_ln.spice
+.include cells/opamp.spice
+.include cells/servo.spice
+.include cells/swdrv.spice
+.include cells/stage1.spice
+.include cells/stage2.spice
+.include cells/channel.spice
+
+.param rx_start  = 2u
+.param tone_on   = 7.125u
+.param carrier   = 178m
+.param tone      = 316.2u
+
+.include benches/receive.inc
+
+* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled
+VCAR1    rf1_car 0 sin(0 {carrier} 900meg {rx_start+lo_edge/2})
+VTONE1   rf1_src rf1_car sin(0 {tone} 900.5meg {tone_on})
+RRF1     rf1_src rf1_cpl 50
+CRF1     rf1_cpl rf1 10n
+VTONE2   rf2_src 0 sin(0 {tone} 900.5meg {tone_on})
+RRF2     rf2_src rf2_cpl 50
+CRF2     rf2_cpl rf2 10n
+
+* LO, SPEEDUP and IBIAS for each channel
+RLOP1    lop_src lop1 50
+RLON1    lon_src lon1 50
+RLOP2    lop_src lop2 50
+RLON2    lon_src lon2 50
+* standard-cell output resistance
+RSU1     speedup_cell speedup1 1k
+RSU2     speedup_cell speedup2 1k
+IBIAS1   ibias1 0 10u
+RIB1     ibias1 0 10meg
+IBIAS2   ibias2 0 10u
+RIB2     ibias2 0 10meg
+
+* channels with the next stage's input as load
+XCH1     rf1 lop1 lon1 outp1 outn1 speedup1 ibias1 vdd 0 channel
+XCH2     rf2 lop2 lon2 outp2 outn2 speedup2 ibias2 vdd 0 channel
+CLP1     outp1 0 1p
+CLN1     outn1 0 1p
+CLP2     outp2 0 1p
+CLN2     outn2 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp1) v(outn1) v(outp2) v(outn2)
+tran 2n 14u 0 0.1n
+linearize v(outp1) v(outn1) v(outp2) v(outn2)
+wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2)
+.endc
+.end

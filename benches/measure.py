@@ -1,0 +1,307 @@
+# ============================================================================
+# measure.py : figures from the benches' ngspice data files
+# ============================================================================
+"""Reads the files that the benches write with wrdata and prints figures.
+
+Run as ``python3 benches/measure.py BENCH`` inside a run folder (or with
+$SIGNOFF_DIR set). Every figure is printed as ``name = value``; any missing
+file, column or sample makes the script exit non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Complex vectors come as two columns, which are joined again.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such data file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row") from None
+    if len(header) < 2 or not rows:
+        raise MeasureError(f"{path}: no header or no data")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: ragged rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite sample")
+
+    # a complex vector takes two columns under the same name
+    if width != len(header):
+        raise MeasureError(f"{path}: {width} columns for {len(header)} names")
+    columns = {header[0].lower(): data[:, 0]}
+    index = 1
+    while index < width:
+        name = header[index].lower()
+        if name in columns:
+            raise MeasureError(f"{path}: column {name} twice")
+        if index + 1 < width and header[index + 1].lower() == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name):
+    key = name.lower()
+    if key not in columns:
+        raise MeasureError(f"no column {name}")
+    return columns[key]
+
+
+# ----------------------------------------------------------------------------
+# Transient figures
+# ----------------------------------------------------------------------------
+
+def _window(time, value, start, stop):
+    """Samples inside [start, stop], with both ends interpolated exactly."""
+    if stop <= start:
+        raise MeasureError("empty window")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the run")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few samples in the window")
+    ends = np.interp([start, stop], time, value)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[ends[0]], value[inside], [ends[1]]])
+    return t, v
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal."""
+    t, v = _window(time, value, start, stop)
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def fourier_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of the component at frequency over [start, stop].
+
+    The window should hold a whole number of periods.
+    """
+    t, v = _window(time, value, start, stop)
+    span = stop - start
+    phase = 2 * math.pi * frequency * t
+    real = 2 * np.trapezoid(v * np.cos(phase), t) / span
+    imag = 2 * np.trapezoid(v * np.sin(phase), t) / span
+    return math.hypot(real, imag)
+
+
+# ----------------------------------------------------------------------------
+# Frequency-domain figures
+# ----------------------------------------------------------------------------
+
+def interpolate_log(frequency, value, at):
+    """Value at frequency `at`, linear in log frequency."""
+    if at < frequency[0] or at > frequency[-1]:
+        raise MeasureError(f"{at:g} Hz outside the sweep")
+    return np.interp(math.log10(at), np.log10(frequency), value)
+
+
+def flatness_db(frequency, gain, reference, low, high):
+    """Largest deviation in dB of |gain| from its value at reference, low to high."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    level = interpolate_log(frequency, magnitude, reference)
+    band = (frequency >= low) & (frequency <= high)
+    if frequency[0] > low or frequency[-1] < high or not np.any(band):
+        raise MeasureError("band outside the sweep")
+    edges = [interpolate_log(frequency, magnitude, f) for f in (low, high)]
+    deviations = np.concatenate([magnitude[band], edges]) - level
+    return float(np.max(np.abs(deviations)))
+
+
+def loop_gain(v_drive, v_return, i_forward, i_return):
+    """Loop gain from Middlebrook's double injection.
+
+    Voltage injection: v_drive is the node voltage on the feedback-network
+    side of the probe, v_return the one on the amplifier-output side.
+    Current injection: i_forward and i_return are the currents in the
+    broken wire on the feedback-network side and on the amplifier-output
+    side, both counted in the direction of the signal (amplifier output
+    towards feedback network).
+    """
+    tv = -v_return / v_drive
+    ti = -i_return / i_forward
+    return (tv * ti - 1) / (2 + tv + ti)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first fall of |T| through one.
+
+    The loop gain is taken with the sign convention of a negative feedback
+    loop (T positive and large at low frequency for a stable amplifier).
+    """
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    if not above[0]:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(crossings) == 0:
+        raise MeasureError("no unity-gain crossing in the sweep")
+    k = crossings[0]
+    lm = np.log10(magnitude[k:k + 2])
+    lf = np.log10(frequency[k:k + 2])
+    share = (0 - lm[0]) / (lm[1] - lm[0])
+    phase = np.unwrap(np.angle(gain))
+    # phase of a negative feedback loop starts near 0 at low frequency
+    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(180 + math.degrees(crossing_phase)), float(10 ** (lf[0] + share * (lf[1] - lf[0])))
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+# Stimulus of the conversion and settle benches (open-circuit source volts)
+TONE_PEAK   = 316.2e-6     # -60 dBm in 50 ohm
+TONE_IF     = 500e3        # 900.5 MHz against the 900 MHz LO
+RX_START    = 2e-6         # RX_EN and the carrier step
+SETTLE_AT   = RX_START + 8e-6
+GAIN_WINDOW = (10e-6, 14e-6)
+
+
+def differential(columns, positive, negative):
+    return column(columns, positive) - column(columns, negative)
+
+
+def settle_mv(time, output):
+    # one tone period centred on the settling instant, so the tone averages out
+    half = 0.5 / TONE_IF
+    return abs(window_mean(time, output, SETTLE_AT - half, SETTLE_AT + half)) * 1e3
+
+
+def gain_db(time, output):
+    amplitude = fourier_amplitude(time, output, TONE_IF, *GAIN_WINDOW)
+    if amplitude <= 0:
+        raise MeasureError("no tone at the output")
+    return 20 * math.log10(amplitude / TONE_PEAK)
+
+
+def bench_conversion(folder):
+    data = read_wrdata(os.path.join(folder, "conversion.txt"))
+    time = column(data, "time")
+    loaded = differential(data, "v(outp1)", "v(outn1)")
+    clear = differential(data, "v(outp2)", "v(outn2)")
+    gain = gain_db(time, loaded)
+    gain_clear = gain_db(time, clear)
+    return {
+        "gain_db": gain,
+        "gain_clear_db": gain_clear,
+        "gain_drop_db": abs(gain - gain_clear),
+        "settle_mv": settle_mv(time, loaded),
+    }
+
+
+def bench_settle(folder):
+    data = read_wrdata(os.path.join(folder, "settle.txt"))
+    time = column(data, "time")
+    return {"settle_mv": settle_mv(time, differential(data, "v(outp)", "v(outn)"))}
+
+
+def bench_ac(folder):
+    data = read_wrdata(os.path.join(folder, "ac.txt"))
+    frequency = np.real(column(data, "frequency"))
+    gain = column(data, "v(outp)") - column(data, "v(outn)")
+    level = interpolate_log(frequency, 20 * np.log10(np.abs(gain)), 500e3)
+    return {
+        "gain_500k_db": level,
+        "flatness_db": flatness_db(frequency, gain, 500e3, 20e3, 2e6),
+    }
+
+
+def bench_noise(folder):
+    figures = {}
+    worst = None
+    for case in ("quiet", "carrier"):
+        data = read_wrdata(os.path.join(folder, f"noise_{case}.txt"))
+        frequency = column(data, "frequency")
+        density = column(data, "inoise_spectrum")
+        value = interpolate_log(frequency, np.log10(np.abs(density)), 200e3)
+        nv = 10 ** value * 1e9
+        figures[f"vn_200k_{case}_nv"] = nv
+        worst = nv if worst is None else max(worst, nv)
+    figures["vn_200k_nv"] = worst
+    return figures
+
+
+def bench_stability(folder):
+    """Every loop in stability_loops.txt, one pair of runs a loop."""
+    listing = os.path.join(folder, "stability_loops.txt")
+    if not os.path.isfile(listing):
+        raise MeasureError(f"{listing}: no list of loops")
+    with open(listing) as handle:
+        loops = [line.split()[0] for line in handle if line.strip()]
+    if not loops:
+        raise MeasureError("no loops listed")
+    figures = {}
+    for loop in loops:
+        volts = read_wrdata(os.path.join(folder, f"loop_{loop}_v.txt"))
+        amps = read_wrdata(os.path.join(folder, f"loop_{loop}_i.txt"))
+        frequency = np.real(column(volts, "frequency"))
+        if not np.allclose(frequency, np.real(column(amps, "frequency"))):
+            raise MeasureError(f"{loop}: sweeps differ")
+        gain = loop_gain(column(volts, "fb"), column(volts, "drv"),
+                         column(amps, "fb"), column(amps, "drv"))
+        margin, crossing = phase_margin(frequency, gain)
+        figures[f"pm_{loop}_deg"] = margin
+        figures[f"fc_{loop}_mhz"] = crossing / 1e6
+    figures["pm_min_deg"] = min(value for key, value in figures.items() if key.startswith("pm_"))
+    return figures
+
+
+BENCHES = {
+    "conversion": bench_conversion,
+    "settle": bench_settle,
+    "ac": bench_ac,
+    "noise": bench_noise,
+    "stability": bench_stability,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure: {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,46 @@
+* settle : whole channel, carrier step only, under device mismatch
+* ============================================================================
+* settle.sp : output settling after the carrier step
+* ============================================================================
+
+.include cells/bias.spice
+.include cells/mixer.spice
+.include cells/opamp_ln.spice
+.include cells/opamp.spice
+.include cells/servo.spice
+.include cells/swdrv.spice
+.include cells/stage1.spice
+.include cells/stage2.spice
+.include cells/channel.spice
+
+.param rx_start  = 2u
+.param carrier   = 178m
+
+.include benches/receive.inc
+
+* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled
+VCAR     rf_src 0 sin(0 {carrier} 900meg {rx_start+lo_edge/2})
+RRF      rf_src rf_cpl 50
+CRF      rf_cpl rf 10n
+
+RLOP     lop_src lop 50
+RLON     lon_src lon 50
+* standard-cell output resistance
+RSU      speedup_cell speedup 1k
+IBIAS    ibias 0 10u
+RIB      ibias 0 10meg
+
+XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+CLP      outp 0 1p
+CLN      outn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 2n 11u 0 0.1n
+linearize v(outp) v(outn)
+wrdata settle.txt v(outp) v(outn)
+.endc
+.end

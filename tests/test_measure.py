@@ -1,0 +1,208 @@
+# ============================================================================
+# test_measure.py : known answers for the bench measurements
+# ============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write_columns(path, names, columns):
+    """A wrdata-style file; complex columns take two columns under one name."""
+    header = []
+    data = []
+    for name, values in zip(names, columns):
+        if np.iscomplexobj(values):
+            header += [name, name]
+            data += [np.real(values), np.imag(values)]
+        else:
+            header.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in np.array(data).T:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "none.txt"))
+
+
+def test_garbled_row_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(out)\n0 1\n1e-9 oops\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+
+
+def test_ragged_rows_fail(tmp_path):
+    path = tmp_path / "ragged.txt"
+    path.write_text("time v(out)\n0 1\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+
+
+def test_complex_columns_join(tmp_path):
+    path = tmp_path / "ac.txt"
+    write_columns(str(path), ["frequency", "v(out)"],
+                  [np.array([1.0, 2.0]), np.array([1 + 2j, 3 - 4j])])
+    data = measure.read_wrdata(str(path))
+    assert data["v(out)"][1] == pytest.approx(3 - 4j)
+
+
+# ----------------------------------------------------------------------------
+# Transient figures
+# ----------------------------------------------------------------------------
+
+def tone_record(amplitude, offset=0.0, phase=0.3):
+    time = np.linspace(0, 14e-6, 7001)
+    value = offset + amplitude * np.cos(2 * math.pi * 500e3 * time + phase)
+    return time, value
+
+
+def test_gain_of_known_tone():
+    # 29 dB above the -60 dBm tone, with a DC offset that must not leak in
+    time, value = tone_record(measure.TONE_PEAK * 10 ** (29 / 20), offset=5e-3)
+    assert measure.gain_db(time, value) == pytest.approx(29.0, abs=0.02)
+
+
+def test_gain_halved_tone_reads_6db_less():
+    time, value = tone_record(measure.TONE_PEAK * 10)
+    _, half = tone_record(measure.TONE_PEAK * 5)
+    assert measure.gain_db(time, value) - measure.gain_db(time, half) == pytest.approx(6.02, abs=0.02)
+
+
+def test_settle_is_a_magnitude_and_ignores_the_tone():
+    time, value = tone_record(0.1, offset=-7e-3)
+    assert measure.settle_mv(time, value) == pytest.approx(7.0, rel=1e-3)
+    _, positive = tone_record(0.1, offset=7e-3)
+    assert measure.settle_mv(time, positive) == pytest.approx(7.0, rel=1e-3)
+
+
+def test_window_outside_run_fails():
+    time = np.arange(0, 9e-6, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_mv(time, np.zeros_like(time))
+
+
+def test_conversion_drop_in_both_orders(tmp_path):
+    time, loaded = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
+    _, clear = tone_record(measure.TONE_PEAK * 10 ** (28.5 / 20))
+    zero = np.zeros_like(time)
+    for first, second in ((loaded, clear), (clear, loaded)):
+        write_columns(str(tmp_path / "conversion.txt"),
+                      ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"],
+                      [time, first, zero, second, zero])
+        figures = measure.bench_conversion(str(tmp_path))
+        assert figures["gain_drop_db"] == pytest.approx(0.5, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Frequency-domain figures
+# ----------------------------------------------------------------------------
+
+def band_response(low_corner, high_corner):
+    frequency = np.logspace(3, 8, 401)
+    s = 1j * frequency
+    return frequency, 20 * (s / low_corner) / (1 + s / low_corner) / (1 + s / high_corner)
+
+
+def test_flatness_of_a_known_band():
+    # single poles at 10 kHz and 10 MHz: 20 kHz is 0.97 dB down
+    frequency, gain = band_response(10e3, 10e6)
+    expected = 10 * math.log10(1 + 0.25) - 10 * math.log10(1 + (10e3 / 500e3) ** 2)
+    assert measure.flatness_db(frequency, gain, 500e3, 20e3, 2e6) == pytest.approx(expected, abs=0.02)
+
+
+def test_flatness_finds_the_worse_edge_in_both_orders():
+    low_heavy = measure.flatness_db(*band_response(20e3, 100e6), 500e3, 20e3, 2e6)
+    high_heavy = measure.flatness_db(*band_response(100, 2e6), 500e3, 20e3, 2e6)
+    assert low_heavy == pytest.approx(3.0, abs=0.05)
+    assert high_heavy == pytest.approx(3.0 - 10 * math.log10(1 + 0.0625), abs=0.05)
+
+
+def test_phase_margin_of_two_pole_loop():
+    # T = 1000 / ((1 + s/p1)(1 + s/p2)) with p2 placed for 45 degrees
+    frequency = np.logspace(0, 9, 2001)
+    s = 1j * frequency
+    p1, p2 = 1e3, 1e6
+    gain = 1000 / ((1 + s / p1) * (1 + s / p2))
+    margin, crossing = measure.phase_margin(frequency, gain)
+    assert margin == pytest.approx(51.8, abs=0.3)
+    assert crossing == pytest.approx(0.786e6, rel=0.02)
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(0, 6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed by .ci/run")
+def test_probe_reads_return_ratio(tmp_path):
+    shutil.copy(os.path.join(CASES, "loop_probe.sp"), tmp_path)
+    subprocess.run(["ngspice", "-b", "loop_probe.sp"], cwd=tmp_path, check=True,
+                   capture_output=True)
+    volts = measure.read_wrdata(str(tmp_path / "loop_probe_v.txt"))
+    amps = measure.read_wrdata(str(tmp_path / "loop_probe_i.txt"))
+    frequency = np.real(volts["frequency"])
+    gain = measure.loop_gain(volts["fb"], volts["drv"], amps["fb"], amps["drv"])
+    omega = 2j * math.pi * frequency
+    z_ground = 1 / (1 / 10e3 + omega * 2e-12)
+    z_out = 1 / (1 / 100e3 + omega * 10e-12)
+    z_node = 1 / (1 / z_out + 1 / (30e3 + z_ground))
+    expected = 10e-3 * z_node * z_ground / (30e3 + z_ground)
+    assert np.max(np.abs(gain / expected - 1)) < 1e-4
+
+
+def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
+    frequency = np.logspace(0, 9, 901)
+    s = 1j * frequency
+    loops = {"fast": 1000 / ((1 + s / 1e3) * (1 + s / 1e6)),
+             "slow": 1000 / ((1 + s / 1e3) * (1 + s / 4e6))}
+    for order in (["fast", "slow"], ["slow", "fast"]):
+        (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
+        for name, gain in loops.items():
+            # voltage injection with an ideal driver gives T directly
+            write_columns(str(tmp_path / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
+                          [frequency, np.ones_like(gain), -gain])
+            write_columns(str(tmp_path / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
+                          [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        figures = measure.bench_stability(str(tmp_path))
+        assert figures["pm_min_deg"] == pytest.approx(figures["pm_fast_deg"])
+        assert figures["pm_fast_deg"] < figures["pm_slow_deg"]
+
+
+def test_noise_takes_the_larger_case_in_both_orders(tmp_path):
+    frequency = np.logspace(3, 7, 81)
+    for quiet, carrier in ((8e-9, 9e-9), (9e-9, 8e-9)):
+        write_columns(str(tmp_path / "noise_quiet.txt"), ["frequency", "inoise_spectrum"],
+                      [frequency, np.full_like(frequency, quiet)])
+        write_columns(str(tmp_path / "noise_carrier.txt"), ["frequency", "inoise_spectrum"],
+                      [frequency, np.full_like(frequency, carrier)])
+        assert measure.bench_noise(str(tmp_path))["vn_200k_nv"] == pytest.approx(9.0)
+
+
+def test_command_fails_on_missing_data(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "measure.py"), "ac"],
+                            cwd=tmp_path, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
