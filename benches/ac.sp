@@ -28,7 +28,7 @@ RSU      speedup_cell speedup 1k
 * RF, 50 ohm, AC-coupled
 VRF      rf_src 0 dc 0 ac 1
 RRF      rf_src rf_cpl 50
-CRF      rf_cpl rf 10n
+CRF      rf_cpl rf 1u
 
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg

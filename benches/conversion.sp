@@ -22,14 +22,15 @@
 
 .include benches/receive.inc
 
-* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled
-VCAR1    rf1_car 0 sin(0 {carrier} 900meg {rx_start+lo_edge/2})
-VTONE1   rf1_src rf1_car sin(0 {tone} 900.5meg {tone_on})
+* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled;
+* receive starts on a whole LO period
+VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start})
+VTONE1   rf1_src rf1_car sin(0 {tone} {lo_frequency+500k} {tone_on})
 RRF1     rf1_src rf1_cpl 50
-CRF1     rf1_cpl rf1 10n
-VTONE2   rf2_src 0 sin(0 {tone} 900.5meg {tone_on})
+CRF1     rf1_cpl rf1 1u
+VTONE2   rf2_src 0 sin(0 {tone} {lo_frequency+500k} {tone_on})
 RRF2     rf2_src rf2_cpl 50
-CRF2     rf2_cpl rf2 10n
+CRF2     rf2_cpl rf2 1u
 
 * LO, SPEEDUP and IBIAS for each channel
 RLOP1    lop_src lop1 50

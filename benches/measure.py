@@ -151,28 +151,48 @@ def loop_gain(v_drive, v_return, i_forward, i_return):
     return (tv * ti - 1) / (2 + tv + ti)
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first fall of |T| through one.
+def encirclements(gain):
+    """Net turns of T around -1 over the sweep, counter-clockwise positive.
 
-    The loop gain is taken with the sign convention of a negative feedback
-    loop (T positive and large at low frequency for a stable amplifier).
+    Zero for a loop that is stable on its own and closes stable. A
+    clockwise turn means the closed loop has a right-half-plane pole unless
+    the opened loop has one of its own.
+    """
+    angle = np.unwrap(np.angle(gain + 1))
+    return int(round((angle[-1] - angle[0]) / (2 * math.pi)))
+
+
+def phase_margin(frequency, gain):
+    """Smallest phase margin in degrees over every unity crossing of |T|.
+
+    T is a negative feedback loop's gain. At each crossing the margin is the
+    angle between T and -1, so a loop whose gain rises through one with a
+    leading phase (an AC-coupled loop) reads correctly. A clockwise
+    encirclement of -1 makes the margin negative. Returns (margin, crossing
+    frequency), or None where |T| stays below one over the whole sweep. A
+    sweep that ends with |T| still above one is an error.
     """
     magnitude = np.abs(gain)
     above = magnitude >= 1
-    if not above[0]:
-        raise MeasureError("loop gain below one at the lowest frequency")
-    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if above[-1]:
+        raise MeasureError("loop gain above one at the highest frequency")
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
     if len(crossings) == 0:
-        raise MeasureError("no unity-gain crossing in the sweep")
-    k = crossings[0]
-    lm = np.log10(magnitude[k:k + 2])
-    lf = np.log10(frequency[k:k + 2])
-    share = (0 - lm[0]) / (lm[1] - lm[0])
+        return None
     phase = np.unwrap(np.angle(gain))
-    # phase of a negative feedback loop starts near 0 at low frequency
-    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
-    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
-    return float(180 + math.degrees(crossing_phase)), float(10 ** (lf[0] + share * (lf[1] - lf[0])))
+    worst = None
+    for k in crossings:
+        lm = np.log10(magnitude[k:k + 2])
+        lf = np.log10(frequency[k:k + 2])
+        share = (0 - lm[0]) / (lm[1] - lm[0])
+        crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+        wrapped = (math.degrees(crossing_phase) + 180) % 360 - 180
+        margin = 180 - abs(wrapped)
+        if worst is None or margin < worst[0]:
+            worst = (float(margin), float(10 ** (lf[0] + share * (lf[1] - lf[0]))))
+    if encirclements(gain) < 0:
+        worst = (-worst[0], worst[1])
+    return worst
 
 
 # ----------------------------------------------------------------------------
@@ -269,10 +289,20 @@ def bench_stability(folder):
             raise MeasureError(f"{loop}: sweeps differ")
         gain = loop_gain(column(volts, "fb"), column(volts, "drv"),
                          column(amps, "fb"), column(amps, "drv"))
-        margin, crossing = phase_margin(frequency, gain)
-        figures[f"pm_{loop}_deg"] = margin
+        result = phase_margin(frequency, gain)
+        if result is None:
+            # no crossover: the loop cannot ring, so its peak gain is printed
+            figures[f"tmax_{loop}_db"] = float(20 * np.log10(np.max(np.abs(gain))))
+            continue
+        figures[f"pm_{loop}_deg"], crossing = result
         figures[f"fc_{loop}_mhz"] = crossing / 1e6
-    figures["pm_min_deg"] = min(value for key, value in figures.items() if key.startswith("pm_"))
+        turns = encirclements(gain)
+        if turns:
+            figures[f"turns_{loop}"] = turns
+    margins = [value for key, value in figures.items() if key.startswith("pm_")]
+    if not margins:
+        raise MeasureError("no loop has a unity-gain crossing")
+    figures["pm_min_deg"] = min(margins)
     return figures
 
 

@@ -27,9 +27,10 @@ RLON     lon_src lon 50
 VSU      speedup_cell 0 0
 RSU      speedup_cell speedup 1k
 
-* RF, 50 ohm, DC-coupled so that the carrier's DC can be set
+* RF, 50 ohm, DC-coupled so that the carrier's DC can be set; the source
+* starts open so that the first operating point reads VCM undisturbed
 VRF      rf_src 0 dc 0 ac 1
-RRF      rf_src rf 50
+RRF      rf_src rf 1e12
 
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
@@ -46,17 +47,22 @@ set wr_vecnames
 * quiescent: source at VCM, so no DC flows
 op
 let vcm_v = v(xch.vcm)
-alter vrf dc = vcm_v
+print vcm_v
+set vcm_volts = $&vcm_v
+alter vrf dc = $vcm_volts
+alter rrf = 50
 op
 let ifp_quiet_v = v(xch.ifp)
 let ifn_quiet_v = v(xch.ifn)
-print vcm_v ifp_quiet_v ifn_quiet_v
+print ifp_quiet_v ifn_quiet_v
 noise v(outp,outn) vrf dec 20 1k 10meg
 setplot previous
 wrdata noise_quiet.txt inoise_spectrum
 
 * carrier: its 113 mV of DC at the P side
-alter vrf dc = vcm_v + 0.113
+let carrier_dc = $vcm_volts + 0.113
+set carrier_volts = $&carrier_dc
+alter vrf dc = $carrier_volts
 op
 let ifp_carrier_v = v(xch.ifp)
 let ifn_carrier_v = v(xch.ifn)

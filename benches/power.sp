@@ -16,20 +16,21 @@
 * supply ramp, 1 us
 VDD      vdd 0 pwl(0 0 1u {vdd})
 
-* LO, 900 MHz complementary pair, 100 ps edges, 50 ohm
-.param lo_period = {1/900e6}
-.param lo_edge   = 100p
-VLOP     lop_src 0 pulse(0 {vdd} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-VLON     lon_src 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+* LO, 900 MHz complementary pair, 100 ps edges, 50 ohm (as in receive.inc)
+.param lo_frequency = 900meg
+.param lo_sharpness = 3.9
+BLOP     lop_src 0 v = {vdd/2} * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
+BLON     lon_src 0 v = {vdd/2} * (1 - tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
 
 * counter in reset holds SPEEDUP high; it follows the supply like a cell output
 RSU      vdd speedup 1k
 
-* RF source idle, 50 ohm, AC-coupled
+* RF source idle, 50 ohm, through a 900 MHz coupling capacitor (18 ohm at
+* the LO) that starts discharged like the real one
 RRF      0 rf_cpl 50
-CRF      rf_cpl rf 10n
+CRF      rf_cpl rf 10p
 
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
@@ -40,15 +41,15 @@ CLN      outn 0 1p
 
 .control
 set num_threads=1
-save i(vdd) v(outp) v(outn) v(xch.vcm) v(xch.ib) v(xch.out1p) v(xch.out1n)
-tran 1n 5u 0 0.2n uic
+save i(vdd) v(vdd) v(outp) v(outn) v(xch.vcm) v(xch.ib) v(xch.out1p) v(xch.out1n)
+tran 1n 5u 0 0.1n uic
 meas tran supply_current avg i(vdd) from=4u to=5u
-meas tran supply_volts find v(vdd) at=5u
+meas tran supply_volts avg v(vdd) from=4u to=5u
 let power_mw = -supply_current * supply_volts * 1e3
 print power_mw
-meas tran vcm_v find v(xch.vcm) at=5u
-meas tran ib_v find v(xch.ib) at=5u
-meas tran out1p_v find v(xch.out1p) at=5u
-meas tran outp_v find v(outp) at=5u
+meas tran vcm_v find v(xch.vcm) at=4.9u
+meas tran ib_v find v(xch.ib) at=4.9u
+meas tran out1p_v find v(xch.out1p) at=4.9u
+meas tran outp_v find v(outp) at=4.9u
 .endc
 .end

@@ -5,11 +5,15 @@
 * supply
 VDD      vdd 0 {vdd}
 
-* LO, 900 MHz complementary pair, 100 ps edges, 50 ohm
-.param lo_period = {1/900e6}
-.param lo_edge   = 100p
-VLOP     lop_src 0 pulse(0 {vdd} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-VLON     lon_src 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+* LO, 900 MHz complementary pair, 50 % duty, 50 ohm
+* A tanh-shaped square wave has no breakpoints, so ngspice does not restart
+* its step four times a period. A sharpness of 3.9 gives 100 ps from 10 % to
+* 90 %. With the 100 ps step limit of the transients the IF DC is within
+* 0.3 % of a 10 ps run, where a pulse source needs the 10 ps step for that.
+.param lo_frequency = 900meg
+.param lo_sharpness = 3.9
+BLOP     lop_src 0 v = {vdd/2} * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
+BLON     lon_src 0 v = {vdd/2} * (1 - tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
 
 * bench clock, 8 MHz with 200 ps edges; reset released at 0.51 us
 * RX_EN changes 10 ns after a rising clock edge so that it is synchronous
@@ -20,6 +24,11 @@ VRX      rx_en 0 pwl(0 0 {rx_start+10n} 0 {rx_start+10n+200p} {vdd})
 * SU_LEN = 40 (5 us at 8 MHz), MSB first
 VLENH    len_high 0 {vdd}
 VLENL    len_low  0 0
+
+* XSPICE devices cut trtol from 7 to 1 by default, which makes the 900 MHz
+* transient several times slower; the counter's events are on 8 MHz edges,
+* so the analog default is kept.
+.option xtrtol=7
 
 * speed-up counter in Icarus
 * The input bridge has one threshold at VDD/2. With a band between two

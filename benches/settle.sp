@@ -18,10 +18,11 @@
 
 .include benches/receive.inc
 
-* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled
-VCAR     rf_src 0 sin(0 {carrier} 900meg {rx_start+lo_edge/2})
+* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled;
+* receive starts on a whole LO period
+VCAR     rf_src 0 sin(0 {carrier} {lo_frequency} {rx_start})
 RRF      rf_src rf_cpl 50
-CRF      rf_cpl rf 10n
+CRF      rf_cpl rf 1u
 
 RLOP     lop_src lop 50
 RLON     lon_src lon 50

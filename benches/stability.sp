@@ -25,7 +25,7 @@ RLOP     lop_src lop 50
 RLON     lon_src lon 50
 VRF      rf_src 0 0
 RRF      rf_src rf_cpl 50
-CRF      rf_cpl rf 10n
+CRF      rf_cpl rf 1u
 
 * speed-up state, switched by resistor values from the control section
 RSUH     vdd speedup_cell 1e12
@@ -98,29 +98,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "" > stability_loops.txt
-set appendwrite
 
+* sc is the servo's single common-mode loop; every other loop is a pair
 foreach state open closed
-  if $state eq closed
+  strcmp unequal $state closed
+  if $unequal = 0
     alter rsuh = 1
     alter rsul = 1e12
   end
   foreach loop s1 a2 dc sv sc
+    strcmp single $loop sc
     foreach mode cm dm
-      if $loop eq sc
-        if $mode eq dm
+      strcmp differential $mode dm
+      if $single = 0
+        if $differential = 0
           continue
         end
       end
       set name = {$loop}_{$mode}_{$state}
       set nside = 1
-      if $mode eq dm
+      if $differential = 0
         set nside = -1
       end
 
       * voltage injection
       alter @vi{$loop}p[acmag] = 1
-      if $loop ne sc
+      if $single <> 0
         alter @vi{$loop}n[acmag] = $nside
       end
       ac dec 20 10 1g
@@ -128,13 +131,13 @@ foreach state open closed
       let drv = v({$loop}p_x)
       wrdata loop_{$name}_v.txt fb drv
       alter @vi{$loop}p[acmag] = 0
-      if $loop ne sc
+      if $single <> 0
         alter @vi{$loop}n[acmag] = 0
       end
 
       * current injection
       alter @ii{$loop}p[acmag] = 1
-      if $loop ne sc
+      if $single <> 0
         alter @ii{$loop}n[acmag] = $nside
       end
       ac dec 20 10 1g
@@ -142,7 +145,7 @@ foreach state open closed
       let drv = i(va{$loop}p)
       wrdata loop_{$name}_i.txt fb drv
       alter @ii{$loop}p[acmag] = 0
-      if $loop ne sc
+      if $single <> 0
         alter @ii{$loop}n[acmag] = 0
       end
 

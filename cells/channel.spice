@@ -15,7 +15,8 @@ XMIX     RF LOP LON IFP IFN VCM VSS                 mixer
 XS1      IFP IFN OUT1P OUT1N OUT1P OUT1N SU IB VDD VSS stage1
 
 * stage two and servo, loops closed at the pins
-XS2      OUT1P OUT1N OUTP OUTN OUTP OUTN YP YN YP YN SU IB VDD VSS stage2
+XS2      OUT1P OUT1N OUTP OUTN OUTP OUTN YP YN YP YN YP YN CMFB CMFB SU IB VDD VSS
++        stage2
 
 * speed-up drive
 XDRV     SPEEDUP SU VDD VSS                         swdrv

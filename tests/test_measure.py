@@ -149,10 +149,39 @@ def test_phase_margin_of_two_pole_loop():
     assert crossing == pytest.approx(0.786e6, rel=0.02)
 
 
-def test_phase_margin_without_crossing_fails():
+def test_unstable_loop_reads_negative():
+    # three poles at 1 MHz with a DC gain of 100: crossover near 4.5 MHz,
+    # about 200 degrees of lag there
+    frequency = np.logspace(3, 9, 3001)
+    gain = 100 / (1 + 1j * frequency / 1e6) ** 3
+    margin, _ = measure.phase_margin(frequency, gain)
+    expected = 180 - 3 * math.degrees(math.atan(math.sqrt(100 ** (2 / 3) - 1)))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert margin < 0
+    assert measure.encirclements(gain) == -1
+
+
+def test_leading_crossing_of_an_ac_coupled_loop():
+    # T = s/(s + 1e3) * 100/(1 + s/1e6)^2 rises through one near 10 Hz with
+    # 89 degrees of lead (margin 91) and falls through one near 9.95 MHz
+    # with 168.5 degrees of lag (margin 11.5), which must be the one taken
+    frequency = np.logspace(0, 9, 4001)
+    s = 1j * frequency
+    gain = s / (s + 1e3) * 1e2 / (1 + s / 1e6) ** 2
+    margin, crossing = measure.phase_margin(frequency, gain)
+    assert margin == pytest.approx(11.5, abs=0.3)
+    assert crossing == pytest.approx(9.95e6, rel=0.02)
+
+
+def test_loop_below_one_has_no_margin():
     frequency = np.logspace(0, 6, 100)
+    assert measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3)) is None
+
+
+def test_sweep_ending_above_one_fails():
+    frequency = np.logspace(0, 3, 100)
     with pytest.raises(measure.MeasureError):
-        measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+        measure.phase_margin(frequency, 1e4 / (1 + 1j * frequency / 1e3))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed by .ci/run")

@@ -1,0 +1,108 @@
+* ============================================================================
+* servo.spice : fully differential DC-cancellation integrator
+* ============================================================================
+* Fully differential two-stage Miller OTA with continuous-time common-mode
+* feedback on the first-stage loads, wired as a differential Miller
+* integrator. The outputs are crossed (YP is driven from the INP side of the
+* first stage) so that YP rises while INP is above INN.
+
+.subckt servo INP INN YP YN FBP FBN CMO CMC CMREF SU IB VDD VSS
+
+* ----------------------------------------------------------------------------
+* Input resistors R2, 12 x 560 kohm each
+* ----------------------------------------------------------------------------
+XR2A1  INP   R2A1  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A2  R2A1  R2A2  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A3  R2A2  R2A3  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A4  R2A3  R2A4  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A5  R2A4  R2A5  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A6  R2A5  R2A6  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A7  R2A6  R2A7  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A8  R2A7  R2A8  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A9  R2A8  R2A9  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A10 R2A9  R2A10 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A11 R2A10 R2A11 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2A12 R2A11 VGA   VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+
+XR2B1  INN   R2B1  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B2  R2B1  R2B2  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B3  R2B2  R2B3  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B4  R2B3  R2B4  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B5  R2B4  R2B5  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B6  R2B5  R2B6  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B7  R2B6  R2B7  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B8  R2B7  R2B8  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B9  R2B8  R2B9  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B10 R2B9  R2B10 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B11 R2B10 R2B11 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B12 R2B11 VGB   VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+
+* ----------------------------------------------------------------------------
+* Speed-up path, 47 kohm with S2 at the virtual-ground end
+* ----------------------------------------------------------------------------
+* S2 on-resistance 1.3 kohm at ss_cold with its source at 0.56 V
+XR2SA  INP   SWA   VSS  sky130_fd_pr__res_high_po w=0.35 l=46.27
+XR2SB  INN   SWB   VSS  sky130_fd_pr__res_high_po w=0.35 l=46.27
+XS2A  SWA  SU    VGA  VSS sky130_fd_pr__nfet_01v8     w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+XS2B  SWB  SU    VGB  VSS sky130_fd_pr__nfet_01v8     w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+
+* ----------------------------------------------------------------------------
+* Integrating capacitors C2, 25 pF
+* ----------------------------------------------------------------------------
+XC2A   VGA   FBN   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+XC2B   VGB   FBP   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+
+* ----------------------------------------------------------------------------
+* Current sources
+* ----------------------------------------------------------------------------
+* tail 60 uA, outputs 30 uA each, common-mode amplifier 10 uA
+XM0   TAIL IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=12
+XM7   YP   IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=6
+XM8   YN   IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=6
+XM11  CTAIL IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=2
+
+* ----------------------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------------------
+* gm 0.5 mS at 30 uA
+XM1   D1   VGA   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  m=6
+XM2   D2   VGB   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  m=6
+* loads set by the common-mode loop, 8 kohm source resistors for noise
+XM3   D1   CMC   S3   VSS sky130_fd_pr__nfet_01v8     w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  m=2
+XM4   D2   CMC   S4   VSS sky130_fd_pr__nfet_01v8     w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  m=2
+XRS3   S3    VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=7.07
+XRS4   S4    VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=7.07
+
+* ----------------------------------------------------------------------------
+* Output stage
+* ----------------------------------------------------------------------------
+XM5   YP   D1    VSS  VSS sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1
+XM6   YN   D2    VSS  VSS sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1
+
+* ----------------------------------------------------------------------------
+* Compensation, 3 kohm and 4 pF per side
+* ----------------------------------------------------------------------------
+XRZA   D1    CZA   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRZB   D2    CZB   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XCCA   CZA   YP    sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCCB   CZB   YN    sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* ----------------------------------------------------------------------------
+* Common-mode feedback
+* ----------------------------------------------------------------------------
+* output common-mode sense, 100 kohm each
+XRCA   YP    CMS   VSS  sky130_fd_pr__res_high_po w=0.35 l=99.5
+XRCB   YN    CMS   VSS  sky130_fd_pr__res_high_po w=0.35 l=99.5
+
+* Source resistors (20 kohm) hold the loop gain near one, so the common-mode
+* loop crosses over below the differential one.
+XRCS   CTAIL CSA   VSS  sky130_fd_pr__res_high_po w=0.35 l=19.13
+XRCR   CTAIL CSB   VSS  sky130_fd_pr__res_high_po w=0.35 l=19.13
+XM9   CMO  CMS   CSA  VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=1
+XM10  CDR  CMREF CSB  VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=1
+* CMO diode scaled 1:6 from the first-stage loads, source resistor to match
+XM12  CMO  CMO   S12  VSS sky130_fd_pr__nfet_01v8     w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58  m=1
+XRS12  S12   VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=47.3
+XM13  CDR  CDR   VSS  VSS sky130_fd_pr__nfet_01v8     w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58  m=1
+
+.ends servo

@@ -1,0 +1,58 @@
+* ============================================================================
+* stage2.spice : stage-two gain of 5 with DC servo
+* ============================================================================
+* Leaf cells come from the bench's includes.
+
+.subckt stage2 INP INN OUTP OUTN FBP FBN YP YN FYP FYN SFP SFN CMO CMC SU IB VDD VSS
+
+* ----------------------------------------------------------------------------
+* Non-inverting amplifiers, gain 1 + R6/R5 = 5
+* ----------------------------------------------------------------------------
+XA2P   INP   MP    OUTP  IB  VDD VSS  opamp
+XA2N   INN   MN    OUTN  IB  VDD VSS  opamp
+
+* R6 20 kohm, R5 5 kohm
+XR6P   FBP   MP    VSS  sky130_fd_pr__res_high_po w=0.35 l=19.13
+XR5P   MP    FYP   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.06
+XR6N   FBN   MN    VSS  sky130_fd_pr__res_high_po w=0.35 l=19.13
+XR5N   MN    FYN   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.06
+
+* ----------------------------------------------------------------------------
+* DC servo, own and common-mode loops closed by the level above
+* ----------------------------------------------------------------------------
+XSV    FBP   FBN   YP    YN    SFP   SFN   CMO   CMC   CMREF SU IB VDD VSS  servo
+
+* ----------------------------------------------------------------------------
+* Common-mode reference, 2 x 2 Mohm from the inputs
+* ----------------------------------------------------------------------------
+XRFP1  INP   RFP1  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP2  RFP1  RFP2  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP3  RFP2  RFP3  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP4  RFP3  RFP4  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP5  RFP4  RFP5  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP6  RFP5  RFP6  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP7  RFP6  RFP7  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP8  RFP7  RFP8  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP9  RFP8  RFP9  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFP10 RFP9  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+
+XRFN1  INN   RFN1  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN2  RFN1  RFN2  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN3  RFN2  RFN3  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN4  RFN3  RFN4  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN5  RFN4  RFN5  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN6  RFN5  RFN6  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN7  RFN6  RFN7  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN8  RFN7  RFN8  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN9  RFN8  RFN9  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN10 RFN9  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+
+* 10 pF puts the reference pole near 16 kHz
+XCF    CMREF VSS   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* wire load estimate
+CWMP   MP    VSS   3f
+CWMN   MN    VSS   3f
+CWRF   CMREF VSS   5f
+
+.ends stage2

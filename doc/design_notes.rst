@@ -1,0 +1,80 @@
+=================================
+isar-carrier: design notes
+=================================
+
+1. Design failures
+==================
+
+Each failure met while the channel was built is listed with its cause and
+fix. Figures name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - failure
+     - cause
+     - fix
+   * - Speed-up window half as long as SU_LEN in the first d_cosim run
+       (16 clock cycles for SU_LEN = 32)
+     - The adc_bridge had a band between in_low and in_high, so the clock
+       passed through x on each edge, and both 0 to x and x to 1 are
+       rising edges to the counter.
+     - One threshold at VDD/2 (in_low = in_high) in every input bridge.
+   * - opamp_ln and opamp input noise of 15.7 and 45 nV/rtHz in the first
+       sizing
+     - Flicker noise of the nfet_01v8 mirror load, about eight times that of
+       the lvt PMOS pair.
+     - Source degeneration of the mirror with res_high_po (1.3 kohm in
+       opamp_ln, 3.4 kohm in opamp), wider input pairs and, in opamp, more
+       tail current. The degeneration is capped by the input pair's drain
+       headroom at ff_hot.
+   * - Input pair of opamp in triode at ss_cold
+     - A long narrow mirror put the pair's drains near 0.9 V.
+     - Wider mirror devices, drains now near 0.78 V.
+   * - Stage-one gain 12.96 dB with Cg = 1.5 Cf
+     - The op-amp's input capacitance (about 2.2 pF) adds to Cg in the
+       differential gain.
+     - Cg = 6.4 pF, giving 12.03 dB at tt.
+   * - Stage-one settling to 1 mV took 1.17 us at ss_cold with R1s = 28 kohm
+     - A 0.7 V excursion after clipping needs about 6.5 time constants.
+     - R1s = 22 kohm (R1s Cf = 0.14 us at ss_cold).
+   * - S1 on-resistance 2.2 kohm (10 % of R1s) at 0.2 um2 of gate
+     - Low overdrive at ss_cold with the source near 0.56 V.
+     - S1 is 2.8 um / 0.15 um, 1.05 kohm at ss_cold (4.5 % of R1s).
+   * - R1 makes about twice the noise current of 4kT/R1 at 200 kHz
+     - Each section's substrate capacitance makes the 12 Mohm line
+       electrically long at 200 kHz.
+     - None in the schematic; the channel still meets the noise row. It is
+       carried into the noise budget.
+   * - A2 common-mode margin 58.5 degrees at ff_hot
+     - The servo's outputs have a high common-mode impedance above the CMFB
+       bandwidth.
+     - Cc 1.85 pF and Rz 4 kohm in opamp (64 degrees).
+   * - Stage-two settling 3.1 us at ss_cold with R2s = 56 kohm
+     - t2 too close to the window's needs after clipping.
+     - R2s = 47 kohm (2.5 us), S2 2.4 um wide (2.5 % of R2s).
+   * - IB settles 2 to 2.8 us after a supply ramp, against 0.5 us planned
+     - The IB filter capacitor returns to VDD, so at power-up only the
+       bench's 10 uA pulls the 24 pF line away from VDD.
+     - Open. The channel powers up with the counter in reset, and the power
+       bench shows the blocks settled by 4 us.
+   * - Noise bench read 124 nV/rtHz in its first run
+     - The DC-coupled source at 0 V pulled RF, and through Rb the VCM
+       divider, to 0.17 V before VCM was read.
+     - The source is open for the first operating point and is connected
+       at VCM afterwards.
+   * - Stability figures of 270 and 447 degrees for the servo loops
+     - The servo's own loop rises through unity with a leading phase (C2 in
+       the return path), and its common-mode loop cut with S2 open has a
+       right-half-plane pole, so the classical 180 + phase reading is
+       meaningless there.
+     - The margin at each unity crossing is the angle between T and -1,
+       negative where T encircles -1 clockwise; the counter-clockwise turn
+       of the common-mode loop with S2 open is printed (turns_sc_cm_open).
+   * - Conversion run at tt over 25 CPU minutes and unfinished
+     - XSPICE devices cut trtol to 1, and the pulse LO's four breakpoints a
+       period restarted the step about 25 times a period.
+     - xtrtol = 7 and a tanh-shaped LO without breakpoints, 100 ps step
+       limit. A one-channel, 1 us run took 13 s against 28 s, with the IF
+       DC within 0.3 % of a 10 ps pulse run (speed runs at tt).
