@@ -58,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp1) v(outn1) v(outp2) v(outn2)
-tran 2n 14u 0 0.1n
+tran 2n 14u 0 50p
 linearize v(outp1) v(outn1) v(outp2) v(outn2)
 wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2)
 .endc

@@ -103,14 +103,21 @@ def window_mean(time, value, start, stop):
 def fourier_amplitude(time, value, frequency, start, stop):
     """Peak amplitude of the component at frequency over [start, stop].
 
-    The window should hold a whole number of periods.
+    An offset, a slope and the tone are fitted together by least squares,
+    so the slow settling drift under the tone does not leak into it. The
+    window should hold a whole number of periods.
     """
     t, v = _window(time, value, start, stop)
-    span = stop - start
+    # trapezoid weights, so uneven samples count by the time they cover
+    weight = np.zeros_like(t)
+    weight[1:] += np.diff(t) / 2
+    weight[:-1] += np.diff(t) / 2
     phase = 2 * math.pi * frequency * t
-    real = 2 * np.trapezoid(v * np.cos(phase), t) / span
-    imag = 2 * np.trapezoid(v * np.sin(phase), t) / span
-    return math.hypot(real, imag)
+    middle = (t - (start + stop) / 2) / (stop - start)
+    basis = np.column_stack([np.ones_like(t), middle, np.cos(phase), np.sin(phase)])
+    root = np.sqrt(weight)
+    solution, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    return math.hypot(solution[2], solution[3])
 
 
 # ----------------------------------------------------------------------------

@@ -42,7 +42,7 @@ CLN      outn 0 1p
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(outp) v(outn) v(xch.vcm) v(xch.ib) v(xch.out1p) v(xch.out1n)
-tran 1n 5u 0 0.1n uic
+tran 1n 5u 0 50p uic
 meas tran supply_current avg i(vdd) from=4u to=5u
 meas tran supply_volts avg v(vdd) from=4u to=5u
 let power_mw = -supply_current * supply_volts * 1e3

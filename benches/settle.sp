@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 2n 11u 0 0.1n
+tran 2n 11u 0 50p
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc

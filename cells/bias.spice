@@ -34,4 +34,8 @@ XRCM4  VCM   VSS  VSS  sky130_fd_pr__res_high_po  w=0.35 l=44
 * 10 pF bypass, 0.34 us with the divider's 34 kohm
 XCCM  VCM  VSS  sky130_fd_pr__cap_mim_m3_1  w=31 l=31 m=5
 
+* wire load estimate, IB runs to every block
+CWIB   IB   VSS  50f
+CWCM   VCM  VSS  20f
+
 .ends bias

@@ -52,4 +52,9 @@ XRN8   BN7  BN8  VSS  sky130_fd_pr__res_high_po  w=0.35 l=1100
 XRN9   BN8  BN9  VSS  sky130_fd_pr__res_high_po  w=0.35 l=1100
 XRN10  BN9  VCM  VSS  sky130_fd_pr__res_high_po  w=0.35 l=1100
 
+* wire load estimate
+CWRF   RF   VSS  20f
+CWLOP  LOP  VSS  10f
+CWLON  LON  VSS  10f
+
 .ends mixer

@@ -83,6 +83,13 @@ def test_gain_of_known_tone():
     assert measure.gain_db(time, value) == pytest.approx(29.0, abs=0.02)
 
 
+def test_gain_ignores_a_settling_ramp():
+    # 20 mV of drift across the window is more than the 8 mV tone
+    time, value = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
+    ramp = 20e-3 * (time - 10e-6) / 4e-6
+    assert measure.gain_db(time, value + ramp) == pytest.approx(28.0, abs=0.02)
+
+
 def test_gain_halved_tone_reads_6db_less():
     time, value = tone_record(measure.TONE_PEAK * 10)
     _, half = tone_record(measure.TONE_PEAK * 5)

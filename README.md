@@ -1,0 +1,65 @@
+# isar-carrier
+
+isar-carrier is one channel (I) of the 900 MHz direct-conversion receive
+baseband of a UHF RFID reader, on SKY130 (sky130A, 1.8 V devices only). A
+single-balanced passive mixer in voltage mode feeds a two-stage
+series-feedback DC-cancellation amplifier. Stage one buffers the mixer with
+a capacitive gain of 4 and passes the carrier leakage's DC at unity gain.
+Stage two, with a gain of 5, subtracts that DC through a Miller-integrator
+servo. Speed-up switches, timed by a small SystemVerilog counter, bypass the
+large resistors for 5 us at the start of the receive phase. The channel's
+main figure is its input-referred noise at 200 kHz (12 nV/rtHz at most)
+while a -5 dBm carrier sits at DC.
+
+## 1 Block diagram
+
+```
+               LOP       LON            SPEEDUP -> swdrv -> SU (gates of S1 and S2)
+                |         |
+ RF ---+------ M1 ---+    |
+       |        |    +-- M2
+       Rb      IFP        IFN           each IF node: Cif to VSS, 11 Mohm to VCM
+       |        |          |
+      VCM    (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
+                |          |            output to its (-) input, Cg between the two
+              OUTP1      OUTN1          (-) inputs
+                |          |
+             (+)A2P     (+)A2N          stage two: R6 from each output to its (-)
+                |          |            input, R5 from (-) to YP or YN
+              OUTP       OUTN
+                |          |
+                +-- servo -+            R2 || (R2s + S2) in, C2 feedback,
+                   YP   YN              outputs crossed so that the loop is negative
+```
+
+RESULTS_SECTION
+
+## 3 Use
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command, which runs the benches at every corner and judges each figure
+against the specification's limits), ngspice 45 with XSPICE and d_cosim,
+Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under
+`$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is on the list of open items in
+`signoff/pending`.
+
+Two commands do all the work. Both build the counter for d_cosim first.
+
+| command | what it does |
+|---|---|
+| `make typical` | runs the channel's benches (conversion, ac, noise, stability, power) at the typical corner and prints every figure |
+| `make test` | the CI command: unit tests of the measurements, `signoff run` on every configuration in `signoff/`, and the open items |
+
+## 4 Files
+
+The repository is laid out by the usual design-flow folders.
+
+| folder | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit for each block: mixer, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, channel |
+| `rtl/` | `speedup_counter.sv`, the speed-up window counter |
+| `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures |
+| `signoff/` | `isar.toml` (cells, benches), the locked limits `isar.limits.toml` and the open items `pending` |
+| `tests/` | unit tests of the measurements; `tests/cases/` holds the project's own test inputs |
+| `doc/` | `design_review.rst` (review findings and their coverage) and `design_notes.rst` (design failures, run times) |
