@@ -1,12 +1,6 @@
 # ============================================================================
 # measure.py : figures from the benches' ngspice data files
 # ============================================================================
-"""Reads the files that the benches write with wrdata and prints figures.
-
-Run as ``python3 benches/measure.py BENCH`` inside a run folder (or with
-$SIGNOFF_DIR set). Every figure is printed as ``name = value``; any missing
-file, column or sample makes the script exit non-zero.
-"""
 
 import math
 import os

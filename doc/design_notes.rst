@@ -78,3 +78,78 @@ fix. Figures name the run that gave them.
      - xtrtol = 7 and a tanh-shaped LO without breakpoints, 100 ps step
        limit. A one-channel, 1 us run took 13 s against 28 s, with the IF
        DC within 0.3 % of a 10 ps pulse run (speed runs at tt).
+
+2. Simulation time
+==================
+
+The 900 MHz transients dominate the CI time. The table gives the CPU time
+that was measured for each, on the machine that runs CI (8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - run
+     - CPU time
+     - note
+   * - conversion at tt, two channels of 14 us (28 us simulated), 50 ps
+       step limit
+     - 727 s (812 s wall in the whole run)
+     - 0.43 CPU minutes per simulated microsecond, over the 0.3 budget of
+       the plan; with a 100 ps limit it was 508 s (0.30) but left 1.6 mV rms
+       of numerical noise on the output
+   * - one settle sample at tt, 11 us
+     - 250 to 312 s
+     - wall time of each of 16 samples run in parallel on 8 cores (whole
+       sign-off run); 0.38 to 0.47 minutes per simulated microsecond
+   * - whole ``signoff run signoff/isar.toml``
+     - 6613 s (1092 s wall)
+     - every bench at three corners and 16 mismatch samples, 8 parallel
+       ngspice runs
+
+3. Open observations
+====================
+
+Two items were seen in the runs above and are not yet resolved.
+
+* In 2 of the 16 settle samples (samples 12 and 15) the operating point
+  converged only through ngspice's transient fallback, after gmin and source
+  stepping failed. Every mismatch sample fails gmin stepping, and most
+  converge by source stepping; the runs without mismatch converge directly.
+  The two samples read 8.6 and 2.3 mV, inside the spread of the other
+  samples (2.3 to 10.6 mV). The cause has not been found.
+* The servo's CMREF filter (2 x 2 Mohm and 10 pF) and the IB line make the
+  channel take more than 10 us to reach its operating point after a supply
+  ramp. The power bench reads the supply current between 4 and 5 us, when
+  the bias currents have settled, but stage two's output common mode is
+  still moving then.
+
+4. Loop measurement
+===================
+
+Every loop is opened at the pins that the blocks bring out, with a voltage
+and a current injection (the double-injection method), and both halves of a
+pair are driven together in common or differential mode. The margin at each
+unity-gain crossing is the angle between T and -1. Two loops turn once
+counter-clockwise around -1 (printed as ``turns_sc_cm_open`` and
+``turns_sv_dm_closed``). Their opened circuits are unstable on their own:
+with the common-mode feedback cut and S2 open, the servo's common mode has a
+right-half-plane pole, and with the servo's C2 return cut and S2 closed, the
+open servo sits inside the DC-cancellation loop. A single counter-clockwise
+turn is then the stable case. The closed loops settle without ringing in the
+conversion and settle transients at every corner. The common-mode halves of
+the DC-cancellation and servo loops never reach a loop gain of one (about
+-17 dB at most) and print their peak gain instead of a margin.
+
+5. Settling budget with distributed R1
+======================================
+
+R1 and R2 are simulated as 12 series sections of res_high_po, each with
+its own substrate capacitance at its ends, so the charging of the poly body
+is part of every transient. With the kit's substrate capacitance (about
+0.5 pF for each 12 Mohm R1) the slowest internal time constant of R1 is
+about 0.6 us, well inside the 5 us window. The settling row reads 1.4, 2.9
+and 2.2 mV at tt, ss_cold and ff_hot (whole sign-off run), which covers
+the carrier step's residue, the body's charging, the switch charge and the
+systematic offsets together. The coupling between the interleaved R1 of the
+two sides is not in the kit's model and waits for the extracted core.

@@ -32,7 +32,31 @@ while a -5 dBm carrier sits at DC.
                    YP   YN              outputs crossed so that the loop is negative
 ```
 
-RESULTS_SECTION
+## 2 Results
+
+The table below is taken from `spec/table.md` of a whole `signoff run
+signoff/isar.toml` on the schematic netlists (no layout is extracted yet) at
+tt, ss_cold and ff_hot, with 16 fixed-seed mismatch samples at tt for the
+settling row. The verdict of that run was SIGNOFF FAIL only because of the
+rows that `signoff/pending` lists as not built yet. Every figure comes from
+the transistor schematic.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| conversion gain at 500 kHz, under the -5 dBm carrier | 25 to 33 | 29.38 (least 28.91) | dB | ss_cold | met, schematic |
+| main function at tt (conversion gain) | 25 to 33 | 29.00 | dB | tt | met, schematic |
+| small-signal gain drop under the -5 dBm carrier | at most 1 | 0.33 | dB | ff_hot | met, schematic |
+| differential output 8 us after receive start | at most 20 | 2.87 | mV | ss_cold | met, schematic |
+| the same under device mismatch (16 samples) | at most 20 | 10.63 | mV | tt sample 9 | met, schematic |
+| passband flatness, 20 kHz to 2 MHz | at most 3 | 0.50 | dB | ss_cold | met, schematic |
+| input-referred noise at 200 kHz (.noise estimate) | at most 12 | 10.60 | nV/rtHz | ff_hot | met, schematic |
+| smallest phase margin of every op-amp loop | at least 55 | 61.7 | deg | ff_hot | met, schematic |
+| supply power | at most 4 | 2.01 | mW | tt | met, schematic |
+| model agreement, model sensitivity (stretch) | | | | | not built yet |
+| counter bench, reset test and flow rows | | | | | not built yet |
+
+The noise figure is a .noise estimate with the P switch held on, because
+ngspice has no periodic noise analysis.
 
 ## 3 Use
 
