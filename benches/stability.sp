@@ -98,6 +98,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "" > stability_loops.txt
+save v(s1p_y) v(s1p_x) i(vbs1p) i(vas1p) v(a2p_y) v(a2p_x) i(vba2p) i(vaa2p) v(dcp_y) v(dcp_x) i(vbdcp) i(vadcp) v(svp_y) v(svp_x) i(vbsvp) i(vasvp) v(scp_y) v(scp_x) i(vbscp) i(vascp)
 
 * sc is the servo's single common-mode loop; every other loop is a pair
 foreach state open closed

@@ -191,7 +191,6 @@ def test_sweep_ending_above_one_fails():
         measure.phase_margin(frequency, 1e4 / (1 + 1j * frequency / 1e3))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed by .ci/run")
 def test_probe_reads_return_ratio(tmp_path):
     shutil.copy(os.path.join(CASES, "loop_probe.sp"), tmp_path)
     subprocess.run(["ngspice", "-b", "loop_probe.sp"], cwd=tmp_path, check=True,
