@@ -11,6 +11,7 @@
 * ----------------------------------------------------------------------------
 * Input resistors R2, 12 x 560 kohm each
 * ----------------------------------------------------------------------------
+* 6.7 Mohm with C2 keeps (R6/R5)/(2 pi R2 C2) under 5 kHz at ff_hot
 XR2A1  INP   R2A1  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
 XR2A2  R2A1  R2A2  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
 XR2A3  R2A2  R2A3  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
@@ -49,6 +50,7 @@ XS2B  SWB  SU    VGB  VSS sky130_fd_pr__nfet_01v8     w=2.4   l=0.15 ad=0.696  a
 * ----------------------------------------------------------------------------
 * Integrating capacitors C2, 25 pF
 * ----------------------------------------------------------------------------
+* t2 = R2s C2 R5/R6 is 0.36 us at ss_cold with the 47 kohm R2s
 XC2A   VGA   FBN   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 XC2B   VGB   FBP   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
@@ -76,6 +78,7 @@ XRS4   S4    VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=7.07
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
+* 30 uA each, sinks the 6 uA that R5 carries at full carrier
 XM5   YP   D1    VSS  VSS sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1
 XM6   YN   D2    VSS  VSS sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1
 

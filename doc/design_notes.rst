@@ -106,6 +106,10 @@ that was measured for each, on the machine that runs CI (8 cores).
      - 6613 s (1092 s wall)
      - every bench at three corners and 16 mismatch samples, 8 parallel
        ngspice runs
+   * - ``.ci/run`` on a clean clone with an empty HOME
+     - 5930 s (929 s wall)
+     - unit tests, counter build and the whole sign-off run; verdict
+       SIGNOFF OPEN, exit 0
 
 3. Open observations
 ====================

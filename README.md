@@ -11,7 +11,7 @@ large resistors for 5 us at the start of the receive phase. The channel's
 main figure is its input-referred noise at 200 kHz (12 nV/rtHz at most)
 while a -5 dBm carrier sits at DC.
 
-## 1 Block diagram
+## 1 Block diagram and pins
 
 ```
                LOP       LON            SPEEDUP -> swdrv -> SU (gates of S1 and S2)
@@ -32,14 +32,34 @@ while a -5 dBm carrier sits at DC.
                    YP   YN              outputs crossed so that the loop is negative
 ```
 
+The channel's pins and the counter's ports are listed below. The LO, the
+clock and the 10 uA bias reference come from outside the IP.
+
+| pin | direction | function |
+|---|---|---|
+| RF | in | RF input, AC-coupled off chip, 50 ohm source; biased to VCM inside |
+| LOP, LON | in | 900 MHz complementary LO, rail to rail, 50 % duty |
+| OUTP, OUTN | out | differential baseband output, DC cancelled |
+| SPEEDUP | in | speed-up window from the counter (high closes S1 and S2) |
+| IBIAS | in | 10 uA drawn out of the pin sets every bias current |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | 8 MHz clock |
+| RST_N | in | asynchronous reset, active low; SPEEDUP is asserted while it is low |
+| RX_EN | in | receive enable, synchronous to CLK; each rising edge starts a window |
+| SU_LEN[5:0] | in | window length in clock cycles, 40 gives 5 us, at most 48 |
+| SPEEDUP | out | asserted for SU_LEN cycles after reset and after each rising RX_EN |
+
 ## 2 Results
 
 The table below is taken from `spec/table.md` of a whole `signoff run
 signoff/isar.toml` on the schematic netlists (no layout is extracted yet) at
 tt, ss_cold and ff_hot, with 16 fixed-seed mismatch samples at tt for the
-settling row. The verdict of that run was SIGNOFF FAIL only because of the
-rows that `signoff/pending` lists as not built yet. Every figure comes from
-the transistor schematic.
+settling row, run by `.ci/run` on a clean clone. Its verdict was SIGNOFF
+OPEN: the rows that fail are the ones that `signoff/pending` lists as not
+built yet. Every figure comes from the transistor schematic.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
