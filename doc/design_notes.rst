@@ -118,10 +118,15 @@ Two items were seen in the runs above and are not yet resolved.
 
 * In 2 of the 16 settle samples (samples 12 and 15) the operating point
   converged only through ngspice's transient fallback, after gmin and source
-  stepping failed. Every mismatch sample fails gmin stepping, and most
-  converge by source stepping; the runs without mismatch converge directly.
-  The two samples read 8.6 and 2.3 mV, inside the spread of the other
-  samples (2.3 to 10.6 mV). The cause has not been found.
+  stepping failed. At the operating point the counter's output bridge is
+  low, so S1 and S2 are open and the stage-one and servo inputs reach DC
+  only through 12 and 6.7 Mohm. Sample 12 with SPEEDUP held high by a
+  source instead of the counter converged by dynamic gmin stepping, and with
+  it held low it needed true gmin stepping (scratch runs of that sample's
+  deck at tt). The transient starts with the counter in reset, so the
+  speed-up switches settle every node before the carrier step at 2 us. The
+  two samples read 8.6 and 2.3 mV, inside the spread of the other samples
+  (2.3 to 10.6 mV).
 * The servo's CMREF filter (2 x 2 Mohm and 10 pF) and the IB line make the
   channel take more than 10 us to reach its operating point after a supply
   ramp. The power bench reads the supply current between 4 and 5 us, when
