@@ -16,11 +16,7 @@
 * supply ramp, 1 us
 VDD      vdd 0 pwl(0 0 1u {vdd})
 
-* LO, 900 MHz complementary pair, 100 ps edges, 50 ohm (as in receive.inc)
-.param lo_frequency = 900meg
-.param lo_sharpness = 3.9
-BLOP     lop_src 0 v = {vdd/2} * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
-BLON     lon_src 0 v = {vdd/2} * (1 - tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
+.include benches/lo.inc
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
 

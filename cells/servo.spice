@@ -83,7 +83,7 @@ XM5   YP   D1    VSS  VSS sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    a
 XM6   YN   D2    VSS  VSS sky130_fd_pr__nfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1
 
 * ----------------------------------------------------------------------------
-* Compensation, 3 kohm and 4 pF per side
+* Compensation, 3 kohm and 4 pF per side, 90 degrees in the own loop
 * ----------------------------------------------------------------------------
 XRZA   D1    CZA   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
 XRZB   D2    CZB   VSS  sky130_fd_pr__res_high_po w=0.35 l=2

@@ -6,7 +6,10 @@ isar-carrier: design notes
 ==================
 
 Each failure met while the channel was built is listed with its cause and
-fix. Figures name the run that gave them.
+fix. The block-level figures (op-amp noise, stage gains, settling times and
+margins of single blocks) come from block testbenches run at the named
+corner while the blocks were sized; those testbenches are not part of the
+repository. The channel-level figures come from the benches in benches/.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +75,26 @@ fix. Figures name the run that gave them.
      - The margin at each unity crossing is the angle between T and -1,
        negative where T encircles -1 clockwise; the counter-clockwise turn
        of the common-mode loop with S2 open is printed (turns_sc_cm_open).
+   * - Stability bench ran no loop: every ``if`` on the loop name failed
+     - ngspice's control language compares vectors, not strings, in ``if``.
+     - ``strcmp`` into a variable, then a numeric ``if``.
+   * - Power bench gave no figure
+     - ``meas ... at=5u`` fell outside the run, which ends just short of
+       5 us, and the supply voltage was not saved.
+     - Averages over 4 to 5 us, v(vdd) saved, node checks at 4.9 us.
+   * - Power bench read VCM at 0.17 to 0.30 V at 5 us
+     - The 1 uF and then 100 pF RF coupling capacitor, discharged at the
+       supply ramp, pulled RF and through Rb the VCM divider down for
+       20 ms or 2 us.
+     - A 10 pF coupling capacitor (18 ohm at 900 MHz) in the power bench;
+       the ac and noise benches keep 1 uF so that the source looks like
+       50 ohm at baseband.
+   * - First conversion run at tt read a gain drop of 0.79 dB and settling
+       of 18.7 mV, close to both limits
+     - 1.6 mV rms of numerical noise from the 100 ps step limit, and the
+       settling drift leaking into the plain Fourier sum at 500 kHz.
+     - 50 ps step limit, and the tone fitted together with an offset and a
+       slope; the same circuit then read 0.06 dB and 0.38 mV at tt.
    * - Conversion run at tt over 25 CPU minutes and unfinished
      - XSPICE devices cut trtol to 1, and the pulse LO's four breakpoints a
        period restarted the step about 25 times a period.
@@ -114,7 +137,7 @@ that was measured for each, on the machine that runs CI (8 cores).
 3. Open observations
 ====================
 
-Two items were seen in the runs above and are not yet resolved.
+Three items were seen in the runs above and are not yet resolved.
 
 * In 2 of the 16 settle samples (samples 12 and 15) the operating point
   converged only through ngspice's transient fallback, after gmin and source
@@ -127,6 +150,14 @@ Two items were seen in the runs above and are not yet resolved.
   speed-up switches settle every node before the carrier step at 2 us. The
   two samples read 8.6 and 2.3 mV, inside the spread of the other samples
   (2.3 to 10.6 mV).
+* The noise bench sets the carrier's DC at the P side by driving RF, which
+  the held-on switch joins to IFP, at VCM + 113 mV. The 5.6 uA that then
+  flows through Rb pulls the VCM divider up by about 70 mV at tt, so the
+  carrier case reads IFP 0.563 V and IFN 0.521 V instead of 0.563 V and
+  0.337 V. Both stage-one inputs then sit higher than in operation, which
+  takes headroom from the PMOS input pairs, so the case errs on the
+  pessimistic side. It reads 8.96 nV/rtHz at tt against 8.88 at the
+  quiescent point (whole sign-off run).
 * The servo's CMREF filter (2 x 2 Mohm and 10 pF) and the IB line make the
   channel take more than 10 us to reach its operating point after a supply
   ramp. The power bench reads the supply current between 4 and 5 us, when
