@@ -8,32 +8,28 @@
 .subckt opamp_ln INP INM OUT IB VDD VSS
 
 * tail source
-XMT   tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20 l=1   ad=5.8 as=5.8 pd=40.58 ps=40.58 m=29  $ 290 uA
+XMT   tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=58  $ 290 uA
 
 * input pair
 * Bodies stay at VDD, so the raised threshold keeps the pair saturated with
 * the mirror node at 0.73 to 0.89 V and the inputs down to 0.29 V.
-XM1   d1   INM  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=50  $ gm 2.1 mS, 1500 um2 for flicker
-XM2   x    INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=50  $ gm 2.1 mS, 1500 um2 for flicker
+XM1   d1   INM  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100 $ gm 2.1 mS, 1500 um2 for flicker
+XM2   x    INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100 $ gm 2.1 mS, 1500 um2 for flicker
 
 * mirror load
 * The 1.3 kohm degeneration cuts the NMOS flicker noise by about five and
 * uses the 0.2 V left under the pair drains.
-XM3   d1   d1   s3   VSS  sky130_fd_pr__nfet_01v8     w=20 l=1   ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32
-XM4   x    d1   s4   VSS  sky130_fd_pr__nfet_01v8     w=20 l=1   ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32
-XR3   s3   VSS  VSS  sky130_fd_pr__res_high_po w=1 l=2.83  $ 1.3 kohm
-XR4   s4   VSS  VSS  sky130_fd_pr__res_high_po w=1 l=2.83  $ 1.3 kohm
+XM3   d1   d1   s3   VSS  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
+XM4   x    d1   s4   VSS  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
+XR3   s3   VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=4.44  $ 1.3 kohm
+XR4   s4   VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=4.44  $ 1.3 kohm
 
 * output stage
 XM5   OUT  x    VSS  VSS  sky130_fd_pr__nfet_01v8     w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4  $ gm 1.6 mS at 100 uA
-XM6   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20 l=1   ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ 100 uA
+XM6   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20  $ 100 uA
 
 * compensation
-XRZ   x    z    VSS  sky130_fd_pr__res_high_po w=1 l=1.91  $ 1 kohm, LHP zero
+XRZ   x    z    VSS  sky130_fd_pr__res_high_po w=1.41 l=3.145  $ 1 kohm, LHP zero
 XCC   z    OUT  sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56  $ 10 pF, GBW about 30 MHz
-
-* wire load estimate
-CWD1  d1   VSS  5f
-CWX   x    VSS  5f
 
 .ends opamp_ln

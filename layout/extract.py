@@ -1,0 +1,264 @@
+# ============================================================================
+# extract.py : capacitance-only extraction of the drawn stage-one core
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "FBP", "FBN", "SU", "IB", "VDD", "VSS"]
+LABEL_DATATYPES = (5, 16)
+
+# Magic names each drawable res_high_po width as its own model. Those
+# models are voltage dependent and ngspice gives them no noise, so the
+# netlist takes the generic model at the same width, as the schematic does.
+RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+
+# Series strips of one resistor are simulated four to a section, as the
+# schematic's R1 is (12 sections). Each strip is its own instance of the
+# kit's model with an inner node, and 96 of them in the core made the
+# conversion transient 1.45 times as slow as the schematic.
+STRIPS_PER_SECTION = 4
+
+MAGIC_SCRIPT = """crashbackups stop
+drc off
+gds read {gds}
+if {{[cellname list exists {top}] eq 0}} {{ error {{the cell was not read}} }}
+load {top}
+select top cell
+expand
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge conservative
+ext2spice -o {netlist}
+puts "EXTRACTION FINISHED"
+quit -noprompt
+"""
+
+
+class ExtractError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Flattening
+# ----------------------------------------------------------------------------
+
+def flatten(source, target, top_name):
+    """The top cell flattened, with only its own labels kept.
+
+    Magic finds devices only where their layers share a cell, and the
+    labels of the cells below would name nets that the top does not.
+    """
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(source)
+    top = layout.cell(top_name)
+    if top is None:
+        raise ExtractError(f"{source} has no cell {top_name}")
+    for index in top.called_cells():
+        cell = layout.cell(index)
+        for layer in layout.layer_indexes():
+            if layout.get_info(layer).datatype in LABEL_DATATYPES:
+                cell.shapes(layer).clear(db.Shapes.STexts)
+    top.flatten(True)
+    layout.write(target)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def tidy(text, name, ports):
+    """Magic's merged netlist as the cell's subcircuit for ngspice.
+
+    Each merged transistor gets mult equal to its count, so that it draws
+    the mismatch of its whole area, each resistor the generic model, and the
+    shorted dummy capacitors are left out.
+    """
+    lines = []
+    joined = re.sub(r"\n\+", " ", text)
+    subcircuits = re.findall(r"(?im)^\.subckt\s+(\S+)", joined)
+    if len(subcircuits) != 1:
+        raise ExtractError(f"expected one subcircuit in Magic's netlist, found {len(subcircuits)}")
+    nodes = set()
+    devices = 0
+    for line in joined.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
+            continue
+        if words[0][0] in "Xx":
+            model = next((word for word in words[1:] if "=" not in word and word.startswith("sky130_")), None)
+            if model is None:
+                raise ExtractError(f"no model in '{line}'")
+            place = words.index(model)
+            nodes.update(words[1:place])
+            values = words[place + 1:]
+
+            # A dummy MIM with both plates on one net carries no current,
+            # and dropping it saves about a quarter of the transients' time.
+            if "__cap_mim_" in model and len(set(words[1:place])) == 1:
+                continue
+            resistor = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+p\d+)", model)
+            if resistor:
+                if resistor.group(1) not in RESISTOR_WIDTHS:
+                    raise ExtractError(f"no drawable width {resistor.group(1)} in '{line}'")
+                model = "sky130_fd_pr__res_high_po"
+                values = [f"w={RESISTOR_WIDTHS[resistor.group(1)]:g}"] + values
+            count = next((word.split("=", 1)[1] for word in values if word.lower().startswith("m=")), None)
+            if count is not None and re.search(r"__[np]fet_", model):
+                values = [word for word in values if not word.lower().startswith("mult=")]
+                values.append(f"mult={count}")
+            lines.append(" ".join(words[:place] + [model] + values))
+            devices += 1
+        elif words[0][0] in "Cc":
+            if len(words) < 4:
+                raise ExtractError(f"capacitor without a value: '{line}'")
+            nodes.update(words[1:3])
+            lines.append(line.strip())
+        else:
+            raise ExtractError(f"unexpected line in Magic's netlist: '{line}'")
+    if devices == 0:
+        raise ExtractError("Magic's netlist holds no device")
+    lines = merge_strips(lines, ports, STRIPS_PER_SECTION)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise ExtractError(f"ports with no net in the layout: {' '.join(missing)}")
+    header = [f"* {name}: capacitance-only extraction by Magic, parallel fingers merged",
+              "* written by layout/extract.py; do not edit",
+              f".subckt {name} {' '.join(ports)}"]
+    return "\n".join(header + lines + [f".ends {name}", ""])
+
+
+def _resistor(words):
+    """(node a, node b, body, width, length) of a generic res_high_po line, else None."""
+    if len(words) < 5 or words[4] != "sky130_fd_pr__res_high_po":
+        return None
+    values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+    if set(values) != {"w", "l"}:
+        return None
+    return words[1], words[2], words[3], values["w"], float(values["l"])
+
+
+def merge_strips(lines, ports, group):
+    """Series strips of equal width joined into sections of group strips.
+
+    A join is merged away only where nothing but two such strips and
+    wiring capacitors touch it. Its capacitors move to the nearer end of
+    its section, and one between two joins of the same section is left out.
+    """
+    strips = {index: found for index, line in enumerate(lines) if (found := _resistor(line.split()))}
+    touches = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if index in strips:
+            terminals = strips[index][:2]
+        elif words[0][0] in "Cc":
+            continue
+        else:
+            model = next(position for position, word in enumerate(words) if word.startswith("sky130_"))
+            terminals = words[1:model]
+        for node in terminals:
+            touches.setdefault(node, []).append(index)
+
+    def inner(node):
+        found = touches.get(node, [])
+        return (node not in ports and len(found) == 2 and all(index in strips for index in found)
+                and len({strips[index][2:4] for index in found}) == 1)
+
+    # walk each chain from an end that is not an inner join
+    used, chains = set(), []
+    for start in list(strips):
+        for end in strips[start][:2]:
+            if start in used or inner(end):
+                continue
+            chain, node, index = [end], end, start
+            while True:
+                used.add(index)
+                a, b = strips[index][:2]
+                node = b if a == node else a
+                chain.append((index, node))
+                if not inner(node):
+                    break
+                index = next(other for other in touches[node] if other != index)
+            chains.append(chain)
+
+    removed, moved, sections = set(), {}, []
+    for chain in chains:
+        nodes = [chain[0]] + [node for _, node in chain[1:]]
+        indices = [index for index, _ in chain[1:]]
+        kept = list(range(0, len(indices), group)) + [len(indices)]
+        for position in range(1, len(nodes) - 1):
+            if position not in kept:
+                nearest = min(kept, key=lambda k: (abs(k - position), k))
+                moved[nodes[position]] = nodes[nearest]
+        for first, last in zip(kept, kept[1:]):
+            body, width = strips[indices[first]][2:4]
+            length = sum(strips[index][4] for index in indices[first:last])
+            name = lines[indices[first]].split()[0]
+            sections.append(f"{name} {nodes[first]} {nodes[last]} {body} sky130_fd_pr__res_high_po w={width} l={length:.6g}")
+            removed.update(indices[first:last])
+
+    merged = []
+    for index, line in enumerate(lines):
+        if index in removed:
+            continue
+        words = line.split()
+        if words[0][0] in "Cc":
+            a, b = (moved.get(node, node) for node in words[1:3])
+            if a == b:
+                continue
+            line = " ".join([words[0], a, b] + words[3:])
+        merged.append(line)
+    return sections + merged
+
+
+# ----------------------------------------------------------------------------
+# Magic
+# ----------------------------------------------------------------------------
+
+def extract(gds, top_name, output, ports):
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not os.path.isfile(rcfile):
+        raise ExtractError(f"no Magic start-up file {rcfile}")
+    with tempfile.TemporaryDirectory() as folder:
+        flat = os.path.join(folder, "flat.gds")
+        flatten(gds, flat, top_name)
+        script = os.path.join(folder, "extract.tcl")
+        with open(script, "w") as handle:
+            handle.write(MAGIC_SCRIPT.format(gds=flat, top=top_name, netlist="merged.spice"))
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script],
+                             cwd=folder, capture_output=True, text=True, timeout=600)
+        if "EXTRACTION FINISHED" not in run.stdout or run.returncode != 0:
+            raise ExtractError(f"Magic stopped early:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        with open(os.path.join(folder, "merged.spice")) as handle:
+            text = handle.read()
+    netlist = tidy(text, top_name, ports)
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    with open(output, "w") as handle:
+        handle.write(netlist)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: extract.py LAYOUT.gds NETLIST.spice", file=sys.stderr)
+        return 2
+    try:
+        extract(argv[1], "stage1", argv[2], PORTS)
+    except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
