@@ -3,12 +3,14 @@
 # ============================================================================
 
 PYTHON  ?= python3
+KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conversion ac noise stability power
 
-.PHONY: all rtl typical test unit signoff clean
+.PHONY: all rtl layout picture typical carrier test unit signoff clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -21,11 +23,79 @@ build/speedup_counter.vvp: rtl/speedup_counter.sv
 	iverilog -g2012 -o $@ $<
 
 # ----------------------------------------------------------------------------
+# Drawn stage-one core
+# ----------------------------------------------------------------------------
+# The sign-off simulates build/extracted/stage1.spice, Magic's extraction of
+# the core with its parallel fingers merged.
+
+LAYOUT_SOURCES := $(wildcard layout/stage1*.py)
+
+layout: build/gds/stage1.gds build/extracted/stage1.spice
+
+build/gds/stage1.gds: $(LAYOUT_SOURCES)
+	$(KLAYOUT) layout/stage1.py
+
+build/extracted/stage1.spice: build/gds/stage1.gds layout/extract.py
+	$(KLAYOUT) layout/extract.py $< $@
+
+# committed picture of the layout
+picture: build/gds/stage1.gds
+	$(KLAYOUT) layout/picture.py $< doc/stage1_layout.png
+
+# ----------------------------------------------------------------------------
 # Channel at the typical corner
 # ----------------------------------------------------------------------------
 
-typical: rtl
+typical: rtl layout
 	for bench in $(TYPICAL); do signoff sim signoff/isar.toml $$bench --corner tt || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Channel at crossed corners, outside CI
+# ----------------------------------------------------------------------------
+# sweeps/crossed.toml adds the corners to the sign-off configuration. Every
+# crossing runs, each into its own folder, and the target fails at the end
+# if any run did. Settle runs without mismatch at the two crossings where
+# the stage-one and stage-two input pairs have the least source-drain
+# voltage under the carrier.
+
+CROSSED        := ss_cold_hv ss_hot_lv ff_cold_lv ff_hot_lv ss_cold_lv_rclow \
+                  ff_hot_hv_rchigh sf_tt fs_tt
+CROSSED_SETTLE := ff_hot_lv fs_tt
+CROSSED_JOBS   ?= 3
+
+.PHONY: crossed
+
+crossed: rtl layout
+	status=0; \
+	for corner in $(CROSSED); do \
+	    signoff sim sweeps/crossed.toml ac noise stability power --corner $$corner \
+	        --out build/crossed/$$corner -j $(CROSSED_JOBS) || status=1; \
+	done; \
+	for corner in $(CROSSED_SETTLE); do \
+	    signoff sim sweeps/crossed.toml settle --corner $$corner --samples 0 \
+	        --out build/crossed/settle_$$corner -j 1 || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Carrier tolerance, outside CI
+# ----------------------------------------------------------------------------
+# The conversion bench with the carrier at -5, -2, 0 and +1 dBm at the pin
+# (peak volts into 50 ohm), at tt and ss_cold. Each corner's figures are
+# kept in build/carrier/CORNER.log, failures too.
+
+CARRIER_LEVELS := 178m,251m,316m,355m
+CARRIER_JOBS   ?= 4
+
+carrier: rtl layout
+	mkdir -p build/carrier
+	status=0; \
+	for corner in tt ss_cold; do \
+	    signoff sim signoff/isar.toml conversion --corner $$corner --at carrier=$(CARRIER_LEVELS) \
+	        --out build/carrier/$$corner -j $(CARRIER_JOBS) > build/carrier/$$corner.log 2>&1 || status=1; \
+	    cat build/carrier/$$corner.log; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -38,7 +108,7 @@ unit:
 
 # Every configuration runs whole; the open items are printed before the
 # verdict decides the exit status.
-signoff: rtl
+signoff: rtl layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \

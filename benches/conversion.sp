@@ -15,10 +15,15 @@
 .include cells/stage2.spice
 .include cells/channel.spice
 
-.param rx_start  = 2u
-.param tone_on   = 7.125u
+* Receive starts on a clock edge and a whole LO period. The tone starts
+* where the window ends (the counter samples RX_EN on the next clock edge),
+* because a tone present while S1 and S2 open would be frozen as DC.
+.param rx_start  = 0.75u
+.param tone_on   = {rx_start + 5.125u}
 .param carrier   = 178m
-.param tone      = 316.2u
+* -40 dBm keeps every stage linear (45 mV peak at the output) and lifts the
+* tone 20 dB further above the transient's numerical error than -60 dBm
+.param tone      = 3.162m
 
 .include benches/receive.inc
 
@@ -58,7 +63,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp1) v(outn1) v(outp2) v(outn2)
-tran 2n 14u 0 50p
+* With a 50 ps step limit the carrier channel's numerical error in the
+* tone's band was only 29 to 32 dB under the tone at ff_hot, and two runs
+* that differed only in the clock's edges disagreed by 0.12 dB on the gain
+* drop. 25 ps puts it 65 dB under (reltol = 1e-4 did as well, for more CPU
+* time; a limit of one twentieth of the LO period did not).
+tran 2n 10.9u 0 25p
 linearize v(outp1) v(outn1) v(outp2) v(outn2)
 wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2)
 .endc

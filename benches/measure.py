@@ -94,12 +94,13 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(v, t) / (stop - start)
 
 
-def fourier_amplitude(time, value, frequency, start, stop):
-    """Peak amplitude of the component at frequency over [start, stop].
+def _tone_fit(time, value, frequency, start, stop):
+    """Least-squares fit of offset, slope, curvature and the tone.
 
-    An offset, a slope and the tone are fitted together by least squares,
-    so the slow settling drift under the tone does not leak into it. The
-    window should hold a whole number of periods.
+    Returns the tone's peak amplitude, the uniform time grid of the window
+    and the residual on it. The polynomial takes up the slow settling drift
+    under the tone, so it does not leak into the amplitude. The window
+    should hold a whole number of periods.
     """
     t, v = _window(time, value, start, stop)
     # trapezoid weights, so uneven samples count by the time they cover
@@ -108,10 +109,54 @@ def fourier_amplitude(time, value, frequency, start, stop):
     weight[:-1] += np.diff(t) / 2
     phase = 2 * math.pi * frequency * t
     middle = (t - (start + stop) / 2) / (stop - start)
-    basis = np.column_stack([np.ones_like(t), middle, np.cos(phase), np.sin(phase)])
+    basis = np.column_stack([np.ones_like(t), middle, middle ** 2, np.cos(phase), np.sin(phase)])
     root = np.sqrt(weight)
     solution, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
-    return math.hypot(solution[2], solution[3])
+    step = np.median(np.diff(t))
+    grid = np.arange(start, stop, step)
+    residual = np.interp(grid, t, v - basis @ solution)
+    return math.hypot(solution[3], solution[4]), grid, residual
+
+
+def fourier_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of the component at frequency over [start, stop]."""
+    return _tone_fit(time, value, frequency, start, stop)[0]
+
+
+def band_rms(grid, residual, low, high):
+    """Rms of a uniformly sampled record in the band [low, high] Hz.
+
+    A Hann window keeps the slow remainder of the drift out of the band;
+    its power loss is divided out.
+    """
+    count = len(residual)
+    if count < 16:
+        raise MeasureError("too few samples for a spectrum")
+    step = (grid[-1] - grid[0]) / (count - 1)
+    taper = np.hanning(count)
+    spectrum = np.fft.rfft(residual * taper)
+    frequency = np.fft.rfftfreq(count, step)
+    band = (frequency >= low) & (frequency <= high)
+    if not np.any(band):
+        raise MeasureError(f"no spectral line between {low:g} and {high:g} Hz")
+    # one-sided power of each line, with the window's mean square divided out
+    power = 2 * np.abs(spectrum[band]) ** 2 / count ** 2 / np.mean(taper ** 2)
+    return math.sqrt(float(np.sum(power)))
+
+
+def floor_below_tone_db(time, value, frequency, start, stop, low, high):
+    """How far the residual in [low, high] Hz lies under the tone, in dB.
+
+    In a transient the devices make no noise, so what stays in the tone's
+    band after the fit is the simulator's own numerical error.
+    """
+    amplitude, grid, residual = _tone_fit(time, value, frequency, start, stop)
+    floor = band_rms(grid, residual, low, high)
+    if amplitude <= 0:
+        raise MeasureError("no tone at the output")
+    if floor <= 0:
+        raise MeasureError("residual exactly zero, which no simulation gives")
+    return 20 * math.log10(amplitude / math.sqrt(2) / floor)
 
 
 # ----------------------------------------------------------------------------
@@ -201,11 +246,13 @@ def phase_margin(frequency, gain):
 # ----------------------------------------------------------------------------
 
 # Stimulus of the conversion and settle benches (open-circuit source volts)
-TONE_PEAK   = 316.2e-6     # -60 dBm in 50 ohm
+TONE_PEAK   = 3.162e-3     # -40 dBm in 50 ohm
 TONE_IF     = 500e3        # 900.5 MHz against the 900 MHz LO
-RX_START    = 2e-6         # RX_EN and the carrier step
+RX_START    = 0.75e-6      # RX_EN and the carrier step
+TONE_ON     = RX_START + 5.125e-6
 SETTLE_AT   = RX_START + 8e-6
-GAIN_WINDOW = (10e-6, 14e-6)
+GAIN_WINDOW = (TONE_ON + 1e-6, TONE_ON + 5e-6)
+FLOOR_BAND  = (0.3e6, 1e6)
 
 
 def differential(columns, positive, negative):
@@ -237,6 +284,8 @@ def bench_conversion(folder):
         "gain_clear_db": gain_clear,
         "gain_drop_db": abs(gain - gain_clear),
         "settle_mv": settle_mv(time, loaded),
+        "floor_carrier_db": floor_below_tone_db(time, loaded, TONE_IF, *GAIN_WINDOW, *FLOOR_BAND),
+        "floor_clear_db": floor_below_tone_db(time, clear, TONE_IF, *GAIN_WINDOW, *FLOOR_BAND),
     }
 
 
@@ -257,7 +306,50 @@ def bench_ac(folder):
     }
 
 
+# Carrier's DC on each IF node, (2/pi)(178 mV), and how close a bench's
+# operating point must come to it
+CARRIER_DC      = 0.113
+POINT_TOLERANCE = 1e-3
+POINT_CASES     = {"quiet": 0.0, "carrier": CARRIER_DC}
+
+
+def check_points(path):
+    """Operating points that a bench wrote, one a line.
+
+    Each line holds the case, optionally a state, then IFP, IFN, VCM and the
+    quiescent VCM in volts. IFP and IFN must sit at the quiescent VCM plus
+    and minus the case's offset, and VCM at the quiescent VCM, each within
+    the tolerance. Every case must appear.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no operating points")
+    seen = set()
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] not in POINT_CASES or len(fields) not in (5, 6):
+                raise MeasureError(f"{path}:{number}: not an operating point")
+            try:
+                ifp, ifn, vcm, quiet = (float(field) for field in fields[-4:])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            offset = POINT_CASES[fields[0]]
+            targets = {"IFP": (ifp, quiet + offset), "IFN": (ifn, quiet - offset),
+                       "VCM": (vcm, quiet)}
+            for name, (value, target) in targets.items():
+                if not abs(value - target) <= POINT_TOLERANCE:
+                    raise MeasureError(f"{path}:{number}: {' '.join(fields[:-4])} "
+                                       f"{name} at {value:.4f} V, not {target:.4f} V")
+            seen.add(fields[0])
+    missing = sorted(set(POINT_CASES) - seen)
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} point")
+
+
 def bench_noise(folder):
+    check_points(os.path.join(folder, "noise_points.txt"))
     figures = {}
     worst = None
     for case in ("quiet", "carrier"):
@@ -272,15 +364,17 @@ def bench_noise(folder):
     return figures
 
 
-def bench_stability(folder):
-    """Every loop in stability_loops.txt, one pair of runs a loop."""
+def bench_stability(folder, prefix=""):
+    """Every loop in stability_loops.txt whose name starts with prefix."""
+    check_points(os.path.join(folder, "stability_points.txt"))
     listing = os.path.join(folder, "stability_loops.txt")
     if not os.path.isfile(listing):
         raise MeasureError(f"{listing}: no list of loops")
     with open(listing) as handle:
         loops = [line.split()[0] for line in handle if line.strip()]
+    loops = [loop for loop in loops if loop.startswith(prefix)]
     if not loops:
-        raise MeasureError("no loops listed")
+        raise MeasureError(f"no loops{' ' + prefix + '*' if prefix else ''} listed")
     figures = {}
     for loop in loops:
         volts = read_wrdata(os.path.join(folder, f"loop_{loop}_v.txt"))
@@ -313,6 +407,8 @@ BENCHES = {
     "ac": bench_ac,
     "noise": bench_noise,
     "stability": bench_stability,
+    # stage one's own loops, from the same runs of the stability deck
+    "stage1_loop": lambda folder: bench_stability(folder, prefix="s1_"),
 }
 
 

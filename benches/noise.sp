@@ -3,7 +3,9 @@
 * noise.sp : input-referred noise at the quiescent point and under carrier DC
 * ============================================================================
 * The mixer is held with the P switch on, so this is a .noise estimate of
-* the clocked channel, not a periodic noise analysis.
+* the clocked channel, not a periodic noise analysis. The channel is built
+* here from its blocks, as in the channel cell, so that the carrier case can
+* reach RF, IFN and VCM.
 
 .include cells/bias.spice
 .include cells/mixer.spice
@@ -13,7 +15,6 @@
 .include cells/swdrv.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
-.include cells/channel.spice
 
 VDD      vdd 0 {vdd}
 
@@ -27,48 +28,121 @@ RLON     lon_src lon 50
 VSU      speedup_cell 0 0
 RSU      speedup_cell speedup 1k
 
-* RF, 50 ohm, DC-coupled so that the carrier's DC can be set; the source
-* starts open so that the first operating point reads VCM undisturbed
-VRF      rf_src 0 dc 0 ac 1
-RRF      rf_src rf 1e12
+* RF, 50 ohm, DC-coupled so that the carrier's DC can be set. The source
+* starts at VDD/4, where the RF divider sits, because with RF left to the
+* divider alone Newton's method and its fallback both fail at fast corners.
+VRF      rf_src 0 dc {vdd/4} ac 1
+RRF      rf_src rf 50
 
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+XBIAS    ibias ib vcm vdd 0 bias
+XMIX     rf lop lon ifp ifn vcm vdd 0 mixer
+XS1      ifp ifn out1p out1n out1p out1n su ib vdd 0 stage1
+XS2      out1p out1n outp outn outp outn yp yn yp yn yp yn cmfb cmfb su ib vdd 0
++        stage2
+XDRV     speedup su vdd 0 swdrv
 CLP      outp 0 1p
 CLN      outn 0 1p
+
+* wire load estimate, as in the channel cell
+CW1P     out1p 0 20f
+CW1N     out1n 0 20f
+CWSU     su    0 50f
+
+* ----------------------------------------------------------------------------
+* Operating-point pin
+* ----------------------------------------------------------------------------
+* The carrier case sets RF to VCM + 113 mV with the source and holds IFN at
+* VCM - 113 mV with an ideal current source, which is noiseless and open.
+* Its current comes from the node's DC resistance, found with a small step
+* about the quiescent point, because Newton's method often fails at the
+* carrier's point with voltage pins. VCM has no pin: its divider carries
+* none of the carrier's DC, and it is checked with the IF nodes.
+IPIN     0 ifn 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* quiescent: source at VCM, so no DC flows
+* Where Newton's method fails, the fallback transient runs for 3 ms, so that
+* the 0.2 ms IF nodes settle; the default 10 us leaves them anywhere.
+optran 1 1 1 1u 3m 0
+
+* quiescent point, the source at VCM
 op
-let vcm_v = v(xch.vcm)
+let vcm_v = v(vcm)
 print vcm_v
 set vcm_volts = $&vcm_v
 alter vrf dc = $vcm_volts
-alter rrf = 50
 op
-let ifp_quiet_v = v(xch.ifp)
-let ifn_quiet_v = v(xch.ifn)
-print ifp_quiet_v ifn_quiet_v
-noise v(outp,outn) vrf dec 20 1k 10meg
-setplot previous
-wrdata noise_quiet.txt inoise_spectrum
+let ifn_quiet = v(ifn)
+set ifn_volts = $&ifn_quiet
 
-* carrier: its 113 mV of DC at the P side
-let carrier_dc = $vcm_volts + 0.113
-set carrier_volts = $&carrier_dc
-alter vrf dc = $carrier_volts
+* DC resistance of IFN, 1 nA step, and the carrier's source and pin
+alter ipin dc = 1n
 op
-let ifp_carrier_v = v(xch.ifp)
-let ifn_carrier_v = v(xch.ifn)
-print ifp_carrier_v ifn_carrier_v
-noise v(outp,outn) vrf dec 20 1k 10meg
-setplot previous
-wrdata noise_carrier.txt inoise_spectrum
+let ifn_ohms = (v(ifn) - $ifn_volts) / 1n
+let carrier_high = $vcm_volts + 0.113
+let carrier_low = $vcm_volts - 0.113
+let pin_ifn = (carrier_low - $ifn_volts) / ifn_ohms
+set high_volts = $&carrier_high
+set low_volts = $&carrier_low
+set source_volts = $&carrier_high
+set pin_ifn_amps = $&pin_ifn
+set ifn_ohms_value = $&ifn_ohms
+alter vrf dc = $source_volts
+alter ipin dc = $pin_ifn_amps
+
+* one correction for the RF current in the source's 50 ohm and for the
+* bias element's nonlinearity, kept only where the operating point came
+* within 5 mV, so a failed one leaves the estimate
+op
+let rf_error = $high_volts - v(ifp)
+let ifn_error = $low_volts - v(ifn)
+let near = (abs(rf_error) lt 5e-3) * (abs(ifn_error) lt 5e-3)
+if near
+  let source_fixed = $source_volts + rf_error
+  let pin_ifn_fixed = $pin_ifn_amps + ifn_error / $ifn_ohms_value
+  set source_volts = $&source_fixed
+  set pin_ifn_amps = $&pin_ifn_fixed
+end
+alter vrf dc = $vcm_volts
+alter ipin dc = 0
+echo "" > noise_points.txt
+
+foreach case quiet carrier
+  strcmp quiet $case quiet
+  if $quiet <> 0
+    alter vrf dc = $source_volts
+    alter ipin dc = $pin_ifn_amps
+  end
+
+  * operating point, checked by the measurement against its targets
+  op
+  let ifp_v = v(ifp)
+  let ifn_v = v(ifn)
+  let vcm_point_v = v(vcm)
+  echo $case $&ifp_v $&ifn_v $&vcm_point_v $vcm_volts >> noise_points.txt
+  let ifp_{$case}_v = v(ifp)
+  let ifn_{$case}_v = v(ifn)
+  let vcm_{$case}_v = v(vcm)
+  let vsd_a1p_inp_{$case}_v = v(xs1.xa1p.tail) - v(xs1.xa1p.x)
+  let vsd_a1p_inm_{$case}_v = v(xs1.xa1p.tail) - v(xs1.xa1p.d1)
+  let vsd_a1n_inp_{$case}_v = v(xs1.xa1n.tail) - v(xs1.xa1n.x)
+  let vsd_a1n_inm_{$case}_v = v(xs1.xa1n.tail) - v(xs1.xa1n.d1)
+  print ifp_{$case}_v ifn_{$case}_v vcm_{$case}_v
+  print vsd_a1p_inp_{$case}_v vsd_a1p_inm_{$case}_v
+  print vsd_a1n_inp_{$case}_v vsd_a1n_inm_{$case}_v
+
+  noise v(outp,outn) vrf dec 20 1k 10meg
+  setplot previous
+  wrdata noise_{$case}.txt inoise_spectrum
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 * power : whole channel from a supply ramp, counter held in reset
 * ============================================================================
-* power.sp : supply power after power-up
+* power.sp : power-up time and supply power after power-up
 * ============================================================================
 
 .include cells/bias.spice
@@ -13,20 +13,29 @@
 .include cells/stage2.spice
 .include cells/channel.spice
 
+.param lo_frequency = 900meg
+.param lo_start     = 150u
+
 * supply ramp, 1 us
 VDD      vdd 0 pwl(0 0 1u {vdd})
 
-.include benches/lo.inc
+* LO
+* Both switches are held on through the power-up and the 900 MHz LO starts
+* at lo_start. The mixer draws no supply current, and with both switches on
+* the IF nodes follow RF's DC as under the running LO, so the power-up needs
+* no 900 MHz steps; the supply power is read with the LO running.
+VLOP     lop_src 0 pulse({vdd} 0 {lo_start} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
+VLON     lon_src 0 pulse({vdd} 0 {lo_start+0.5/lo_frequency} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
 
 * counter in reset holds SPEEDUP high; it follows the supply like a cell output
 RSU      vdd speedup 1k
 
-* RF source idle, 50 ohm, through a 900 MHz coupling capacitor (18 ohm at
-* the LO) that starts discharged like the real one
+* RF source idle, 50 ohm, through the board's 82 pF coupling capacitor (2.2
+* ohm at 900 MHz), which starts discharged
 RRF      0 rf_cpl 50
-CRF      rf_cpl rf 10p
+CRF      rf_cpl rf 82p
 
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
@@ -37,15 +46,36 @@ CLN      outn 0 1p
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(outp) v(outn) v(xch.vcm) v(xch.ib) v(xch.out1p) v(xch.out1n)
-tran 1n 5u 0 50p uic
-meas tran supply_current avg i(vdd) from=4u to=5u
-meas tran supply_volts avg v(vdd) from=4u to=5u
-let power_mw = -supply_current * supply_volts * 1e3
-print power_mw
-meas tran vcm_v find v(xch.vcm) at=4.9u
-meas tran ib_v find v(xch.ib) at=4.9u
-meas tran out1p_v find v(xch.out1p) at=4.9u
-meas tran outp_v find v(outp) at=4.9u
+save i(vdd) v(vdd) v(outp) v(outn) v(xch.vcm)
+tran 10n 151.2u 0 10n uic
+
+* final values at the end of the power-up, and the same with the LO running
+let output_cm = (v(outp) + v(outn)) / 2
+let supply_power = -v(vdd) * i(vdd)
+meas tran vcm_v avg v(xch.vcm) from=148u to=150u
+meas tran output_cm_v avg output_cm from=148u to=150u
+meas tran vcm_lo_v avg v(xch.vcm) from=150.2u to=151.2u
+meas tran output_cm_lo_v avg output_cm from=150.2u to=151.2u
+
+* power-up time: the last instant at which VCM or the output common mode is
+* more than 1 mV from its final value
+let off_vcm = abs(v(xch.vcm) - vcm_v) gt 1m
+let off_cm = abs(output_cm - output_cm_v) gt 1m
+let off = (off_vcm + off_cm) gt 0
+let before_lo = time lt 150u
+let power_up = vecmax(time * off * before_lo)
+let power_up_us = power_up * 1e6
+let vcm_up_us = vecmax(time * off_vcm * before_lo) * 1e6
+print power_up_us vcm_up_us
+
+* supply power over the last 900 LO periods; a channel still moving 20 us
+* before the LO starts gives no power figure
+meas tran supply_w avg supply_power from=150.2u to=151.2u
+if power_up < 130e-6
+  let power_mw = supply_w * 1e3
+  print power_mw
+else
+  echo "power: not within 1 mV of the final values by 130 us"
+end
 .endc
 .end

@@ -30,5 +30,13 @@ AIN      [clk rst_n rx_en len_high len_low len_high len_low len_low len_low]
 .model   bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 ACOUNT   [d_clk d_rst_n d_rx_en d_len5 d_len4 d_len3 d_len2 d_len1 d_len0] [d_speedup] counter
 .model   counter d_cosim(simulation="ivlng" sim_args=["$ROOT/build/speedup_counter.vvp"])
-AOUT     [d_speedup] [speedup_cell] bridge_out
+AOUT     [d_speedup] [speedup_bridge] bridge_out
 .model   bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+
+* The co-simulated counter gives no output at the operating point, where
+* its bridge sits low with S1 and S2 open and the inputs reach DC only
+* through 12 and 6.7 Mohm. SPEEDUP is held at its reset value until the
+* counter has set it from reset (a few ns), so the operating point is the
+* reset state.
+VHOLD    speedup_hold 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+BSU      speedup_cell 0 v = max(v(speedup_bridge), v(speedup_hold))

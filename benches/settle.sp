@@ -13,7 +13,7 @@
 .include cells/stage2.spice
 .include cells/channel.spice
 
-.param rx_start  = 2u
+.param rx_start  = 0.75u
 .param carrier   = 178m
 
 .include benches/receive.inc
@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 2n 11u 0 50p
+tran 2n 9.8u 0 50p
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc

@@ -5,7 +5,8 @@
 * The channel is built here from its blocks so that each loop pair can be
 * opened at the pins that the blocks bring out. Both halves of a pair are
 * opened together and driven in common or differential mode, because Cg and
-* the servo couple the halves.
+* the servo couple the halves. Every loop is run at the quiescent point and
+* again at the carrier's operating point.
 
 .include cells/bias.spice
 .include cells/mixer.spice
@@ -23,9 +24,11 @@ VLOP     lop_src 0 {vdd}
 VLON     lon_src 0 0
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
-VRF      rf_src 0 0
-RRF      rf_src rf_cpl 50
-CRF      rf_cpl rf 1u
+* RF source, 50 ohm, DC-coupled so that it sets RF's DC. It starts at VDD/4,
+* where the RF divider sits, because with RF left to the divider alone
+* Newton's method and its fallback both fail at the fast corners.
+VRF      rf_src 0 {vdd/4}
+RRF      rf_src rf 50
 
 * speed-up state, switched by resistor values from the control section
 RSUH     vdd speedup_cell 1e12
@@ -37,7 +40,7 @@ RIB      ibias 0 10meg
 
 * channel blocks, as in the channel cell but with every loop open
 XBIAS    ibias ib vcm vdd 0 bias
-XMIX     rf lop lon ifp ifn vcm 0 mixer
+XMIX     rf lop lon ifp ifn vcm vdd 0 mixer
 XDRV     speedup su vdd 0 swdrv
 XS1      ifp ifn s1_ap s1_an s1_bp s1_bn su ib vdd 0 stage1
 XS2      s1_ap s1_an a2_ap a2_an a2_bp a2_bn dc_ap dc_an dc_bp dc_bn
@@ -93,64 +96,150 @@ VISCP    scp_y scp_x dc 0 ac 0
 IISCP    0 scp_y dc 0 ac 0
 VBSCP    scp_y cm_b 0
 
+* ----------------------------------------------------------------------------
+* Operating-point pins
+* ----------------------------------------------------------------------------
+* The carrier case sets RF to VCM + 113 mV with the source, and holds IFN at
+* VCM - 113 mV with an ideal current source, as in the noise bench.
+IPIN     0 ifn 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* fallback transient long enough for the 0.2 ms IF nodes, as in the noise bench
+optran 1 1 1 1u 3m 0
 echo "" > stability_loops.txt
+echo "" > stability_points.txt
+
+* quiescent point, the source at VCM
+op
+let vcm_v = v(vcm)
+set vcm_volts = $&vcm_v
+alter vrf dc = $vcm_volts
+op
+let ifn_quiet = v(ifn)
+set ifn_volts = $&ifn_quiet
+
+* DC resistance of IFN, 1 nA step, and the carrier's source and pin
+alter ipin dc = 1n
+op
+let ifn_ohms = (v(ifn) - $ifn_volts) / 1n
+let carrier_high = $vcm_volts + 0.113
+let carrier_low = $vcm_volts - 0.113
+let pin_ifn = (carrier_low - $ifn_volts) / ifn_ohms
+set high_volts = $&carrier_high
+set low_volts = $&carrier_low
+set source_volts = $&carrier_high
+set pin_ifn_amps = $&pin_ifn
+set ifn_ohms_value = $&ifn_ohms
+alter vrf dc = $source_volts
+alter ipin dc = $pin_ifn_amps
+
+* one correction for the RF current in the source's 50 ohm and for the
+* bias element's nonlinearity, kept only where the operating point came
+* within 5 mV, so a failed one leaves the estimate
+op
+let rf_error = $high_volts - v(ifp)
+let ifn_error = $low_volts - v(ifn)
+let near = (abs(rf_error) lt 5e-3) * (abs(ifn_error) lt 5e-3)
+if near
+  let source_fixed = $source_volts + rf_error
+  let pin_ifn_fixed = $pin_ifn_amps + ifn_error / $ifn_ohms_value
+  set source_volts = $&source_fixed
+  set pin_ifn_amps = $&pin_ifn_fixed
+end
+alter vrf dc = $vcm_volts
+alter ipin dc = 0
+
+save v(ifp) v(ifn) v(vcm) v(s1_ap) v(s1_an) v(dc_ap) v(dc_an)
 save v(s1p_y) v(s1p_x) i(vbs1p) i(vas1p) v(a2p_y) v(a2p_x) i(vba2p) i(vaa2p) v(dcp_y) v(dcp_x) i(vbdcp) i(vadcp) v(svp_y) v(svp_x) i(vbsvp) i(vasvp) v(scp_y) v(scp_x) i(vbscp) i(vascp)
 
 * sc is the servo's single common-mode loop; every other loop is a pair
-foreach state open closed
-  strcmp unequal $state closed
-  if $unequal = 0
-    alter rsuh = 1
-    alter rsul = 1e12
+foreach point quiet carrier
+  strcmp quiet $point quiet
+  set suffix = ""
+  if $quiet <> 0
+    set suffix = "_carrier"
+    alter vrf dc = $source_volts
+    alter ipin dc = $pin_ifn_amps
   end
-  foreach loop s1 a2 dc sv sc
-    strcmp single $loop sc
-    foreach mode cm dm
-      strcmp differential $mode dm
-      if $single = 0
-        if $differential = 0
-          continue
+
+  foreach state open closed
+    strcmp unequal $state closed
+    alter rsuh = 1e12
+    alter rsul = 1
+    if $unequal = 0
+      alter rsuh = 1
+      alter rsul = 1e12
+    end
+
+    * operating point, checked by the measurement against its targets
+    op
+    let ifp_v = v(ifp)
+    let ifn_v = v(ifn)
+    let vcm_point_v = v(vcm)
+    echo $point $state $&ifp_v $&ifn_v $&vcm_point_v $vcm_volts >> stability_points.txt
+    if $quiet <> 0
+      let out1p_{$state}_carrier_v = v(s1_ap)
+      let out1n_{$state}_carrier_v = v(s1_an)
+      let yp_{$state}_carrier_v = v(dc_ap)
+      let yn_{$state}_carrier_v = v(dc_an)
+      print out1p_{$state}_carrier_v out1n_{$state}_carrier_v
+      print yp_{$state}_carrier_v yn_{$state}_carrier_v
+    end
+
+    foreach loop s1 a2 dc sv sc
+      strcmp single $loop sc
+      foreach mode cm dm
+        strcmp differential $mode dm
+        * sc has no differential mode, and ngspice's continue leaves the
+        * outer loops too, so the body is skipped with an if
+        set run = 1
+        if $single = 0
+          if $differential = 0
+            set run = 0
+          end
+        end
+        if $run = 1
+          set name = {$loop}_{$mode}_{$state}{$suffix}
+          set nside = 1
+          if $differential = 0
+            set nside = -1
+          end
+
+          * voltage injection
+          alter @vi{$loop}p[acmag] = 1
+          if $single <> 0
+            alter @vi{$loop}n[acmag] = $nside
+          end
+          ac dec 20 10 1g
+          let fb = v({$loop}p_y)
+          let drv = v({$loop}p_x)
+          wrdata loop_{$name}_v.txt fb drv
+          alter @vi{$loop}p[acmag] = 0
+          if $single <> 0
+            alter @vi{$loop}n[acmag] = 0
+          end
+
+          * current injection
+          alter @ii{$loop}p[acmag] = 1
+          if $single <> 0
+            alter @ii{$loop}n[acmag] = $nside
+          end
+          ac dec 20 10 1g
+          let fb = i(vb{$loop}p)
+          let drv = i(va{$loop}p)
+          wrdata loop_{$name}_i.txt fb drv
+          alter @ii{$loop}p[acmag] = 0
+          if $single <> 0
+            alter @ii{$loop}n[acmag] = 0
+          end
+
+          echo $name >> stability_loops.txt
         end
       end
-      set name = {$loop}_{$mode}_{$state}
-      set nside = 1
-      if $differential = 0
-        set nside = -1
-      end
-
-      * voltage injection
-      alter @vi{$loop}p[acmag] = 1
-      if $single <> 0
-        alter @vi{$loop}n[acmag] = $nside
-      end
-      ac dec 20 10 1g
-      let fb = v({$loop}p_y)
-      let drv = v({$loop}p_x)
-      wrdata loop_{$name}_v.txt fb drv
-      alter @vi{$loop}p[acmag] = 0
-      if $single <> 0
-        alter @vi{$loop}n[acmag] = 0
-      end
-
-      * current injection
-      alter @ii{$loop}p[acmag] = 1
-      if $single <> 0
-        alter @ii{$loop}n[acmag] = $nside
-      end
-      ac dec 20 10 1g
-      let fb = i(vb{$loop}p)
-      let drv = i(va{$loop}p)
-      wrdata loop_{$name}_i.txt fb drv
-      alter @ii{$loop}p[acmag] = 0
-      if $single <> 0
-        alter @ii{$loop}n[acmag] = 0
-      end
-
-      echo $name >> stability_loops.txt
     end
   end
 end

@@ -7,7 +7,7 @@
 * Reference diode
 * ----------------------------------------------------------------------------
 * 10 uA from the bench at 0.5 uA/um
-XMREF  IBIAS  IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=10 l=1 m=2
+XMREF  IBIAS  IBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=10 l=1 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@
 XBIAS    IBIAS IB VCM VDD VSS                       bias
 
 * down-conversion
-XMIX     RF LOP LON IFP IFN VCM VSS                 mixer
+XMIX     RF LOP LON IFP IFN VCM VDD VSS             mixer
 
 * stage one, loops closed at the pins
 XS1      IFP IFN OUT1P OUT1N OUT1P OUT1N SU IB VDD VSS stage1

@@ -1,22 +1,28 @@
 * ============================================================================
 * mixer.spice : single-balanced passive mixer, voltage mode
 * ============================================================================
-.subckt mixer RF LOP LON IFP IFN VCM VSS
+.subckt mixer RF LOP LON IFP IFN VCM VDD VSS
 
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
 * 9 x 5 um: 25 ohm at VCM = VDD/4 with the gate at VDD, 67 fF on the LO pin
-XM1  IFP  LOP  RF  VSS  sky130_fd_pr__nfet_01v8  w=5 l=0.15 m=9
+XM1  IFP  LOP  RF  VSS  sky130_fd_pr__nfet_01v8  w=5 l=0.15 m=9 mult=9
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2  IFN  LON  RF  VSS  sky130_fd_pr__nfet_01v8  w=5 l=0.15 m=9
+XM2  IFN  LON  RF  VSS  sky130_fd_pr__nfet_01v8  w=5 l=0.15 m=9 mult=9
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * RF bias
 * ----------------------------------------------------------------------------
-* 20 kohm, 400 times the source so it costs no gain
-XRB  RF  VCM  VSS  sky130_fd_pr__res_high_po  w=0.35 l=19
+* Four equal 26.7 kohm sections, three above and one below, give VDD/4
+* behind 20 kohm, 400 times the source so it costs no gain. RF has its own
+* divider because a board's coupling capacitor starts discharged and would
+* otherwise hold VCM low for tens of microseconds after power-up.
+XRB1  VDD  RB1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
+XRB2  RB1  RB2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
+XRB3  RB2  RF   VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
+XRB4  RF   VSS  VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
 
 * ----------------------------------------------------------------------------
 * Hold capacitors

@@ -1,32 +1,36 @@
 * ============================================================================
 * opamp.spice : stage-two two-stage Miller op-amp
 * ============================================================================
-* Two-stage Miller OTA: pfet_01v8_lvt input pair, nfet_01v8 mirror load,
-* nfet_01v8 common-source output stage, MIM Miller capacitor with a poly
+* Two-stage Miller OTA: pfet_01v8_lvt input pair, nfet_01v8_lvt mirror load,
+* nfet_01v8_lvt common-source output stage, MIM Miller capacitor with a poly
 * nulling resistor.
 
 .subckt opamp INP INM OUT IB VDD VSS
+
+* Multi-finger devices repeat m as mult, because the kit scales mismatch
+* by 1/sqrt(l w mult) and m leaves mult at 1.
 
 * ----------------------------------------------------------------------------
 * Current sources
 * ----------------------------------------------------------------------------
 * tail 75 uA
-XM0   TAIL IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=15
+XM0   TAIL IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=15  mult=15
 * output 35 uA
-XM7   OUT  IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=7
+XM7   OUT  IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=7   mult=7
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
 * gm 0.55 mS at 37 uA, wide for flicker noise
-XM1   D1   INM  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58 m=8
-XM2   D2   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58 m=8
+XM1   D1   INM  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58 m=8   mult=8
+XM2   D2   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58 m=8   mult=8
 
 * Source resistors cut the mirror's thermal and flicker noise by about 2.5
 * in power. Keep them under 4 kohm, because the drop eats the input pair's
-* drain headroom at ss_cold.
-XM3   D1   D1   S3   VSS sky130_fd_pr__nfet_01v8     w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4
-XM4   D2   D1   S4   VSS sky130_fd_pr__nfet_01v8     w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4
+* drain headroom. The mirror and M6 are lvt for the same headroom, with the
+* input at VCM - 113 mV at ff, 85 C, 1.62 V.
+XM3   D1   D1   S3   VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4   mult=4
+XM4   D2   D1   S4   VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4   mult=4
 * 3.4 kohm
 XRS3  S3   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=2.5
 XRS4  S4   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=2.5
@@ -35,7 +39,7 @@ XRS4  S4   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=2.5
 * Output stage
 * ----------------------------------------------------------------------------
 * gm 0.4 mS into the 25 kohm feedback load
-XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 
 * ----------------------------------------------------------------------------
 * Compensation

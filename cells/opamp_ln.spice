@@ -1,9 +1,9 @@
 * ============================================================================
 * opamp_ln.spice : stage-one low-noise two-stage Miller op-amp
 * ============================================================================
-* Two-stage Miller OTA: lvt PMOS input pair, source-degenerated NMOS mirror
-* load, NMOS common-source output stage, MIM Miller capacitor with a poly
-* nulling resistor.
+* Two-stage Miller OTA: lvt PMOS input pair, source-degenerated lvt NMOS
+* mirror load, lvt NMOS common-source output stage, MIM Miller capacitor
+* with a poly nulling resistor.
 
 .subckt opamp_ln INP INM OUT IB VDD VSS
 
@@ -11,21 +11,21 @@
 XMT   tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=58  $ 290 uA
 
 * input pair
-* Bodies stay at VDD, so the raised threshold keeps the pair saturated with
-* the mirror node at 0.73 to 0.89 V and the inputs down to 0.29 V.
+* Bodies stay at VDD, so the raised threshold lifts the pair's sources.
 XM1   d1   INM  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100 $ gm 2.1 mS, 1500 um2 for flicker
 XM2   x    INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100 $ gm 2.1 mS, 1500 um2 for flicker
 
 * mirror load
-* The 1.3 kohm degeneration cuts the NMOS flicker noise by about five and
-* uses the 0.2 V left under the pair drains.
-XM3   d1   d1   s3   VSS  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
-XM4   x    d1   s4   VSS  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
+* The 1.3 kohm degeneration cuts the NMOS flicker noise by about five. The
+* mirror and M5 are lvt, so the pair's drains sit low enough that the N-side
+* pair stays saturated with its input at VCM - 113 mV at ff, 85 C, 1.62 V.
+XM3   d1   d1   s3   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
+XM4   x    d1   s4   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
 XR3   s3   VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=4.44  $ 1.3 kohm
 XR4   s4   VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=4.44  $ 1.3 kohm
 
 * output stage
-XM5   OUT  x    VSS  VSS  sky130_fd_pr__nfet_01v8     w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4  $ gm 1.6 mS at 100 uA
+XM5   OUT  x    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4  $ gm 1.6 mS at 100 uA
 XM6   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20  $ 100 uA
 
 * compensation

@@ -8,6 +8,9 @@
 
 .subckt servo INP INN YP YN FBP FBN CMO CMC CMREF SU IB VDD VSS
 
+* Multi-finger devices repeat m as mult, because the kit scales mismatch
+* by 1/sqrt(l w mult) and m leaves mult at 1.
+
 * ----------------------------------------------------------------------------
 * Input resistors R2, 12 x 560 kohm each
 * ----------------------------------------------------------------------------
@@ -58,20 +61,20 @@ XC2B   VGB   FBP   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 * Current sources
 * ----------------------------------------------------------------------------
 * tail 60 uA, outputs 30 uA each, common-mode amplifier 10 uA
-XM0   TAIL IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=12
-XM7   YP   IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=6
-XM8   YN   IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=6
-XM11  CTAIL IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=2
+XM0   TAIL IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=12  mult=12
+XM7   YP   IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=6   mult=6
+XM8   YN   IB    VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=6   mult=6
+XM11  CTAIL IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  m=2   mult=2
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
 * gm 0.5 mS at 30 uA
-XM1   D1   VGA   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  m=6
-XM2   D2   VGB   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  m=6
+XM1   D1   VGA   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  m=6   mult=6
+XM2   D2   VGB   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  m=6   mult=6
 * loads set by the common-mode loop, 8 kohm source resistors for noise
-XM3   D1   CMC   S3   VSS sky130_fd_pr__nfet_01v8     w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  m=2
-XM4   D2   CMC   S4   VSS sky130_fd_pr__nfet_01v8     w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  m=2
+XM3   D1   CMC   S3   VSS sky130_fd_pr__nfet_01v8     w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  m=2   mult=2
+XM4   D2   CMC   S4   VSS sky130_fd_pr__nfet_01v8     w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  m=2   mult=2
 XRS3   S3    VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=7.07
 XRS4   S4    VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=7.07
 

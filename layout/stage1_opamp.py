@@ -314,18 +314,18 @@ def draw_opamp(layout):
     label(cell, "met1", "VSS", CENTRE, 0.6)
     label(cell, "met1", "VDD", CENTRE, height - 0.8)
 
-    # mirror M3/M4, common centroid with end dummies
+    # mirror M3/M4, lvt, common centroid with end dummies
     mirror = []
     for k in range(4):
         islands = mirror_islands("ABBA" * 4 if k % 2 == 0 else "BAAB" * 4)
         x0 = snap(CENTRE - row_length(islands, 1.0) / 2)
         mirror.append(Row(cell, x0, diff_y(taps[k]), 1.0, islands,
-                          ["s3", "d1", "x", "s4"], {"d1": ("top", "bottom")}, pmos=False))
+                          ["s3", "d1", "x", "s4"], {"d1": ("top", "bottom")}, pmos=False, lvt=True))
 
-    # output stage M5 beside the second mirror row
+    # output stage M5, lvt, beside the second mirror row
     m5_x0 = 70.5
     m5 = Row(cell, m5_x0, diff_y(taps[1]), 0.5, alternating(4, "VSS", "OUT"),
-             ["OUT", "VSS"], {"g": ("top",)}, pmos=False)
+             ["OUT", "VSS"], {"g": ("top",)}, pmos=False, lvt=True)
     m5.extend("VSS", WIDTH)
     m5.extend("OUT", TRUNK["OUT"] - TRUNK_W / 2)
 

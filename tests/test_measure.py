@@ -72,7 +72,7 @@ def test_complex_columns_join(tmp_path):
 # ----------------------------------------------------------------------------
 
 def tone_record(amplitude, offset=0.0, phase=0.3):
-    time = np.linspace(0, 14e-6, 7001)
+    time = np.linspace(0, 12.8e-6, 6401)
     value = offset + amplitude * np.cos(2 * math.pi * 500e3 * time + phase)
     return time, value
 
@@ -86,7 +86,7 @@ def test_gain_of_known_tone():
 def test_gain_ignores_a_settling_ramp():
     # 20 mV of drift across the window is more than the 8 mV tone
     time, value = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
-    ramp = 20e-3 * (time - 10e-6) / 4e-6
+    ramp = 20e-3 * (time - measure.GAIN_WINDOW[0]) / 4e-6
     assert measure.gain_db(time, value + ramp) == pytest.approx(28.0, abs=0.02)
 
 
@@ -104,7 +104,7 @@ def test_settle_is_a_magnitude_and_ignores_the_tone():
 
 
 def test_window_outside_run_fails():
-    time = np.arange(0, 9e-6, 2e-9)
+    time = np.arange(0, measure.SETTLE_AT, 2e-9)
     with pytest.raises(measure.MeasureError):
         measure.settle_mv(time, np.zeros_like(time))
 
@@ -119,6 +119,43 @@ def test_conversion_drop_in_both_orders(tmp_path):
                       [time, first, zero, second, zero])
         figures = measure.bench_conversion(str(tmp_path))
         assert figures["gain_drop_db"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_floor_of_a_known_interferer():
+    # a line 20 dB under the tone, at 750 kHz inside the band, on a ramp
+    time, value = tone_record(10e-3)
+    interferer = 1e-3 * np.sin(2 * math.pi * 750e3 * time)
+    ramp = 5e-3 * (time - measure.GAIN_WINDOW[0]) / 4e-6
+    floor = measure.floor_below_tone_db(time, value + interferer + ramp, measure.TONE_IF,
+                                        *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
+    assert floor == pytest.approx(20.0, abs=1.0)
+
+
+def test_floor_drops_6db_for_a_doubled_interferer():
+    time, value = tone_record(10e-3)
+    floors = []
+    for level in (1e-3, 2e-3):
+        record = value + level * np.sin(2 * math.pi * 750e3 * time)
+        floors.append(measure.floor_below_tone_db(time, record, measure.TONE_IF,
+                                                  *measure.GAIN_WINDOW, *measure.FLOOR_BAND))
+    assert floors[0] - floors[1] == pytest.approx(6.02, abs=0.1)
+
+
+def test_floor_ignores_lines_outside_the_band():
+    time, value = tone_record(10e-3)
+    near = 1e-3 * np.sin(2 * math.pi * 750e3 * time)
+    far = 10e-3 * np.sin(2 * math.pi * 5e6 * time)
+    floors = [measure.floor_below_tone_db(time, record, measure.TONE_IF,
+                                          *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
+              for record in (value + near, value + near + far)]
+    assert floors[1] == pytest.approx(floors[0], abs=0.5)
+
+
+def test_floor_without_a_tone_fails():
+    time, value = tone_record(10e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.floor_below_tone_db(time, value * 0, measure.TONE_IF,
+                                    *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
 
 
 # ----------------------------------------------------------------------------
@@ -213,6 +250,8 @@ def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
     loops = {"fast": 1000 / ((1 + s / 1e3) * (1 + s / 1e6)),
              "slow": 1000 / ((1 + s / 1e3) * (1 + s / 4e6))}
     for order in (["fast", "slow"], ["slow", "fast"]):
+        shutil.copy(os.path.join(CASES, "points_stability.txt"),
+                    tmp_path / "stability_points.txt")
         (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
         for name, gain in loops.items():
             # voltage injection with an ideal driver gives T directly
@@ -225,7 +264,89 @@ def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
         assert figures["pm_fast_deg"] < figures["pm_slow_deg"]
 
 
+def test_stage_one_bench_reads_only_stage_one_loops(tmp_path):
+    # a worse stage-two loop must not set stage one's figure, in either order
+    frequency = np.logspace(0, 9, 901)
+    s = 1j * frequency
+    loops = {"s1_cm_open": 1000 / ((1 + s / 1e3) * (1 + s / 4e6)),
+             "a2_cm_open": 1000 / ((1 + s / 1e3) * (1 + s / 1e6))}
+    shutil.copy(os.path.join(CASES, "points_stability.txt"), tmp_path / "stability_points.txt")
+    for order in (list(loops), list(reversed(loops))):
+        (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
+        for name, gain in loops.items():
+            write_columns(str(tmp_path / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
+                          [frequency, np.ones_like(gain), -gain])
+            write_columns(str(tmp_path / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
+                          [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        whole = measure.BENCHES["stability"](str(tmp_path))
+        own = measure.BENCHES["stage1_loop"](str(tmp_path))
+        assert whole["pm_min_deg"] == pytest.approx(whole["pm_a2_cm_open_deg"])
+        assert own["pm_min_deg"] == pytest.approx(whole["pm_s1_cm_open_deg"])
+        assert "pm_a2_cm_open_deg" not in own
+
+
+def test_stage_one_bench_without_stage_one_loops_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "points_stability.txt"), tmp_path / "stability_points.txt")
+    (tmp_path / "stability_loops.txt").write_text("a2_cm_open\n")
+    with pytest.raises(measure.MeasureError):
+        measure.BENCHES["stage1_loop"](str(tmp_path))
+
+
+def test_carrier_loop_counts_in_both_orders(tmp_path):
+    # the same loop at the carrier's point has the smaller margin
+    frequency = np.logspace(0, 9, 901)
+    s = 1j * frequency
+    loops = {"a2_cm_closed": 1000 / ((1 + s / 1e3) * (1 + s / 4e6)),
+             "a2_cm_closed_carrier": 1000 / ((1 + s / 1e3) * (1 + s / 1e6))}
+    shutil.copy(os.path.join(CASES, "points_stability.txt"), tmp_path / "stability_points.txt")
+    for order in (list(loops), list(reversed(loops))):
+        (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
+        for name, gain in loops.items():
+            write_columns(str(tmp_path / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
+                          [frequency, np.ones_like(gain), -gain])
+            write_columns(str(tmp_path / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
+                          [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        figures = measure.bench_stability(str(tmp_path))
+        assert figures["pm_min_deg"] == pytest.approx(51.8, abs=0.3)
+        assert figures["pm_min_deg"] == figures["pm_a2_cm_closed_carrier_deg"]
+
+
+def test_stability_fails_without_points(tmp_path):
+    (tmp_path / "stability_loops.txt").write_text("s1_cm_open\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Operating points of the carrier case
+# ----------------------------------------------------------------------------
+
+def test_points_at_the_carrier_pass():
+    measure.check_points(os.path.join(CASES, "points_noise.txt"))
+    measure.check_points(os.path.join(CASES, "points_stability.txt"))
+
+
+@pytest.mark.parametrize("case", ["points_lifted_vcm.txt", "points_swapped.txt",
+                                  "points_garbled.txt", "points_quiet_only.txt",
+                                  "no_such_points.txt"])
+def test_points_off_the_carrier_fail(case):
+    with pytest.raises(measure.MeasureError):
+        measure.check_points(os.path.join(CASES, case))
+
+
+def test_points_tolerance_is_one_millivolt(tmp_path):
+    path = tmp_path / "points.txt"
+    for error, passes in ((0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)):
+        path.write_text(f"quiet 0.45 0.45 0.45 0.45\ncarrier 0.563 {0.337 + error:.6f} 0.45 0.45\n")
+        if passes:
+            measure.check_points(str(path))
+        else:
+            with pytest.raises(measure.MeasureError):
+                measure.check_points(str(path))
+
+
 def test_noise_takes_the_larger_case_in_both_orders(tmp_path):
+    shutil.copy(os.path.join(CASES, "points_noise.txt"), tmp_path / "noise_points.txt")
     frequency = np.logspace(3, 7, 81)
     for quiet, carrier in ((8e-9, 9e-9), (9e-9, 8e-9)):
         write_columns(str(tmp_path / "noise_quiet.txt"), ["frequency", "inoise_spectrum"],
