@@ -81,21 +81,17 @@ crossed: rtl layout
 # Carrier tolerance, outside CI
 # ----------------------------------------------------------------------------
 # The conversion bench with the carrier at -5, -2, 0 and +1 dBm at the pin
-# (peak volts into 50 ohm), at tt and ss_cold. Each corner's figures are
-# kept in build/carrier/CORNER.log, failures too.
+# (peak volts into 50 ohm), at tt and ss_cold. The figures are kept in
+# build/carrier/carrier.log, failures too.
 
 CARRIER_LEVELS := 178m,251m,316m,355m
-CARRIER_JOBS   ?= 4
+CARRIER_JOBS   ?= 8
 
 carrier: rtl layout
 	mkdir -p build/carrier
-	status=0; \
-	for corner in tt ss_cold; do \
-	    signoff sim signoff/isar.toml conversion --corner $$corner --at carrier=$(CARRIER_LEVELS) \
-	        --out build/carrier/$$corner -j $(CARRIER_JOBS) > build/carrier/$$corner.log 2>&1 || status=1; \
-	    cat build/carrier/$$corner.log; \
-	done; \
-	exit $$status
+	signoff sim signoff/isar.toml conversion --corner tt,ss_cold --at carrier=$(CARRIER_LEVELS) \
+	    --out build/carrier/runs -j $(CARRIER_JOBS) > build/carrier/carrier.log 2>&1; \
+	status=$$?; cat build/carrier/carrier.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

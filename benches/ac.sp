@@ -41,6 +41,11 @@ CLN      outn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Newton's method fails at some crossed corners (ff, 85 C, 1.98 V with high
+* passives; fs), and ngspice's default fallback transient is too short to
+* settle the IF nodes, so it gets one of 3 ms, as in the noise bench
+optran 1 1 1 1u 3m 0
 op
 let ifp_v  = v(xch.ifp)
 let ifn_v  = v(xch.ifn)

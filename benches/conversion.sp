@@ -21,8 +21,9 @@
 .param rx_start  = 0.75u
 .param tone_on   = {rx_start + 5.125u}
 .param carrier   = 178m
-* -40 dBm keeps every stage linear (45 mV peak at the output) and lifts the
-* tone 20 dB further above the transient's numerical error than -60 dBm
+* -40 dBm keeps every stage linear (about 90 mV peak differential at the
+* output) and lifts the tone 20 dB further above the transient's numerical
+* error than -60 dBm
 .param tone      = 3.162m
 
 .include benches/receive.inc

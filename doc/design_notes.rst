@@ -102,11 +102,120 @@ repository. The channel-level figures come from the benches in benches/.
        limit. A one-channel, 1 us run took 13 s against 28 s, with the IF
        DC within 0.3 % of a 10 ps pulse run (speed runs at tt).
 
+   * - Carrier channel's numerical error in the tone's band only 29 to
+       33 dB under the tone at ff_hot; two conversion runs that differed
+       only in the bench clock's edges disagreed by 0.12 dB on the gain
+       drop (50 ps step limit, -40 dBm tone)
+     - Each counter event moves the transient's step pattern against the
+       LO, and the carrier's 900 MHz ripple on the IF nodes turns the
+       truncation error into low-frequency noise.
+     - 25 ps step limit: 68 to 71 dB, and the pair agrees within 0.001 dB.
+       A step limit of one twentieth or one twenty-fourth of the LO period
+       left 28 to 33 dB, reltol = 1e-4 gave 57 to 63 dB at twice the CPU
+       time, and Gear integration moved the gain by 0.19 dB (scratch runs
+       at ff_hot and tt on the schematic core).
+   * - Conversion gain read 0.1 to 0.5 dB apart between runs with a -60 dBm
+       tone
+     - The tone stood only 10 to 20 dB above the numerical error.
+     - The tone is -40 dBm (3.16 mV peak), which still reads the gain of a
+       -50 dBm tone within 0.02 dB at tt.
+   * - The channel's operating point was found with S1 and S2 open, and 2
+       of 16 mismatch samples needed ngspice's transient fallback
+     - The co-simulated counter gives no output at the operating point, so
+       its bridge sits low.
+     - receive.inc holds SPEEDUP at its reset value for the first 20 ns
+       (the larger of the bridge and a bench source), so the operating
+       point is the reset state. No sample of the sign-off run printed
+       "Transient op".
+   * - A deck with the counter stopped after its first analysis ("This VVP
+       simulation has already run and can not be reused")
+     - An op before the tran runs the co-simulation once already.
+     - One analysis in every deck that holds the counter.
+   * - Noise bench's carrier case read IFP 0.563 V and IFN 0.521 V at tt
+     - Driving RF at VCM + 113 mV pushed 5.6 uA through Rb into the VCM
+       divider, which rose 71 mV.
+     - RF has its own divider, and a noiseless current source holds IFN at
+       VCM - 113 mV; the bench prints both IF voltages, VCM and the pairs'
+       source-drain voltages and fails when a point is 1 mV off.
+   * - Newton's method failed at the carrier's operating point with
+       voltage sources behind inductors at the IF nodes
+     - A stiff DC loop through the held-on switch.
+     - Current sources sized from each node's measured DC resistance, with
+       one correction step.
+   * - ngspice's ``continue`` in a four-deep ``foreach`` left the outer
+       loops too, and the stability bench ran half of its loops
+     - ngspice's control language.
+     - The loop body is skipped with an ``if``.
+   * - VCM stayed 50 mV low for tens of microseconds after power-up with a
+       board's 82 pF coupling capacitor
+     - Rb joined RF to VCM, and the discharged capacitor held RF low.
+     - Rb returns to a divider of its own (four 26.7 kohm sections, VDD/4
+       behind 20 kohm), which costs 30 uW and 0.03 nV/rtHz.
+   * - Crossed corners: noise 58 and 74 nV/rtHz under the carrier and
+       settling 57 and 67 mV at ff, 85 C, 1.62 V and at fs
+     - The N-side input pairs of opamp_ln and opamp, with their input at
+       VCM - 113 mV, came within 73 to 141 mV of leaving saturation,
+       because the NMOS mirror and output devices set their drains.
+     - The mirror and output NMOS of both op-amps are nfet_01v8_lvt. The
+       A1N pair keeps 203 mV at ff, 85 C, 1.62 V, and every crossing meets
+       every row (section 7). Halving the mirror degeneration instead left
+       16 to 18 nV/rtHz there and raised ff_hot's noise to 11.7.
+   * - The ac bench read 11.8 and 3.0 dB of flatness at two crossings
+     - Newton's method failed there, and the default fallback transient
+       was too short to settle the IF nodes.
+     - A 3 ms fallback transient (``optran``), as in the noise bench.
+   * - Network LVS found 51 resistors where 4 chains were drawn
+     - The mirrored side's metal joins ran from strip a to strip b with
+       a > b, so they missed the strips.
+     - The ends of every join are sorted.
+   * - KLayout and Magic DRC: licon.1 to .3 where the device tap strips met
+       the rail's tap row, poly.8 at S1's uncontacted gate end, and 1320
+       markers of licon.9 with psdm.5a in the op-amp
+     - Overlapping tap strips, a 0.11 um poly end cap, and poly contacts
+       0.23 um from p-taps (the rule is 0.235 um and counts taps).
+     - Device taps start at the rail's top edge, a 0.13 um end cap, and a
+       0.7 um gap from tap strip to diffusion.
+   * - Overlapping via1 arrays at a resistor head merged into cuts longer
+       than 0.15 um
+     - Two arrays drawn over one another.
+     - One array where head and bus overlap.
+   * - Cf read 4.99 pF with 17.50 um units
+     - The kit's MIM model narrows each side by 0.025 um.
+     - 17.52 um units (5.004 pF for eight).
+   * - Magic extracted 35 fF of met4 to met3 wiring over each MIM unit
+       with a full met4 plate
+     - Magic counts met4 over capm as wiring, though capm shields it.
+     - Two met4 bars contact each unit's top plate. opamp_ln's 10 pF
+       Miller capacitor keeps its full plate, so its extraction carries
+       422 fF (4 %) more than the device, which errs towards more margin.
+   * - Stage-one LVS: a device of each op-amp reached the rest of VSS only
+       through the substrate
+     - The op-amps' VSS rails joined the network's capacitor tap ring,
+       which reaches the network's VSS rail only through the substrate.
+     - Metal bars outside the network join both to the VSS rail.
+   * - Magic met1.3a at the VSS strap of each op-amp
+     - A notch where the strap met the op-amp's side stripe.
+     - The strap overlaps the whole stripe width.
+   * - Extracted resistors made no noise in .noise
+     - Magic names each drawable res_high_po width as its own model
+       (res_high_po_0p35 and so on), and those voltage-dependent models are
+       noiseless in ngspice.
+     - layout/extract.py writes the generic res_high_po at the drawn width,
+       as the schematic has it (within 0.3 % in resistance).
+   * - Extracted conversion run took 1.6 times the schematic's CPU time
+     - The 28 shorted dummy MIM units of each core and the 96 R1 strips,
+       each an instance of the kit's model with an inner node.
+     - Shorted dummies are left out (they carry no current) and R1 is
+       simulated four strips to a section, twelve per side as in the
+       schematic: 1.11 times (section 2).
+
 2. Simulation time
 ==================
 
-The 900 MHz transients dominate the CI time. The table gives the CPU time
-that was measured for each, on the machine that runs CI (8 cores).
+The 900 MHz transients set the CI time. The table gives the CPU time of
+each bench on the machine that runs CI (8 cores). The conversion and settle
+figures come from single runs timed with ``/usr/bin/time`` next to the
+sign-off run, the short benches from single runs at tt.
 
 .. list-table::
    :header-rows: 1
@@ -115,81 +224,285 @@ that was measured for each, on the machine that runs CI (8 cores).
    * - run
      - CPU time
      - note
-   * - conversion at tt, two channels of 14 us (28 us simulated), 50 ps
-       step limit
-     - 727 s (812 s wall in the whole run)
-     - 0.43 CPU minutes per simulated microsecond, over the 0.3 budget of
-       the plan; with a 100 ps limit it was 508 s (0.30) but left 1.6 mV rms
-       of numerical noise on the output
-   * - one settle sample at tt, 11 us
-     - 250 to 312 s
-     - wall time of each of 16 samples run in parallel on 8 cores (whole
-       sign-off run); 0.38 to 0.47 minutes per simulated microsecond
-   * - whole ``signoff run signoff/isar.toml``
-     - 6613 s (1092 s wall)
-     - every bench at three corners and 16 mismatch samples, 8 parallel
-       ngspice runs
+   * - conversion at tt, two channels, 10.9 us, 25 ps step limit,
+       extracted core
+     - 1401 to 1409 s
+     - tt and ff_hot; 2.1 CPU minutes per simulated microsecond of the
+       two-channel bench
+   * - the same bench at 12.8 us, extracted core against schematic core
+     - 1582 s against 1422 s
+     - 1.11 times, under the 1.3 allowed (both at tt, run side by side)
+   * - one settle sample at tt, 9.8 us, 50 ps step limit
+     - about 300 s
+     - 340 to 480 s wall for each of 16 samples in the sign-off run, with
+       more runs than cores
+   * - ac, noise, stability, power at tt
+     - 14, 17, 76 and 70 s
+     - stability runs every loop at two operating points
+   * - stage1_loop and the planted faults
+     - about 250 s
+     - wall time in the sign-off run: stage1_loop at three corners, the
+       Miller capacitor fault's stability at three corners, the layout
+       fault's layout, extraction and LVS
    * - ``.ci/run`` on a clean clone with an empty HOME
-     - 5930 s (929 s wall)
-     - unit tests, counter build and the whole sign-off run; verdict
-       SIGNOFF OPEN, exit 0
+     - 9310 s (1971 s wall)
+     - unit tests, layout, extraction and both sign-off runs; verdicts
+       SIGNOFF OPEN (isar, pending rows only) and SIGNOFF PASS (stage1).
+       Two scratch conversion runs and the crossed settle runs shared the
+       8 cores with it, so its wall time reads high.
 
-3. Open observations
-====================
+On a 2-core machine the same CPU time takes about 78 minutes, inside CI's
+120.
 
-Three items were seen in the runs above and are not yet resolved.
-
-* In 2 of the 16 settle samples (samples 12 and 15) the operating point
-  converged only through ngspice's transient fallback, after gmin and source
-  stepping failed. At the operating point the counter's output bridge is
-  low, so S1 and S2 are open and the stage-one and servo inputs reach DC
-  only through 12 and 6.7 Mohm. Sample 12 with SPEEDUP held high by a
-  source instead of the counter converged by dynamic gmin stepping, and with
-  it held low it needed true gmin stepping (scratch runs of that sample's
-  deck at tt). The transient starts with the counter in reset, so the
-  speed-up switches settle every node before the carrier step at 2 us. The
-  two samples read 8.6 and 2.3 mV, inside the spread of the other samples
-  (2.3 to 10.6 mV).
-* The noise bench sets the carrier's DC at the P side by driving RF, which
-  the held-on switch joins to IFP, at VCM + 113 mV. The 5.6 uA that then
-  flows through Rb pulls the VCM divider up by about 70 mV at tt, so the
-  carrier case reads IFP 0.563 V and IFN 0.521 V instead of 0.563 V and
-  0.337 V. Both stage-one inputs then sit higher than in operation, which
-  takes headroom from the PMOS input pairs, so the case errs on the
-  pessimistic side. It reads 8.96 nV/rtHz at tt against 8.88 at the
-  quiescent point (whole sign-off run).
-* The servo's CMREF filter (2 x 2 Mohm and 10 pF) and the IB line make the
-  channel take more than 10 us to reach its operating point after a supply
-  ramp. The power bench reads the supply current between 4 and 5 us, when
-  the bias currents have settled, but stage two's output common mode is
-  still moving then.
-
-4. Loop measurement
+3. Loop measurement
 ===================
 
 Every loop is opened at the pins that the blocks bring out, with a voltage
 and a current injection (the double-injection method), and both halves of a
 pair are driven together in common or differential mode. The margin at each
-unity-gain crossing is the angle between T and -1. Two loops turn once
-counter-clockwise around -1 (printed as ``turns_sc_cm_open`` and
-``turns_sv_dm_closed``). Their opened circuits are unstable on their own:
+unity-gain crossing is the angle between T and -1. Every loop runs at the
+quiescent point and at the carrier's operating point (names ending in
+``_carrier``). Two loops turn once counter-clockwise around -1 at both
+points (printed as ``turns_sc_cm_open`` and ``turns_sv_dm_closed``). Their opened circuits are unstable on their own:
 with the common-mode feedback cut and S2 open, the servo's common mode has a
 right-half-plane pole, and with the servo's C2 return cut and S2 closed, the
 open servo sits inside the DC-cancellation loop. A single counter-clockwise
 turn is then the stable case. The closed loops settle without ringing in the
 conversion and settle transients at every corner. The common-mode halves of
 the DC-cancellation and servo loops never reach a loop gain of one (about
--17 dB at most) and print their peak gain instead of a margin.
+-16 dB at most in the sign-off run of section 2) and print their peak gain
+instead of a margin.
 
-5. Settling budget with distributed R1
+4. Settling budget with distributed R1
 ======================================
 
-R1 and R2 are simulated as 12 series sections of res_high_po, each with
-its own substrate capacitance at its ends, so the charging of the poly body
-is part of every transient. With the kit's substrate capacitance (about
-0.5 pF for each 12 Mohm R1) the slowest internal time constant of R1 is
-about 0.6 us, well inside the 5 us window. The settling row reads 1.4, 2.9
-and 2.2 mV at tt, ss_cold and ff_hot (whole sign-off run), which covers
-the carrier step's residue, the body's charging, the switch charge and the
-systematic offsets together. The coupling between the interleaved R1 of the
-two sides is not in the kit's model and waits for the extracted core.
+R1 and R2 are simulated as series sections of res_high_po, each with its
+own body capacitance at its ends, so the charging of the poly body is part
+of every transient. The kit gives each res_high_po section of 0.35 um by
+1004 um about 139 fF of body capacitance (area and sidewall), 1.67 pF for
+the 12 Mohm of one R1, which puts R1's slowest internal mode near 2.6 us at
+ss_cold, inside the 5 us window. The drawn R1 is 48 strips of 250 um for
+each side, simulated four strips to a section. The settling row reads 0.89,
+0.46 and 0.95 mV at tt, ss_cold and ff_hot and 3.8 mV in the worst of the
+16 mismatch samples (sign-off run of section 2), which covers the carrier
+step's residue, the body's charging, the switch charge, the SU coupling of
+the drawn core and the offsets together.
+
+5. Numerical floor of the transients
+====================================
+
+Devices make no noise in a transient, so whatever the conversion bench
+finds in the tone's band (0.3 to 1 MHz) after a fit of offset, slope,
+curvature and the tone is numerical. The bench prints that floor as
+floor_carrier_db and floor_clear_db, in dB under the tone. Two runs that
+differ only in the bench clock's edges (200 ps and 150 ps) were compared on
+the extracted core. Run a is the sign-off run of section 2 and run b a
+scratch copy of the bench with the other edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - gain a (dB)
+     - gain b (dB)
+     - drop a (dB)
+     - drop b (dB)
+     - floor a, carrier (dB)
+     - floor b, carrier (dB)
+   * - tt
+     - 28.830
+     - 28.830
+     - 0.0066
+     - 0.0066
+     - 71.7
+     - 71.7
+   * - ff_hot
+     - 28.721
+     - 28.721
+     - 0.0010
+     - 0.0010
+     - 79.8
+     - 80.0
+
+The two runs agree within 0.001 dB on both figures, against the 0.1 dB
+asked. With a 50 ps step limit the same comparison gave 0.12 dB apart at
+ff_hot, and the gain drops of 0.18 to 0.33 dB read in earlier runs were
+numerical. The settle bench keeps the 50 ps limit to stay inside the CPU
+budget. Its figure moved by up to 2.7 mV between two such runs at tt on the
+schematic core (0.24 and 2.96 mV), which is small against the 20 mV limit
+and is carried as margin.
+
+6. Operating point in the reset state
+=====================================
+
+Every transient bench that holds the counter starts from the operating
+point with SPEEDUP asserted, as reset gives it, so S1 and S2 are closed and
+every high-impedance node has a DC path. This was shown by the 16 settle
+samples and the three conversion runs of the sign-off run of section 2:
+none of their logs contains "Transient op", which ngspice prints when it
+falls back to a transient for the operating point.
+
+7. Crossed corners
+==================
+
+``make crossed`` runs ac, noise, stability and power at eight crossings
+that the locked corners do not cover, and settle (without mismatch) at the
+two crossings where the N-side input pairs have the least source-drain
+voltage under the carrier. The table comes from one run of ``make crossed``
+on the extracted core with the lvt NMOS loads, 2026-12-20. Noise is given
+at the quiescent point and under the carrier, and the A1N column is the
+smaller source-drain voltage of A1N's input pair under the carrier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 16 10 10 10 10 12
+
+   * - crossing
+     - flatness (dB)
+     - noise (nV/rtHz)
+     - A1N (mV)
+     - margin (deg)
+     - power (mW)
+     - power-up (us)
+     - settling (mV)
+   * - ss, -40 C, 1.98 V, passives high
+     - 0.50
+     - 6.74 / 6.72
+     - 483
+     - 78.5
+     - 2.30
+     - 91.8
+     -
+   * - ss, 85 C, 1.62 V, passives high
+     - 0.73
+     - 9.63 / 9.53
+     - 242
+     - 70.4
+     - 1.87
+     - 97.4
+     -
+   * - ff, -40 C, 1.62 V, passives low
+     - 0.33
+     - 7.22 / 7.18
+     - 312
+     - 64.7
+     - 1.87
+     - 57.5
+     -
+   * - ff, 85 C, 1.62 V, passives low
+     - 0.42
+     - 10.18 / 10.16
+     - 203
+     - 55.9
+     - 1.89
+     - 65.5
+     - 2.29
+   * - ss, -40 C, 1.62 V, passives low
+     - 0.33
+     - 7.12 / 7.11
+     - 415
+     - 61.6
+     - 1.86
+     - 53.3
+     -
+   * - ff, 85 C, 1.98 V, passives high
+     - 0.72
+     - 9.64 / 9.53
+     - 264
+     - 72.7
+     - 2.33
+     - 108.4
+     -
+   * - sf, 27 C, 1.8 V
+     - 0.50
+     - 8.42 / 8.40
+     - 486
+     - 69.1
+     - 2.09
+     - 76.0
+     -
+   * - fs, 27 C, 1.8 V
+     - 0.50
+     - 8.66 / 8.73
+     - 186
+     - 65.7
+     - 2.11
+     - 82.0
+     - 1.81
+
+Every crossing meets every row. The first run of the crossings, on the
+schematic core before the NMOS loads became lvt, missed three of them
+(section 1): 58.0 and 74.5 nV/rtHz under the carrier and 57.5 and 67.3 mV
+of settling at ff, 85 C, 1.62 V and at fs, and 54.3 degrees at ff, 85 C,
+1.62 V. The smallest margin, 55.9 degrees, is stage two's common-mode loop
+under the carrier at ff, 85 C, 1.62 V.
+
+8. Open observations
+====================
+
+* Power-up takes 76 us at tt and up to 108 us at the crossings (power
+  bench, time until VCM and the output common mode are within 1 mV of
+  their final values). VCM alone settles in 3.8 us. The rest is stage
+  two's common-mode reference filter (2 x 2 Mohm and 10 pF), whose lag
+  reaches the output common mode four times over. The counter's reset
+  window is far shorter, so a receive phase that starts within about
+  80 us of power-up sees an output common mode that is still moving.
+* opamp_ln's 10 pF Miller capacitor keeps a full met4 plate, so its
+  extraction carries 4 % more capacitance than the device (section 1).
+* The frozen-tone case (tone on while the switches open) was not
+  simulated.
+
+9. Carrier tolerance
+====================
+
+``make carrier`` steps the carrier above the specification's -5 dBm, in the
+level convention of the README (peak volts at the pin into 50 ohm). The
+table comes from one run of ``make carrier`` on the extracted core,
+2026-12-20. The gain drop is judged against the specification's 1 dB,
+which applies at -5 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - carrier
+     - gain at tt (dB)
+     - drop at tt (dB)
+     - settling at tt (mV)
+     - gain at ss_cold (dB)
+     - drop at ss_cold (dB)
+     - settling at ss_cold (mV)
+   * - -5 dBm, 178 mV
+     - 28.83
+     - 0.007
+     - 0.89
+     - 29.02
+     - 0.038
+     - 0.46
+   * - -2 dBm, 251 mV
+     - 28.82
+     - 0.001
+     - 1.63
+     - 28.83
+     - 0.23
+     - 0.79
+   * - 0 dBm, 316 mV
+     - 28.79
+     - 0.031
+     - 2.20
+     - 28.27
+     - 0.79
+     - 1.11
+   * - +1 dBm, 355 mV
+     - 28.75
+     - 0.071
+     - 2.58
+     - 27.63
+     - 1.42
+     - 1.28
+
+The channel keeps its gain within 1 dB up to 0 dBm at every tested corner.
+At +1 dBm and ss_cold the gain drops 1.42 dB, because the N-side input
+pairs, with their inputs 226 mV under VCM at 1.62 V and -40 C, lose gm. The
+settling stays under 3 mV at every level.

@@ -244,21 +244,31 @@ def test_probe_reads_return_ratio(tmp_path):
     assert np.max(np.abs(gain / expected - 1)) < 1e-4
 
 
-def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
+def two_pole_loops(fast, slow):
+    """Two loops of DC gain 1000 with a pole at 1 kHz; fast has its second
+    pole at 1 MHz (about 52 degrees), slow at 4 MHz."""
     frequency = np.logspace(0, 9, 901)
     s = 1j * frequency
-    loops = {"fast": 1000 / ((1 + s / 1e3) * (1 + s / 1e6)),
-             "slow": 1000 / ((1 + s / 1e3) * (1 + s / 4e6))}
+    return frequency, {fast: 1000 / ((1 + s / 1e3) * (1 + s / 1e6)),
+                       slow: 1000 / ((1 + s / 1e3) * (1 + s / 4e6))}
+
+
+def write_loops(folder, frequency, loops, order):
+    """The stability deck's files for the given loops, listed in order."""
+    shutil.copy(os.path.join(CASES, "points_stability.txt"), folder / "stability_points.txt")
+    (folder / "stability_loops.txt").write_text("\n".join(order) + "\n")
+    for name, gain in loops.items():
+        # voltage injection with an ideal driver gives T directly
+        write_columns(str(folder / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
+                      [frequency, np.ones_like(gain), -gain])
+        write_columns(str(folder / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
+                      [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+
+
+def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
+    frequency, loops = two_pole_loops("fast", "slow")
     for order in (["fast", "slow"], ["slow", "fast"]):
-        shutil.copy(os.path.join(CASES, "points_stability.txt"),
-                    tmp_path / "stability_points.txt")
-        (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
-        for name, gain in loops.items():
-            # voltage injection with an ideal driver gives T directly
-            write_columns(str(tmp_path / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
-                          [frequency, np.ones_like(gain), -gain])
-            write_columns(str(tmp_path / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
-                          [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        write_loops(tmp_path, frequency, loops, order)
         figures = measure.bench_stability(str(tmp_path))
         assert figures["pm_min_deg"] == pytest.approx(figures["pm_fast_deg"])
         assert figures["pm_fast_deg"] < figures["pm_slow_deg"]
@@ -266,18 +276,9 @@ def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
 
 def test_stage_one_bench_reads_only_stage_one_loops(tmp_path):
     # a worse stage-two loop must not set stage one's figure, in either order
-    frequency = np.logspace(0, 9, 901)
-    s = 1j * frequency
-    loops = {"s1_cm_open": 1000 / ((1 + s / 1e3) * (1 + s / 4e6)),
-             "a2_cm_open": 1000 / ((1 + s / 1e3) * (1 + s / 1e6))}
-    shutil.copy(os.path.join(CASES, "points_stability.txt"), tmp_path / "stability_points.txt")
+    frequency, loops = two_pole_loops("a2_cm_open", "s1_cm_open")
     for order in (list(loops), list(reversed(loops))):
-        (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
-        for name, gain in loops.items():
-            write_columns(str(tmp_path / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
-                          [frequency, np.ones_like(gain), -gain])
-            write_columns(str(tmp_path / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
-                          [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        write_loops(tmp_path, frequency, loops, order)
         whole = measure.BENCHES["stability"](str(tmp_path))
         own = measure.BENCHES["stage1_loop"](str(tmp_path))
         assert whole["pm_min_deg"] == pytest.approx(whole["pm_a2_cm_open_deg"])
@@ -294,18 +295,9 @@ def test_stage_one_bench_without_stage_one_loops_fails(tmp_path):
 
 def test_carrier_loop_counts_in_both_orders(tmp_path):
     # the same loop at the carrier's point has the smaller margin
-    frequency = np.logspace(0, 9, 901)
-    s = 1j * frequency
-    loops = {"a2_cm_closed": 1000 / ((1 + s / 1e3) * (1 + s / 4e6)),
-             "a2_cm_closed_carrier": 1000 / ((1 + s / 1e3) * (1 + s / 1e6))}
-    shutil.copy(os.path.join(CASES, "points_stability.txt"), tmp_path / "stability_points.txt")
+    frequency, loops = two_pole_loops("a2_cm_closed_carrier", "a2_cm_closed")
     for order in (list(loops), list(reversed(loops))):
-        (tmp_path / "stability_loops.txt").write_text("\n".join(order) + "\n")
-        for name, gain in loops.items():
-            write_columns(str(tmp_path / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
-                          [frequency, np.ones_like(gain), -gain])
-            write_columns(str(tmp_path / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
-                          [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        write_loops(tmp_path, frequency, loops, order)
         figures = measure.bench_stability(str(tmp_path))
         assert figures["pm_min_deg"] == pytest.approx(51.8, abs=0.3)
         assert figures["pm_min_deg"] == figures["pm_a2_cm_closed_carrier_deg"]

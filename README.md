@@ -20,7 +20,7 @@ while a -5 dBm carrier sits at DC.
        |        |    +-- M2
        Rb      IFP        IFN           each IF node: Cif to VSS, 11 Mohm to VCM
        |        |          |
-      VCM    (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
+     VDD/4   (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
                 |          |            output to its (-) input, Cg between the two
               OUTP1      OUTN1          (-) inputs
                 |          |
@@ -37,7 +37,7 @@ clock and the 10 uA bias reference come from outside the IP.
 
 | pin | direction | function |
 |---|---|---|
-| RF | in | RF input, AC-coupled off chip, 50 ohm source; biased to VCM inside |
+| RF | in | RF input, AC-coupled off chip, 50 ohm source; biased to VDD/4 inside by its own divider (20 kohm) |
 | LOP, LON | in | 900 MHz complementary LO, rail to rail, 50 % duty |
 | OUTP, OUTN | out | differential baseband output, DC cancelled |
 | SPEEDUP | in | speed-up window from the counter (high closes S1 and S2) |
@@ -52,58 +52,108 @@ clock and the 10 uA bias reference come from outside the IP.
 | SU_LEN[5:0] | in | window length in clock cycles, 40 gives 5 us, at most 48 |
 | SPEEDUP | out | asserted for SU_LEN cycles after reset and after each rising RX_EN |
 
-## 2 Results
+## 2 Operating conditions
 
-The table below is taken from `spec/table.md` of a whole `signoff run
-signoff/isar.toml` on the schematic netlists (no layout is extracted yet) at
-tt, ss_cold and ff_hot, with 16 fixed-seed mismatch samples at tt for the
-settling row, run by `.ci/run` on a clean clone. Its verdict was SIGNOFF
-OPEN: the rows that fail are the ones that `signoff/pending` lists as not
-built yet. Every figure comes from the transistor schematic.
+The channel works from one supply and takes its LO, clock and bias
+reference from outside, as the table below gives them.
 
-| row | limit | worst | unit | where | status |
+| item | value |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| LO | 900 MHz, complementary rail-to-rail pair, 50 % duty, 100 ps edges |
+| clock CLK | 8 MHz; SU_LEN = 40 gives the 5 us window, 48 at most |
+| bias reference | 10 uA drawn out of IBIAS |
+| RF coupling | 82 pF on the board (2.2 ohm at 900 MHz); RF is biased at VDD/4 inside by its own divider |
+| power-up | VCM settles within 1 mV in 4 us and the output common mode in about 80 us (76 us at tt) |
+
+Power levels are referred to 50 ohm at the RF pin and assume a matched
+input: a level is the voltage that a matched 50 ohm port puts on the pin,
+which is the source's open-circuit voltage at the high-impedance pin. A
+-5 dBm carrier is then 178 mV peak, and at the worst LO phase each mixer
+output carries (2/pi)(178 mV) = 113 mV of DC. An unterminated 50 ohm source
+would put twice that voltage on the pin. The tag tone of the conversion
+bench is -40 dBm (3.16 mV peak), where the gain still equals its
+small-signal value within 0.02 dB.
+
+## 3 Results
+
+The table below is taken from the sign-off run of `.ci/run` on a clean
+clone of the final commit, at tt, ss_cold and ff_hot, with 16 fixed-seed
+mismatch samples at tt for the settling row. Stage one is simulated as the
+extraction of its drawn layout (build/extracted/stage1.spice); the mixer,
+stage two, the servo, the bias and the switch driver are schematics with
+estimated wire loads. The verdict of signoff/isar.toml was SIGNOFF OPEN,
+with the rows of the model, the counter's bench and its flow failing as
+`signoff/pending` lists them, and that of signoff/stage1.toml SIGNOFF PASS.
+
+| row | limit | worst | unit | where | from |
 |---|---|---|---|---|---|
-| conversion gain at 500 kHz, under the -5 dBm carrier | 25 to 33 | 29.38 (least 28.91) | dB | ss_cold | met, schematic |
-| main function at tt (conversion gain) | 25 to 33 | 29.00 | dB | tt | met, schematic |
-| small-signal gain drop under the -5 dBm carrier | at most 1 | 0.33 | dB | ff_hot | met, schematic |
-| differential output 8 us after receive start | at most 20 | 2.87 | mV | ss_cold | met, schematic |
-| the same under device mismatch (16 samples) | at most 20 | 10.63 | mV | tt sample 9 | met, schematic |
-| passband flatness, 20 kHz to 2 MHz | at most 3 | 0.50 | dB | ss_cold | met, schematic |
-| input-referred noise at 200 kHz (.noise estimate) | at most 12 | 10.60 | nV/rtHz | ff_hot | met, schematic |
-| smallest phase margin of every op-amp loop | at least 55 | 61.7 | deg | ff_hot | met, schematic |
-| supply power | at most 4 | 2.01 | mW | tt | met, schematic |
+| conversion gain at 500 kHz, under the -5 dBm carrier | 25 to 33 | 28.72 (most 29.02) | dB | ff_hot | extracted core |
+| main function at tt (conversion gain) | 25 to 33 | 28.83 | dB | tt | extracted core |
+| small-signal gain drop under the -5 dBm carrier | at most 1 | 0.038 | dB | ss_cold | extracted core |
+| differential output 8 us after receive start | at most 20 | 0.95 | mV | ff_hot | extracted core |
+| the same under device mismatch (16 samples) | at most 20 | 3.81 | mV | tt sample 16 | extracted core |
+| passband flatness, 20 kHz to 2 MHz | at most 3 | 0.53 | dB | ss_cold | extracted core |
+| input-referred noise at 200 kHz (.noise estimate) | at most 12 | 10.06 | nV/rtHz | ff_hot | extracted core |
+| smallest phase margin of every op-amp loop | at least 55 | 58.8 | deg | ff_hot | extracted core |
+| supply power | at most 4 | 2.10 | mW | tt | extracted core |
+| stage one's own loops (signoff/stage1.toml) | at least 55 | 62.0 | deg | ff_hot | extracted core |
+| stage-one core DRC (KLayout and Magic), LVS (netgen) | clean | clean | | | layout |
 | model agreement, model sensitivity (stretch) | | | | | not built yet |
 | counter bench, reset test and flow rows | | | | | not built yet |
 
 The noise figure is a .noise estimate with the P switch held on, because
-ngspice has no periodic noise analysis.
+ngspice has no periodic noise analysis. Every loop is analysed at the
+quiescent point and at the carrier's operating point. The transient
+figures rest on a 25 ps step limit, which puts the numerical error 70 to
+80 dB under the tone (doc/design_notes.rst, section 5). The same benches
+also meet every row at eight crossed corners (`make crossed`, section 7 of
+the design notes).
 
-## 3 Use
+The drawn stage-one core measures 177.0 by 639.3 um (0.113 mm2). Its two
+op-amps mirror about the core's axis over the feedback network. The
+network holds Cf and Cg as one common-centroid array of 0.625 pF MIM units
+inside a ring of dummies, R1 as interleaved strips with dummy strips at the
+edges, and S1 and R1s on either side of SU, which runs on the axis between
+grounded walls. The picture below is made by `make picture`.
+
+![stage-one core](doc/stage1_layout.png)
+
+## 4 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command, which runs the benches at every corner and judges each figure
-against the specification's limits), ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under
-`$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the list of open items in
-`signoff/pending`.
+command, which runs the benches at every corner, checks the drawn core's
+DRC and LVS, and judges each figure against the specification's limits),
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout
+with its Python module (found through `$PYTHON_EXE`), Python 3 with NumPy
+and pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
+line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on the list of open items in `signoff/pending`.
 
-Two commands do all the work. Both build the counter for d_cosim first.
+The make targets are listed below. Each builds the counter for d_cosim and
+the drawn core with its extraction first.
 
 | command | what it does |
 |---|---|
+| `make test` | the CI command: unit tests, `signoff run` on every configuration in `signoff/`, and the open items |
 | `make typical` | runs the channel's benches (conversion, ac, noise, stability, power) at the typical corner and prints every figure |
-| `make test` | the CI command: unit tests of the measurements, `signoff run` on every configuration in `signoff/`, and the open items |
+| `make layout` | draws the stage-one core (build/gds/stage1.gds) and extracts it with its parallel fingers merged (build/extracted/stage1.spice) |
+| `make picture` | renders the core to doc/stage1_layout.png |
+| `make crossed` | runs ac, noise, stability and power at eight crossed corners and settle at two, outside CI |
+| `make carrier` | runs the conversion bench with the carrier at -5, -2, 0 and +1 dBm at tt and ss_cold, outside CI |
 
-## 4 Files
+## 5 Files
 
 The repository is laid out by the usual design-flow folders.
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block: mixer, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, channel |
+| `layout/` | the klayout.db script of the stage-one core (`stage1.py` with its op-amp and network parts), its extraction (`extract.py`) and its picture |
 | `rtl/` | `speedup_counter.sv`, the speed-up window counter |
 | `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures |
-| `signoff/` | `isar.toml` (cells, benches), the locked limits `isar.limits.toml` and the open items `pending` |
-| `tests/` | unit tests of the measurements; `tests/cases/` holds the project's own test inputs |
-| `doc/` | `design_review.rst` (review findings and their coverage) and `design_notes.rst` (design failures, run times) |
+| `signoff/` | `isar.toml` (channel), `stage1.toml` (drawn core), their locked limits and the open items `pending` |
+| `sweeps/` | `crossed.toml`, the crossed corners that CI does not run |
+| `tests/` | unit tests of the measurements and the extraction; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
+| `doc/` | `design_review.rst` (review findings and their coverage), `design_notes.rst` (design failures, run times, records) and the layout picture |
