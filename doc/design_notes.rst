@@ -244,15 +244,19 @@ sign-off run, the short benches from single runs at tt.
      - wall time in the sign-off run: stage1_loop at three corners, the
        Miller capacitor fault's stability at three corners, the layout
        fault's layout, extraction and LVS
-   * - ``.ci/run`` on a clean clone with an empty HOME
-     - 9310 s (1971 s wall)
-     - unit tests, layout, extraction and both sign-off runs; verdicts
-       SIGNOFF OPEN (isar, pending rows only) and SIGNOFF PASS (stage1).
-       Two scratch conversion runs and the crossed settle runs shared the
-       8 cores with it, so its wall time reads high.
+   * - ``.ci/run`` on a clean clone with an empty HOME and the lock
+       beside it
+     - 9964 s (1695 s wall)
+     - unit tests, layout, extraction and both sign-off runs, alone on the
+       machine; verdicts SIGNOFF OPEN (isar, pending rows only) and
+       SIGNOFF PASS (stage1). An earlier run of the same benches, with
+       other runs sharing the cores, took 9310 s and 1971 s wall.
 
-On a 2-core machine the same CPU time takes about 78 minutes, inside CI's
-120.
+On a 2-core machine the same CPU time takes about 83 minutes, inside CI's
+120. The run is only 0.4 % under the 10,000 CPU seconds allowed. The 16
+settle samples (about 4,800 s) and the three conversion runs (about
+4,200 s) are nearly all of it, so any new transient needs time found in
+them first.
 
 3. Loop measurement
 ===================
@@ -502,7 +506,9 @@ which applies at -5 dBm.
      - 1.42
      - 1.28
 
-The channel keeps its gain within 1 dB up to 0 dBm at every tested corner.
-At +1 dBm and ss_cold the gain drops 1.42 dB, because the N-side input
-pairs, with their inputs 226 mV under VCM at 1.62 V and -40 C, lose gm. The
-settling stays under 3 mV at every level.
+The channel keeps its gain within 1 dB up to 0 dBm at both corners. At
++1 dBm and ss_cold the gain drops 1.42 dB. A +1 dBm carrier puts the IF
+nodes 226 mV over and under VCM, which at 1.62 V and -40 C is near the top
+of the lvt PMOS input pairs' common-mode range; the operating point of that
+case was not examined further. The settling stays under 3 mV at every
+level.
