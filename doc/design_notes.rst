@@ -213,9 +213,9 @@ repository. The channel-level figures come from the benches in benches/.
 ==================
 
 The 900 MHz transients set the CI time. The table gives the CPU time of
-each bench on the machine that runs CI (8 cores). The conversion and settle
-figures come from single runs timed with ``/usr/bin/time`` next to the
-sign-off run, the short benches from single runs at tt.
+each bench on the machine that runs CI (8 cores). The conversion figures
+come from single runs timed with ``/usr/bin/time`` next to the sign-off
+run, the short benches from single runs at tt.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ sign-off run, the short benches from single runs at tt.
      - 1582 s against 1422 s
      - 1.11 times, under the 1.3 allowed (both at tt, run side by side)
    * - one settle sample at tt, 9.8 us, 50 ps step limit
-     - about 300 s
+     - not timed alone
      - 340 to 480 s wall for each of 16 samples in the sign-off run, with
        more runs than cores
    * - ac, noise, stability, power at tt
@@ -253,10 +253,10 @@ sign-off run, the short benches from single runs at tt.
        other runs sharing the cores, took 9310 s and 1971 s wall.
 
 On a 2-core machine the same CPU time takes about 83 minutes, inside CI's
-120. The run is only 0.4 % under the 10,000 CPU seconds allowed. The 16
-settle samples (about 4,800 s) and the three conversion runs (about
-4,200 s) are nearly all of it, so any new transient needs time found in
-them first.
+120. The run is only 0.4 % under the 10,000 CPU seconds allowed. The three
+conversion runs take about 4,200 s of it, and the 16 settle samples most of
+the rest (about 4,800 s by difference), so any new transient needs time
+found in them first.
 
 3. Loop measurement
 ===================
