@@ -215,7 +215,7 @@ repository. The channel-level figures come from the benches in benches/.
 The 900 MHz transients set the CI time. The table gives the CPU time of
 each bench on the machine that runs CI (8 cores). The conversion figures
 come from single runs timed with ``/usr/bin/time`` next to the sign-off
-run, the short benches from single runs at tt.
+run, the short benches from single runs at tt on the schematic core.
 
 .. list-table::
    :header-rows: 1
