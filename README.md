@@ -74,7 +74,8 @@ which is the source's open-circuit voltage at the high-impedance pin. A
 output carries (2/pi)(178 mV) = 113 mV of DC. An unterminated 50 ohm source
 would put twice that voltage on the pin. The tag tone of the conversion
 bench is -40 dBm (3.16 mV peak), where the gain still equals its
-small-signal value within 0.02 dB.
+small-signal value within 0.02 dB (scratch conversion runs at -40 and
+-50 dBm, tt, schematic core).
 
 ## 3 Results
 
