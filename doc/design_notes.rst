@@ -246,14 +246,16 @@ run, the short benches from single runs at tt on the schematic core.
        fault's layout, extraction and LVS
    * - ``.ci/run`` on a clean clone with an empty HOME and the lock
        beside it
-     - 9964 s (1695 s wall)
+     - 9826 s (1680 s wall)
      - unit tests, layout, extraction and both sign-off runs, alone on the
        machine; verdicts SIGNOFF OPEN (isar, pending rows only) and
-       SIGNOFF PASS (stage1). An earlier run of the same benches, with
-       other runs sharing the cores, took 9310 s and 1971 s wall.
+       SIGNOFF PASS (stage1). Two earlier runs of the same benches took
+       9964 s (1695 s wall) and, with other runs sharing the cores, 9310 s
+       (1971 s wall).
 
-On a 2-core machine the same CPU time takes about 83 minutes, inside CI's
-120. The run is only 0.4 % under the 10,000 CPU seconds allowed. The three
+On a 2-core machine the same CPU time takes about 82 minutes, inside CI's
+120. The run is only 2 % under the 10,000 CPU seconds allowed, and the
+three runs spread over 7 %. The three
 conversion runs take about 4,200 s of it, and the 16 settle samples most of
 the rest (about 4,800 s by difference), so any new transient needs time
 found in them first.

@@ -85,7 +85,7 @@ otherwise, the figure comes from the sign-off run of the final commit
        the design notes
      - run: 2.1 CPU minutes per simulated microsecond of the two-channel
        conversion bench, over the 0.3 budget, since R19's 25 ps step limit
-       doubled it; the whole CI run took 9964 CPU seconds, inside its
+       doubled it; the whole CI run took 9826 CPU seconds, inside its
        10,000
    * - R7
      - opamp_ln at 0.42 mW gives gm of only 0.9 mS, and noise at ff_hot
@@ -168,7 +168,7 @@ otherwise, the figure comes from the sign-off run of the final commit
      - parallel fingers merged with mult equal to m, shorted dummies left
        out, R1 four strips to a section, receive start at 0.75 us
      - CPU time of one extracted conversion run at tt and of the whole CI
-     - run: 1.11 times the schematic's CPU time; whole CI 9964 CPU
+     - run: 1.11 times the schematic's CPU time; whole CI 9826 CPU
        seconds
    * - R16
      - m copies drew one finger's mismatch for the whole device, and the
