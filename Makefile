@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conversion ac noise stability power
 
@@ -92,6 +93,51 @@ carrier: rtl layout
 	signoff sim signoff/isar.toml conversion --corner tt,ss_cold --at carrier=$(CARRIER_LEVELS) \
 	    --out build/carrier/runs -j $(CARRIER_JOBS) > build/carrier/carrier.log 2>&1; \
 	status=$$?; cat build/carrier/carrier.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Model records and datasheet curves, outside CI
+# ----------------------------------------------------------------------------
+# The model's block runs at the three corners (curves), with the carrier
+# from -20 to +1 dBm (sensitivity) and over 16 mismatch samples (offsets),
+# and the settle bench at its worst corner. Each log in build/records keeps
+# the figures, failures too. The plots need matplotlib.
+
+RECORDS       := build/records
+RECORD_JOBS   ?= 8
+CARRIER_SWEEP := 31.6m,56.2m,100m,178m,251m,316m,355m
+SETTLE_CORNER ?= ff_hot
+CURVES        := sweeps/model.toml model_blocks --corner tt,ss_cold,ff_hot
+SENSITIVITY   := $(CURVES) --at carrier=$(CARRIER_SWEEP)
+OFFSETS       := sweeps/model.toml model_blocks --corner tt --samples 16
+SETTLING      := signoff/isar.toml settle --corner $(SETTLE_CORNER) --samples 0
+
+define record
+	mkdir -p $(RECORDS)
+	signoff sim $(1) --out $(RECORDS)/$(2) -j $(RECORD_JOBS) > $(RECORDS)/$(2).log 2>&1; \
+	status=$$?; cat $(RECORDS)/$(2).log; exit $$status
+endef
+
+.PHONY: records curves sensitivity offsets settling plots
+
+records: curves sensitivity offsets settling
+
+curves: rtl layout
+	$(call record,$(CURVES),curves)
+
+sensitivity: rtl layout
+	$(call record,$(SENSITIVITY),sensitivity)
+
+offsets: rtl layout
+	$(call record,$(OFFSETS),offsets)
+
+settling: rtl layout
+	$(call record,$(SETTLING),settling)
+
+# committed curves, from the records above
+plots: picture
+	$(PYTHON) doc/plots.py gain-noise $(RECORDS)/curves doc/gain_noise.png
+	$(PYTHON) doc/plots.py sensitivity $(RECORDS)/sensitivity doc/sensitivity.png
+	$(PYTHON) doc/plots.py settling $(RECORDS)/settling $(SETTLE_CORNER) doc/settling.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -69,7 +69,7 @@ save v(outp1) v(outn1) v(outp2) v(outn2)
 * that differed only in the clock's edges disagreed by 0.12 dB on the gain
 * drop. 25 ps puts it 65 dB under (reltol = 1e-4 did as well, for more CPU
 * time; a limit of one twentieth of the LO period did not).
-tran 2n 10.9u 0 25p
+tran 2n 8.8u 0 25p
 linearize v(outp1) v(outn1) v(outp2) v(outn2)
 wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2)
 .endc

@@ -251,8 +251,11 @@ TONE_IF     = 500e3        # 900.5 MHz against the 900 MHz LO
 RX_START    = 0.75e-6      # RX_EN and the carrier step
 TONE_ON     = RX_START + 5.125e-6
 SETTLE_AT   = RX_START + 8e-6
-GAIN_WINDOW = (TONE_ON + 1e-6, TONE_ON + 5e-6)
-FLOOR_BAND  = (0.3e6, 1e6)
+# One tone period that ends at the settling instant carries both the
+# settling mean and the gain fit, so the run ends 8 us after receive start.
+TONE_PERIOD = 1 / TONE_IF
+GAIN_WINDOW = (SETTLE_AT - TONE_PERIOD, SETTLE_AT)
+FLOOR_BAND  = (0.3e6, 2e6)
 
 
 def differential(columns, positive, negative):
@@ -260,9 +263,9 @@ def differential(columns, positive, negative):
 
 
 def settle_mv(time, output):
-    # one tone period centred on the settling instant, so the tone averages out
-    half = 0.5 / TONE_IF
-    return abs(window_mean(time, output, SETTLE_AT - half, SETTLE_AT + half)) * 1e3
+    # mean over the tone period that ends at the settling instant, so the tone
+    # averages out
+    return abs(window_mean(time, output, SETTLE_AT - TONE_PERIOD, SETTLE_AT)) * 1e3
 
 
 def gain_db(time, output):

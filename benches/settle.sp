@@ -42,7 +42,7 @@ set wr_vecnames
 save v(outp) v(outn)
 * 50 ps rather than the conversion bench's 25 ps keeps 16 samples inside
 * the CI time; it leaves up to about 3 mV of numerical spread on settle_mv.
-tran 2n 9.8u 0 50p
+tran 2n 8.8u 0 50p
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc

@@ -86,7 +86,7 @@ def test_gain_of_known_tone():
 def test_gain_ignores_a_settling_ramp():
     # 20 mV of drift across the window is more than the 8 mV tone
     time, value = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
-    ramp = 20e-3 * (time - measure.GAIN_WINDOW[0]) / 4e-6
+    ramp = 20e-3 * (time - measure.GAIN_WINDOW[0]) / measure.TONE_PERIOD
     assert measure.gain_db(time, value + ramp) == pytest.approx(28.0, abs=0.02)
 
 
@@ -122,10 +122,10 @@ def test_conversion_drop_in_both_orders(tmp_path):
 
 
 def test_floor_of_a_known_interferer():
-    # a line 20 dB under the tone, at 750 kHz inside the band, on a ramp
+    # a line 20 dB under the tone, at 1.5 MHz inside the band, on a ramp
     time, value = tone_record(10e-3)
-    interferer = 1e-3 * np.sin(2 * math.pi * 750e3 * time)
-    ramp = 5e-3 * (time - measure.GAIN_WINDOW[0]) / 4e-6
+    interferer = 1e-3 * np.sin(2 * math.pi * 1.5e6 * time)
+    ramp = 5e-3 * (time - measure.GAIN_WINDOW[0]) / measure.TONE_PERIOD
     floor = measure.floor_below_tone_db(time, value + interferer + ramp, measure.TONE_IF,
                                         *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
     assert floor == pytest.approx(20.0, abs=1.0)
@@ -134,8 +134,8 @@ def test_floor_of_a_known_interferer():
 def test_floor_drops_6db_for_a_doubled_interferer():
     time, value = tone_record(10e-3)
     floors = []
-    for level in (1e-3, 2e-3):
-        record = value + level * np.sin(2 * math.pi * 750e3 * time)
+    for level in (0.1e-3, 0.2e-3):
+        record = value + level * np.sin(2 * math.pi * 1.5e6 * time)
         floors.append(measure.floor_below_tone_db(time, record, measure.TONE_IF,
                                                   *measure.GAIN_WINDOW, *measure.FLOOR_BAND))
     assert floors[0] - floors[1] == pytest.approx(6.02, abs=0.1)
@@ -143,7 +143,7 @@ def test_floor_drops_6db_for_a_doubled_interferer():
 
 def test_floor_ignores_lines_outside_the_band():
     time, value = tone_record(10e-3)
-    near = 1e-3 * np.sin(2 * math.pi * 750e3 * time)
+    near = 1e-3 * np.sin(2 * math.pi * 1.5e6 * time)
     far = 10e-3 * np.sin(2 * math.pi * 5e6 * time)
     floors = [measure.floor_below_tone_db(time, record, measure.TONE_IF,
                                           *measure.GAIN_WINDOW, *measure.FLOOR_BAND)

@@ -1,0 +1,53 @@
+* model : mixer conversion factor with stage one as its load
+* ============================================================================
+* mixer.sp : mixer conversion factor from the IF DC at two tone phases
+* ============================================================================
+* The model's bench puts the corner header, the cell netlist, the LO
+* (benches/lo.inc) and the parameter tone (peak volts at the pin) in front
+* of this. A tone at exactly the LO frequency converts to DC at the IF
+* nodes, and its in-phase and quadrature parts give the conversion factor
+* of a tone at any small offset.
+
+VDD      vdd 0 {vdd}
+IBIAS    ibias 0 10u
+RIB      ibias 0 10meg
+XBIAS    ibias ib vcm vdd 0 bias
+
+RLOP     lop_src lop 50
+RLON     lon_src lon 50
+
+* window closed
+VSU      su 0 0
+
+* ----------------------------------------------------------------------------
+* Three mixers: no tone, tone in phase and in quadrature with the LO
+* ----------------------------------------------------------------------------
+* Each RF pin is driven from 50 ohm through the board's coupling capacitor,
+* and each mixer is loaded by a stage one, as in the channel.
+VRF0     rf0_src 0 0
+VRF1     rf1_src 0 sin(0 {tone} {lo_frequency} 0 0 90)
+VRF2     rf2_src 0 sin(0 {tone} {lo_frequency} 0 0 0)
+RRF0     rf0_src rf0_cpl 50
+RRF1     rf1_src rf1_cpl 50
+RRF2     rf2_src rf2_cpl 50
+CRF0     rf0_cpl rf0 1u
+CRF1     rf1_cpl rf1 1u
+CRF2     rf2_cpl rf2 1u
+
+XMIX0    rf0 lop lon ifp0 ifn0 vcm vdd 0 mixer
+XMIX1    rf1 lop lon ifp1 ifn1 vcm vdd 0 mixer
+XMIX2    rf2 lop lon ifp2 ifn2 vcm vdd 0 mixer
+XS10     ifp0 ifn0 o0p o0n o0p o0n su ib vdd 0 stage1
+XS11     ifp1 ifn1 o1p o1n o1p o1n su ib vdd 0 stage1
+XS12     ifp2 ifn2 o2p o2n o2p o2n su ib vdd 0 stage1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp0) v(ifn0) v(ifp1) v(ifn1) v(ifp2) v(ifn2)
+tran 2n 100n 0 25p
+linearize v(ifp0) v(ifn0) v(ifp1) v(ifn1) v(ifp2) v(ifn2)
+wrdata mixer_if.txt v(ifp0) v(ifn0) v(ifp1) v(ifn1) v(ifp2) v(ifn2)
+.endc
+.end
