@@ -40,9 +40,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-* 50 ps rather than the conversion bench's 25 ps keeps 16 samples inside
-* the CI time; it leaves up to about 3 mV of numerical spread on settle_mv.
-tran 2n 8.8u 0 50p
+* The conversion bench's 25 ps step limit. At 50 ps the output carried 1 to
+* 2.5 mV rms of numerical noise at tt and 15 mV at ff_hot.
+tran 2n 8.8u 0 25p
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc

@@ -208,6 +208,37 @@ repository. The channel-level figures come from the benches in benches/.
      - Shorted dummies are left out (they carry no current) and R1 is
        simulated four strips to a section, twelve per side as in the
        schematic: 1.11 times (section 2).
+   * - Model's transistor reference read 0.03 to 0.17 dB under its 25 ps
+       run with a 50 ps step limit, its numerical floor 37 dB under the
+       tone
+     - Without the carrier the channel still steps with the LO, and 50 ps
+       left the same truncation noise in the tone's band as in the carrier
+       channel.
+     - The conversion bench's 25 ps limit: floor 87 to 91 dB under the
+       tone, 60 s at tt (scratch runs at tt, extracted core).
+   * - Conversion and settle runs ended 1 to 2 us after the settling
+       instant, and the model and the counter's flow had no CPU time left
+       inside 10,000 s
+     - The settling mean was centred on 8 us and the gain fit took two
+       tone periods after it.
+     - The settling mean and the gain fit share the one tone period that
+       ends 8 us after receive start, and both benches end at 8.8 us. The
+       numerical floor is now read from 0.3 to 2 MHz, since a 2 us record
+       has 0.5 MHz lines (section 5).
+   * - Synthesis found no clock period in the flow's first run
+     - The flow reads the period out of the SDC as text, and the SDC gave
+       it as a Tcl variable.
+     - The period is written as a number in flow/constraint.sdc.
+   * - OpenSTA crashed while counting fanout violations of the routed
+       counter
+     - A fault in sta::max_fanout_violation_count of the installed
+       OpenROAD.
+     - The flow bench counts slew and capacitance violations only. Neither
+       the Liberty nor the SDC sets a fanout limit.
+   * - The sign-off read no figure from the counter's bench
+     - A command bench's figures are printed without the bench's name,
+       which the sign-off adds (logic.failures is printed as failures).
+     - The logic, flow and model benches print bare names.
 
 2. Simulation time
 ==================

@@ -276,6 +276,8 @@ def evaluate(blocks, carrier=None):
         "mixer_gain_db": 20 * math.log10(gmix),
         "mixer_duty": duty,
         "highpass_khz": highpass_corner(blocks.ac_frequency, quiet) / 1e3,
+        "servo_corner_khz": highpass_corner(blocks.ac_frequency, blocks.stage2_quiet) / 1e3,
+        "stage1_corner_khz": highpass_corner(blocks.ac_frequency, blocks.stage1_quiet) / 1e3,
         "vn_200k_nv": spot(density_carrier),
         "vn_200k_quiet_nv": spot(density_quiet),
         "mixer_noise_nv": spot(mixer_density),

@@ -138,17 +138,19 @@ def test_offset_adds_with_signs_in_both_orders():
 # ----------------------------------------------------------------------------
 
 def blocks(stage1_scale=1.0, servo_residual=2e-3, opening_step=-0.5e-3):
-    """A channel of known parts: mixer 4/pi, stage one 4, stage two 5."""
+    """A channel of known parts: mixer 4/pi, stage one 4 above 1 kHz, stage
+    two 5 above 300 Hz."""
     ac = np.logspace(2, 8, 121)
     noise = np.logspace(3, 7, 81)
     highpass = (1j * ac / 1e3) / (1 + 1j * ac / 1e3)
+    servo = (1j * ac / 300) / (1 + 1j * ac / 300)
     gmix = 4 / math.pi
     tone = 3.162e-3
     return channel.Blocks(
         tone=tone, if_no_tone=1e-4, if_in_phase=1e-4 + gmix * tone, if_quadrature=1e-4,
         ac_frequency=ac,
-        stage1_quiet=4 * stage1_scale * highpass, stage2_quiet=5 * np.ones_like(ac),
-        stage1_carrier=4 * stage1_scale * highpass, stage2_carrier=5 * np.ones_like(ac),
+        stage1_quiet=4 * stage1_scale * highpass, stage2_quiet=5 * servo,
+        stage1_carrier=4 * stage1_scale * highpass, stage2_carrier=5 * servo,
         noise_frequency=noise,
         held=np.full_like(noise, thermal(75)),
         stage1_noise_quiet=np.full_like(noise, 6e-9),
@@ -163,7 +165,10 @@ def test_whole_channel_known_gain():
     assert figures["gain_db"] == pytest.approx(20 * math.log10(4 / math.pi * 20), abs=0.01)
     assert figures["mixer_duty"] == pytest.approx(0.5, abs=1e-6)
     assert figures["gain_drop_db"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["highpass_khz"] == pytest.approx(1.0, rel=0.01)
+    # two first-order corners at 1 kHz and 300 Hz meet near 1.08 kHz
+    assert figures["highpass_khz"] == pytest.approx(1.08, rel=0.01)
+    assert figures["stage1_corner_khz"] == pytest.approx(1.0, rel=0.01)
+    assert figures["servo_corner_khz"] == pytest.approx(0.3, rel=0.01)
 
 
 def test_whole_channel_gain_off_by_two():

@@ -1,0 +1,627 @@
+=======================================================
+isar-carrier: 900 MHz RFID receive channel, datasheet
+=======================================================
+
+1. Description
+==============
+
+isar-carrier is one channel (I) of the direct-conversion receive baseband of
+a 900 MHz UHF RFID reader on SKY130 (sky130A, 1.8 V devices only). A
+single-balanced passive mixer in voltage mode feeds a two-stage
+series-feedback DC-cancellation amplifier. Stage one is a pair of
+non-inverting amplifiers with a capacitive gain of 4 (Cf from each output to
+its inverting input, one Cg between the two inputs), so it buffers the
+mixer and passes the reader's own carrier leakage, which converts to DC, at
+unity gain. Stage two has a resistive gain of 5, and a fully differential
+Miller-integrator servo returns to its R5 resistors and cancels the DC.
+Speed-up switches S1 and S2 put smaller resistors across the large ones for
+5 us at the start of the receive phase, timed by a small SystemVerilog
+counter, so the carrier's DC step settles before a tag answers.
+
+The channel converts a tag tone at 500 kHz offset with 28.7 to 29.0 dB of
+gain, holds an input-referred noise of 10.1 nV/rtHz at 200 kHz at worst
+with a -5 dBm carrier at DC, and draws 2.1 mW at 1.8 V. The op-amps are
+plain two-stage Miller OTAs (opamp_ln for stage one, opamp for stage two)
+and the servo is a fully differential two-stage Miller OTA with
+continuous-time common-mode feedback.
+
+The block diagram below shows one channel. Names in capitals are pins of
+the top cell ``channel``.
+
+.. code-block:: text
+
+                  LOP       LON            SPEEDUP -> swdrv -> SU (gates of S1 and S2)
+                   |         |
+    RF ---+------ M1 ---+    |
+          |        |    +-- M2
+          Rb      IFP        IFN           each IF node: Cif to VSS, 11 Mohm to VCM
+          |        |          |
+        VDD/4   (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
+                   |          |            output to its (-) input, Cg between the two
+                 OUTP1      OUTN1          (-) inputs
+                   |          |
+                (+)A2P     (+)A2N          stage two: R6 from each output to its (-)
+                   |          |            input, R5 from (-) to YP or YN
+                 OUTP       OUTN
+                   |          |
+                   +-- servo -+            R2 || (R2s + S2) in, C2 feedback,
+                      YP   YN              outputs crossed so that the loop is negative
+
+2. Pins
+=======
+
+The channel's pins are listed in the table below. The LO, the clock and the
+10 uA bias reference come from outside the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - pin
+     - direction
+     - function
+   * - RF
+     - in
+     - RF input, AC-coupled off chip, 50 ohm source; biased at VDD/4
+       inside by its own divider (20 kohm)
+   * - LOP, LON
+     - in
+     - 900 MHz complementary LO, rail to rail, 50 % duty
+   * - OUTP, OUTN
+     - out
+     - differential baseband output, DC cancelled
+   * - SPEEDUP
+     - in
+     - speed-up window from the counter; high closes S1 and S2
+   * - IBIAS
+     - in
+     - 10 uA drawn out of the pin sets every bias current
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+The counter's ports are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - in
+     - 8 MHz clock
+   * - RST_N
+     - in
+     - asynchronous reset, active low; SPEEDUP is asserted while it is low.
+       It must be released in step with CLK, since it has no synchronizer.
+   * - RX_EN
+     - in
+     - receive enable, synchronous to CLK; each rising edge starts a window
+   * - SU_LEN[5:0]
+     - in
+     - window length in clock cycles, taken when a window starts; 40 gives
+       5 us, 48 at most
+   * - SPEEDUP
+     - out
+     - from a flop that reset sets; stays high for SU_LEN cycles after the
+       first clock edge that sees RST_N high and after the edge that
+       samples a rising RX_EN
+
+A rising RX_EN inside a window starts a new window of SU_LEN cycles, and
+SU_LEN = 0 gives no window. SPEEDUP rises one clock edge after the edge
+that samples RX_EN, so up to 125 ns after RX_EN.
+
+3. Operating conditions
+=======================
+
+The channel works from one supply over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - item
+     - value
+   * - supply VDD
+     - 1.62 to 1.98 V, 1.8 V typical
+   * - temperature
+     - -40 to 85 C
+   * - LO
+     - 900 MHz, complementary rail-to-rail pair, 50 % duty, 100 ps edges,
+       50 ohm source
+   * - clock CLK
+     - 8 MHz, 200 ps edges
+   * - SU_LEN
+     - 40 for the 5 us window; at most 48, because a longer window opens
+       the switches after the 8 us settling instant
+   * - bias reference
+     - 10 uA drawn out of IBIAS
+   * - RF coupling
+     - 82 pF on the board (2.2 ohm at 900 MHz)
+   * - power-up
+     - VCM settles within 1 mV in 3.8 us and the output common mode in
+       76 us at tt (up to 108 us at the crossed corners), because of stage
+       two's common-mode reference filter
+
+Levels are referred to 50 ohm at the RF pin and assume a matched input. A
+level is the voltage that a matched 50 ohm port puts on the pin, which is
+the source's open-circuit voltage at the high-impedance pin, so -5 dBm is
+178 mV peak and -70 dBm is 100 uV peak. An unterminated 50 ohm source would
+put twice the voltage on the pin. The conversion bench's tag tone is
+-40 dBm (3.16 mV peak), where the gain equals its small-signal value within
+0.02 dB.
+
+4. Results
+==========
+
+The table below gives every row of the specification at its worst corner.
+Unless a row says otherwise, the figure comes from the sign-off run of
+``.ci/run`` on a clean clone of the final commit at tt, ss_cold and ff_hot
+(section 2 of the design notes names it), with 16 fixed-seed mismatch
+samples at tt for the settling row. In the last column, *extracted* means
+the whole channel on transistors with the drawn stage-one core as its
+extraction and the other blocks as schematics with estimated wire loads,
+*model* a figure of the Python model, and *logic* the counter's RTL or its
+routed layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 12 10 12 13
+
+   * - row
+     - limit
+     - worst
+     - unit
+     - where
+     - from
+   * - conversion gain at 500 kHz, -5 dBm carrier
+     - 25 to 33
+     - 28.72 (most 29.01)
+     - dB
+     - ff_hot
+     - extracted
+   * - main function at tt (conversion gain)
+     - 25 to 33
+     - 28.83
+     - dB
+     - tt
+     - extracted
+   * - small-signal gain drop under the -5 dBm carrier
+     - at most 1
+     - 0.043
+     - dB
+     - ss_cold
+     - extracted
+   * - differential output 8 us after receive start
+     - at most 20
+     - 0.62
+     - mV
+     - ff_hot
+     - extracted
+   * - the same under device mismatch
+     - at most 20
+     - 3.46
+     - mV
+     - tt sample 16
+     - extracted
+   * - passband flatness, 20 kHz to 2 MHz
+     - at most 3
+     - 0.53
+     - dB
+     - ss_cold
+     - extracted
+   * - input-referred noise at 200 kHz (.noise estimate)
+     - at most 12
+     - 10.06
+     - nV/rtHz
+     - ff_hot
+     - extracted
+   * - smallest phase margin of every op-amp loop
+     - at least 55
+     - 58.8
+     - deg
+     - ff_hot
+     - extracted
+   * - supply power
+     - at most 4
+     - 2.10
+     - mW
+     - tt
+     - extracted
+   * - stage one's own loops (signoff/stage1.toml)
+     - at least 55
+     - 62.0
+     - deg
+     - ff_hot
+     - extracted
+   * - model against transistors, gain at 500 kHz
+     - at most 1
+     - 0.027
+     - dB
+     - ss_cold
+     - model
+   * - model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch)
+     - at most -70
+     - -78.7
+     - dBm
+     - ff_hot
+     - model
+   * - model gain at 500 kHz (the project's own row)
+     - 25 to 33
+     - 28.84
+     - dB
+     - tt
+     - model
+   * - counter bench, failed checks
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - counter reset test, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - counter flow, violations left
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - counter setup and hold slack, slow corner
+     - at least 0
+     - 72.2 and 0.477
+     - ns
+     - slow
+     - logic
+   * - counter setup and hold slack, fast corner
+     - at least 0
+     - 74.0 and 0.313
+     - ns
+     - fast
+     - logic
+   * - stage-one core DRC (KLayout and Magic) and LVS (netgen)
+     - clean
+     - clean
+     -
+     -
+     - layout
+
+Every transient figure rests on a 25 ps step limit, and two runs that
+differ only in the clock's edges agree within 0.001 dB on the gain and the
+gain drop (design notes, section 5). The noise row is a .noise estimate
+with the P switch held on, because ngspice has no periodic noise analysis.
+Every loop is analysed at the quiescent point and at the carrier's
+operating point. The four planted faults (a missing via on a Cf unit, a
+Miller capacitor of the wrong size, stage two's R5 and R6 exchanged and a
+window one cycle short) are each caught by their row in the same run.
+
+The settling transient at ff_hot, the corner with the largest settling
+figure, is shown below. It was made by ``make settling`` and ``make plots``
+on the final commit.
+
+.. image:: settling.png
+
+5. Model
+========
+
+The model (model/channel.py) computes the channel from its blocks in pin
+voltages, in the level convention of section 3. Its benches run every
+block at the same corner as the transistor run that it is compared with.
+
+* The mixer's conversion factor Gmix comes from a 100 ns transient of the
+  mixer with a stage one as its load, with a tone at exactly the LO
+  frequency in phase and in quadrature with the LO. The IF DC of the two
+  gives the conversion factor of a tone at any small offset.
+* The switches' effective duty D follows from Gmix = 2 sin(pi D) / (pi D),
+  since each IF node holds the average of RF over its switch's on-time.
+* The mixer's noise is the .noise of the source and the held-on switch,
+  4kTR at one IF node, which the switching raises to 4kTR / D at each node
+  by folding the noise of every odd LO harmonic down. The two sides add in
+  power, and the sum is divided by Gmix.
+* G1(f) and G2(f) and the stages' input noise come from .ac and .noise of
+  stage one and stage two with the servo, at the quiescent point and with
+  the carrier's DC at the IF nodes (Gmix times 178 mV over two on each
+  side). The channel's gain is G(f) = Gmix G1(f) G2(f), and its
+  pin-referred noise is the folded mixer noise and the stages' noise over
+  Gmix, in power.
+* The untrimmed output offset is what the servo leaves at DC plus the
+  output's step when S1 and S2 open, from the stages' operating point and
+  a short transient of the switch driver's edge.
+* Sensitivity is the tone level whose power stands 10 dB above the noise in
+  a 250 kHz channel from 75 to 325 kHz. The carrier adds its LO phase
+  noise, which the 2 ns leakage delay mostly cancels
+  (4 sin^2(pi f 2 ns) of it) and which the worst carrier phase puts wholly
+  into this channel. The phase noise is that of the reader synthesizer in
+  "A 1.8V CMOS Direct Conversion Receiver for a 900MHz RFID Reader Chip",
+  Section 4: -80 dBc/Hz inside 60 kHz, -110 dBc/Hz at 1 MHz and
+  -132 dBc/Hz at 10 MHz.
+
+The model's figures at the three corners of the sign-off run are listed
+below. The transistor gain is the whole channel's in a 2.55 us transient
+without the carrier, with the conversion bench's tone and step limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at 500 kHz, model (dB)
+     - 28.84
+     - 29.08
+     - 28.73
+   * - gain at 500 kHz, transistors (dB)
+     - 28.82
+     - 29.05
+     - 28.72
+   * - mixer conversion factor (dB) and duty
+     - 2.94, 0.448
+     - 3.22, 0.428
+     - 2.77, 0.459
+   * - high-pass corner (kHz)
+     - 4.77
+     - 3.97
+     - 5.93
+   * - noise at 200 kHz under the carrier, pin-referred (nV/rtHz)
+     - 5.97
+     - 4.73
+     - 7.09
+   * - of which folded mixer noise (nV/rtHz)
+     - 1.65
+     - 1.49
+     - 1.83
+   * - carrier's residual phase noise (nV/rtHz)
+     - 14.4
+     - 14.4
+     - 14.4
+   * - sensitivity with the -5 dBm carrier (dBm)
+     - -78.9
+     - -79.2
+     - -78.7
+   * - sensitivity without phase noise (dBm)
+     - -87.3
+     - -89.3
+     - -85.8
+
+The model's pin-referred noise is lower than the noise row's .noise
+estimate (6.0 against 8.4 nV/rtHz at tt), because the switching channel
+converts the tone with Gmix (about 1.4) while the held-on bench passes it
+at unity, and because the held-off IF node's 11 Mohm bias element, which
+the bench sees, is shunted by the switches in operation. The carrier's
+residual phase noise sets the sensitivity.
+
+The curves below show the model's gain (without the carrier) and its
+pin-referred noise (under the -5 dBm carrier) from 1 kHz to 10 MHz, from
+``make curves``.
+
+.. image:: gain_noise.png
+
+Sensitivity against the carrier's level from ``make sensitivity`` is given
+in the table and the plot below. The stretch row asks for -70 dBm at
+-5 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - carrier (dBm)
+     - tt (dBm)
+     - ss_cold (dBm)
+     - ff_hot (dBm)
+   * - -20
+     - -86.5
+     - -88.2
+     - -85.2
+   * - -15
+     - -85.3
+     - -86.4
+     - -84.3
+   * - -10
+     - -82.7
+     - -83.3
+     - -82.1
+   * - -5
+     - -78.9
+     - -79.2
+     - -78.7
+   * - -2
+     - -76.3
+     - -76.4
+     - -76.1
+   * - 0
+     - -74.4
+     - -74.5
+     - -74.3
+   * - +1
+     - -73.4
+     - -73.5
+     - -73.3
+
+.. image:: sensitivity.png
+
+The untrimmed output offset over the 16 mismatch samples at tt
+(``make offsets``) ranges from 0.07 to 3.02 mV, with a standard deviation
+of 0.88 mV. Without mismatch it is under 2 uV at every corner.
+
+The model's gain change under the carrier covers the carrier's DC at the
+stages only. It reads 0.04 to 0.07 dB at +1 dBm, where the conversion
+bench on transistors reads 0.07 dB at tt and 1.42 dB at ss_cold (section
+6), so above 0 dBm the model does not stand in for the transistors.
+
+6. Carrier tolerance and crossed corners
+========================================
+
+``make carrier`` steps the carrier above the specification's -5 dBm on the
+whole channel at tt and ss_cold. The table below is from its run on the
+final commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - carrier
+     - gain, tt (dB)
+     - drop, tt (dB)
+     - settling, tt (mV)
+     - gain, ss_cold (dB)
+     - drop, ss_cold (dB)
+     - settling, ss_cold (mV)
+   * - -5 dBm, 178 mV
+     - 28.83
+     - 0.007
+     - 0.89
+     - 29.02
+     - 0.038
+     - 0.46
+   * - -2 dBm, 251 mV
+     - 28.82
+     - 0.001
+     - 1.63
+     - 28.83
+     - 0.23
+     - 0.79
+   * - 0 dBm, 316 mV
+     - 28.79
+     - 0.031
+     - 2.20
+     - 28.27
+     - 0.79
+     - 1.11
+   * - +1 dBm, 355 mV
+     - 28.75
+     - 0.071
+     - 2.58
+     - 27.63
+     - 1.42
+     - 1.28
+
+The gain stays within 1 dB of its small-signal value up to 0 dBm at both
+corners. At +1 dBm and ss_cold it drops 1.42 dB, which is above the
+specification's level and is recorded as a failure there.
+
+``make crossed`` runs the ac, noise, stability and power benches at eight
+corners that the sign-off corners do not cover, and settle at the two
+where the input pairs have the least headroom. Every crossing meets every
+row; the worst figures are 10.18 nV/rtHz, 55.9 degrees and 2.29 mV, all at
+ff, 85 C and 1.62 V with low passives. The full table is in section 7 of
+the design notes.
+
+7. Counter
+==========
+
+The counter is checked in Icarus by a self-checking testbench against a
+reference model written apart from the RTL, which keeps the edge at which
+each window closes. It runs directed cases (RX_EN rising inside a window,
+during reset and on the edge that releases reset, on consecutive cycles,
+SU_LEN of 0, 1, 48 and 63, a restart on the window's last edge, SU_LEN
+changing inside a window, a reset inside a window and a reset shorter than
+a clock period) and 20,000 cycles of fixed-seed random stimulus. A reset
+test starts every flop unknown and samples the output every cycle for
+4,000 cycles after reset. The stock OpenROAD flow on sky130hd takes the RTL
+to a routed 60 x 60 um block, timed at the slow (ss, -40 C, 1.60 V) and
+fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate.
+
+8. Layout
+=========
+
+The stage-one core (both opamp_ln, Cf, Cg, R1, R1s and S1) is drawn by
+layout/stage1.py with klayout.db and measures 177.0 x 639.3 um
+(0.113 mm2). The op-amps mirror about the core's axis over the feedback
+network. Each input pair and mirror is a common-centroid row with dummy
+fingers. Cf and Cg form one common-centroid array of 0.625 pF MIM units
+inside a ring of dummies, R1 is 48 interleaved strips for each side with
+dummy strips at the edges, and SU runs on the axis between grounded walls
+under a metal-3 roof. The picture is made by ``make picture``.
+
+.. image:: stage1_layout.png
+
+9. Design review
+================
+
+The plan and the first cut of the channel were reviewed by working
+concrete cases through them. The table below sums up each finding and the
+run that covers it. doc/design_review.rst gives the failing cases in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - R1
+     - stage one's speed-up decay passes through stage two's high-pass
+     - t1 at most 0.2 us and t2 at most 0.5 us at ss_cold, 5 us window
+     - settling rows, met
+   * - R2
+     - held-off IF node had no DC path in .ac and .noise
+     - 11 Mohm bias element from each IF node to VCM
+     - ac and noise print the IF nodes
+   * - R3
+     - a probe on one half of stage one cannot see its common-mode loop
+     - both halves opened together, common and differential mode
+     - stability and stage1_loop, met
+   * - R4
+     - transmission gates at output nodes stop conducting at ss_cold
+     - NMOS switches at the virtual-ground ends of R1s and R2s
+     - conversion, settle and stability at ss_cold, met
+   * - R5
+     - a tone present while the switches open is frozen as DC
+     - the tone starts at the end of the window
+     - conversion stimulus; the frozen-tone case was not simulated
+   * - R6
+     - CI time did not close
+     - CPU budget per run and for the whole CI
+     - CI CPU time, recorded
+   * - R7
+     - opamp_ln under-budgeted for its gm
+     - 0.7 mW for each opamp_ln
+     - noise at ff_hot and power, met
+   * - R8
+     - gain centre 1.2 dB under the upper limit
+     - stage two's gain of 5
+     - conversion gain, met
+   * - R9
+     - sensitivity mixed available power and pin voltages
+     - the model works in pin voltages in the 50 ohm convention
+     - model tests with known answers, met
+   * - R10, R18
+     - SU imbalance to the inverting inputs injects charge
+     - SU on the axis between grounded walls, benches on the extraction
+     - settling on the extracted core, met
+   * - R11, R16
+     - R1's body capacitance and mismatch statistics were misstated
+     - sectioned R1 with its body capacitance, mult equal to m
+     - settling rows, met
+   * - R12
+     - level convention and carrier tolerance unstated
+     - convention stated, ``make carrier``
+     - section 6
+   * - R13, R20
+     - noise and stability not at the carrier's operating point
+     - IF nodes set to VCM plus and minus 113 mV by noiseless sources
+     - noise and stability at every corner, met
+   * - R14
+     - power-up depends on the RF coupling capacitor
+     - RF biased by its own divider, 82 pF stated
+     - power bench, met
+   * - R15
+     - the extracted core could break CI's time
+     - merged fingers, R1 four strips to a section
+     - CI CPU time, recorded
+   * - R17
+     - operating points found only by the transient fallback
+     - operating point in the reset state
+     - no fallback in the sign-off run
+   * - R19
+     - numerical noise as large as the effects measured
+     - -40 dBm tone, 25 ps step limit, floor printed
+     - paired runs agree within 0.001 dB

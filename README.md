@@ -84,33 +84,39 @@ clone of the final commit, at tt, ss_cold and ff_hot, with 16 fixed-seed
 mismatch samples at tt for the settling row. Stage one is simulated as the
 extraction of its drawn layout (build/extracted/stage1.spice); the mixer,
 stage two, the servo, the bias and the switch driver are schematics with
-estimated wire loads. The verdict of signoff/isar.toml was SIGNOFF OPEN,
-with the rows of the model, the counter's bench and its flow failing as
-`signoff/pending` lists them, and that of signoff/stage1.toml SIGNOFF PASS.
+estimated wire loads. Model figures come from the Python model in
+`model/`, whose parameters come from block runs at the same corner. Both
+configurations ended in SIGNOFF PASS, and `signoff/pending` is empty. The
+datasheet, doc/datasheet.rst, gives the same run in full.
 
 | row | limit | worst | unit | where | from |
 |---|---|---|---|---|---|
-| conversion gain at 500 kHz, under the -5 dBm carrier | 25 to 33 | 28.72 (most 29.02) | dB | ff_hot | extracted core |
+| conversion gain at 500 kHz, under the -5 dBm carrier | 25 to 33 | 28.72 (most 29.01) | dB | ff_hot | extracted core |
 | main function at tt (conversion gain) | 25 to 33 | 28.83 | dB | tt | extracted core |
-| small-signal gain drop under the -5 dBm carrier | at most 1 | 0.038 | dB | ss_cold | extracted core |
-| differential output 8 us after receive start | at most 20 | 0.95 | mV | ff_hot | extracted core |
-| the same under device mismatch (16 samples) | at most 20 | 3.81 | mV | tt sample 16 | extracted core |
+| small-signal gain drop under the -5 dBm carrier | at most 1 | 0.043 | dB | ss_cold | extracted core |
+| differential output 8 us after receive start | at most 20 | 0.62 | mV | ff_hot | extracted core |
+| the same under device mismatch (16 samples) | at most 20 | 3.46 | mV | tt sample 16 | extracted core |
 | passband flatness, 20 kHz to 2 MHz | at most 3 | 0.53 | dB | ss_cold | extracted core |
 | input-referred noise at 200 kHz (.noise estimate) | at most 12 | 10.06 | nV/rtHz | ff_hot | extracted core |
 | smallest phase margin of every op-amp loop | at least 55 | 58.8 | deg | ff_hot | extracted core |
 | supply power | at most 4 | 2.10 | mW | tt | extracted core |
 | stage one's own loops (signoff/stage1.toml) | at least 55 | 62.0 | deg | ff_hot | extracted core |
+| model against transistors, gain at 500 kHz | at most 1 | 0.027 | dB | ss_cold | model |
+| sensitivity at 10 dB SNR in 250 kHz, -5 dBm carrier (stretch) | at most -70 | -78.7 | dBm | ff_hot | model |
+| counter bench failures, reset test unknown outputs | 0 | 0, 0 | | | RTL |
+| counter flow violations | 0 | 0 | | | routed counter |
+| counter setup and hold slack, slow and fast corners | at least 0 | 72.2, 0.477, 74.0, 0.313 | ns | | routed counter |
 | stage-one core DRC (KLayout and Magic), LVS (netgen) | clean | clean | | | layout |
-| model agreement, model sensitivity (stretch) | | | | | not built yet |
-| counter bench, reset test and flow rows | | | | | not built yet |
 
 The noise figure is a .noise estimate with the P switch held on, because
 ngspice has no periodic noise analysis. Every loop is analysed at the
 quiescent point and at the carrier's operating point. The transient
-figures rest on a 25 ps step limit, which puts the numerical error 70 to
-80 dB under the tone (doc/design_notes.rst, section 5). The same benches
-also meet every row at eight crossed corners (`make crossed`, section 7 of
-the design notes).
+figures rest on a 25 ps step limit, and two runs that differ only in the
+clock's edges agree within 0.001 dB on the gain (doc/design_notes.rst,
+section 5). The same benches also meet every row at eight crossed corners
+(`make crossed`, section 7 of the design notes). The model's sensitivity is
+set by the carrier's residual LO phase noise; without it the model reads
+-85.8 to -89.3 dBm.
 
 The drawn stage-one core measures 177.0 by 639.3 um (0.113 mm2). Its two
 op-amps mirror about the core's axis over the feedback network. The
@@ -127,13 +133,17 @@ The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs the benches at every corner, checks the drawn core's
 DRC and LVS, and judges each figure against the specification's limits),
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout
-with its Python module (found through `$PYTHON_EXE`), Python 3 with NumPy
-and pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
-line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failure is on the list of open items in `signoff/pending`.
+with its Python module (found through `$PYTHON_EXE`), OpenROAD with Yosys
+(read_slang built in) and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU
+time, Python 3 with NumPy and pytest, and the SKY130 PDK under
+`$PDK_ROOT`. The plots of the datasheet also need matplotlib. Only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failure is on the list of open items in `signoff/pending`.
 
-The make targets are listed below. Each builds the counter for d_cosim and
-the drawn core with its extraction first.
+The make targets are listed below. Each one that simulates builds the
+counter for d_cosim and the drawn core with its extraction first. The
+targets marked *record* run outside CI and keep their log in
+build/records, failures too.
 
 | command | what it does |
 |---|---|
@@ -143,6 +153,11 @@ the drawn core with its extraction first.
 | `make picture` | renders the core to doc/stage1_layout.png |
 | `make crossed` | runs ac, noise, stability and power at eight crossed corners and settle at two, outside CI |
 | `make carrier` | runs the conversion bench with the carrier at -5, -2, 0 and +1 dBm at tt and ss_cold, outside CI |
+| `make curves` | record: the model's gain and noise from 1 kHz to 10 MHz at the three corners |
+| `make sensitivity` | record: the model's sensitivity with the carrier from -20 to +1 dBm at the three corners |
+| `make offsets` | record: the model's output offset over 16 mismatch samples at tt |
+| `make settling` | record: the settle bench at its worst corner (ff_hot) |
+| `make plots` | the datasheet's curves (doc/gain_noise.png, doc/sensitivity.png, doc/settling.png) from the records |
 
 ## 5 Files
 
@@ -153,8 +168,10 @@ The repository is laid out by the usual design-flow folders.
 | `cells/` | one hand-written SPICE subcircuit for each block: mixer, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, channel |
 | `layout/` | the klayout.db script of the stage-one core (`stage1.py` with its op-amp and network parts), its extraction (`extract.py`) and its picture |
 | `rtl/` | `speedup_counter.sv`, the speed-up window counter |
-| `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures |
+| `flow/` | the counter's settings, constraints and final checks for the stock OpenROAD flow |
+| `model/` | `channel.py`, the model of gain, noise, offset and sensitivity |
+| `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures; `model.py` with its decks in `model/`; `logic.py` with the counter's testbenches in `logic/`; `flow.py`, which runs the flow and reads its reports |
 | `signoff/` | `isar.toml` (channel), `stage1.toml` (drawn core), their locked limits and the open items `pending` |
-| `sweeps/` | `crossed.toml`, the crossed corners that CI does not run |
-| `tests/` | unit tests of the measurements and the extraction; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
-| `doc/` | `design_review.rst` (review findings and their coverage), `design_notes.rst` (design failures, run times, records) and the layout picture |
+| `sweeps/` | `crossed.toml`, the crossed corners, and `model.toml`, the model's block runs for the records, which CI does not run |
+| `tests/` | unit tests of the measurements, the model, the extraction and the counter's and flow's report readers; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
+| `doc/` | `datasheet.rst`, `design_review.rst` (review findings and their coverage), `design_notes.rst` (design failures, run times, records), the curves and their generator `plots.py`, and the layout picture |
