@@ -110,8 +110,8 @@ The counter's ports are listed in the next table.
        samples a rising RX_EN
 
 A rising RX_EN inside a window starts a new window of SU_LEN cycles, and
-SU_LEN = 0 gives no window. SPEEDUP rises one clock edge after the edge
-that samples RX_EN, so up to 125 ns after RX_EN.
+SU_LEN = 0 gives no window. SPEEDUP rises on the first clock edge that sees
+RX_EN high, so up to one clock period (125 ns) after RX_EN.
 
 3. Operating conditions
 =======================
@@ -202,9 +202,9 @@ routed layout.
      - extracted
    * - the same under device mismatch
      - at most 20
-     - 3.46
+     - 3.05
      - mV
-     - tt sample 16
+     - tt sample 10
      - extracted
    * - passband flatness, 20 kHz to 2 MHz
      - at most 3
@@ -451,9 +451,9 @@ The untrimmed output offset over the 16 mismatch samples at tt
 of 0.88 mV. Without mismatch it is under 2 uV at every corner.
 
 The model's gain change under the carrier covers the carrier's DC at the
-stages only. It reads 0.04 to 0.07 dB at +1 dBm, where the conversion
-bench on transistors reads 0.07 dB at tt and 1.42 dB at ss_cold (section
-6), so above 0 dBm the model does not stand in for the transistors.
+stages only. It reads 0.01 to 0.07 dB at +1 dBm, where the conversion
+bench on transistors reads 0.085 dB at tt and 1.43 dB at ss_cold (section
+6), so above -5 dBm the model does not stand in for the transistors.
 
 6. Carrier tolerance and crossed corners
 ========================================
@@ -475,42 +475,43 @@ final commit.
      - settling, ss_cold (mV)
    * - -5 dBm, 178 mV
      - 28.83
-     - 0.007
-     - 0.89
-     - 29.02
-     - 0.038
-     - 0.46
+     - 0.002
+     - 0.60
+     - 29.01
+     - 0.043
+     - 0.34
    * - -2 dBm, 251 mV
      - 28.82
-     - 0.001
-     - 1.63
-     - 28.83
+     - 0.009
+     - 1.09
+     - 28.82
      - 0.23
-     - 0.79
+     - 0.60
    * - 0 dBm, 316 mV
-     - 28.79
-     - 0.031
-     - 2.20
-     - 28.27
+     - 28.78
+     - 0.045
+     - 1.46
+     - 28.26
      - 0.79
-     - 1.11
+     - 0.84
    * - +1 dBm, 355 mV
-     - 28.75
-     - 0.071
-     - 2.58
-     - 27.63
-     - 1.42
-     - 1.28
+     - 28.74
+     - 0.085
+     - 1.68
+     - 27.62
+     - 1.43
+     - 0.92
 
 The gain stays within 1 dB of its small-signal value up to 0 dBm at both
-corners. At +1 dBm and ss_cold it drops 1.42 dB, which is above the
-specification's level and is recorded as a failure there.
+corners. At +1 dBm and ss_cold it drops 1.43 dB, which is above the
+specification's level and is recorded as a failure there, so ``make
+carrier`` exits with an error.
 
 ``make crossed`` runs the ac, noise, stability and power benches at eight
 corners that the sign-off corners do not cover, and settle at the two
 where the input pairs have the least headroom. Every crossing meets every
-row; the worst figures are 10.18 nV/rtHz, 55.9 degrees and 2.29 mV, all at
-ff, 85 C and 1.62 V with low passives. The full table is in section 7 of
+row. The worst figures are 10.18 nV/rtHz and 55.9 degrees at ff, 85 C and
+1.62 V with low passives, and 1.13 mV of settling at fs. The full table is in section 7 of
 the design notes.
 
 7. Counter

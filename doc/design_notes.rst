@@ -216,6 +216,12 @@ repository. The channel-level figures come from the benches in benches/.
        channel.
      - The conversion bench's 25 ps limit: floor 87 to 91 dB under the
        tone, 60 s at tt (scratch runs at tt, extracted core).
+   * - Settle bench at ff_hot read 5.4 mV of settling where the
+       conversion bench read 0.62 mV
+     - Its 50 ps step limit left 15 mV rms of numerical noise on the output
+       at ff_hot (1 to 2.5 mV at tt).
+     - The settle bench runs at 25 ps, like the conversion bench: 0.91 mV
+       at ff_hot and 0.08 mV rms of noise at tt (section 5).
    * - Conversion and settle runs ended 1 to 2 us after the settling
        instant, and the model and the counter's flow had no CPU time left
        inside 10,000 s
@@ -319,8 +325,8 @@ of every transient. The kit gives each res_high_po section of 0.35 um by
 1004 um about 139 fF of body capacitance (area and sidewall), 1.67 pF for
 the 12 Mohm of one R1, which puts R1's slowest internal mode near 2.6 us at
 ss_cold, inside the 5 us window. The drawn R1 is 48 strips of 250 um for
-each side, simulated four strips to a section. The settling row reads 0.89,
-0.46 and 0.95 mV at tt, ss_cold and ff_hot and 3.8 mV in the worst of the
+each side, simulated four strips to a section. The settling row reads 0.60,
+0.34 and 0.62 mV at tt, ss_cold and ff_hot and 3.05 mV in the worst of the
 16 mismatch samples (sign-off run of section 2), which covers the carrier
 step's residue, the body's charging, the switch charge, the SU coupling of
 the drawn core and the offsets together.
@@ -329,12 +335,15 @@ the drawn core and the offsets together.
 ====================================
 
 Devices make no noise in a transient, so whatever the conversion bench
-finds in the tone's band (0.3 to 1 MHz) after a fit of offset, slope,
-curvature and the tone is numerical. The bench prints that floor as
-floor_carrier_db and floor_clear_db, in dB under the tone. Two runs that
-differ only in the bench clock's edges (200 ps and 150 ps) were compared on
-the extracted core. Run a is the sign-off run of section 2 and run b a
-scratch copy of the bench with the other edges.
+finds near the tone (0.3 to 2 MHz) after a fit of offset, slope, curvature
+and the tone is numerical. The bench prints that floor as floor_carrier_db
+and floor_clear_db, in dB under the tone. The gain fit and the settling
+mean use the one tone period that ends 8 us after receive start, so a run's
+spectrum has lines 0.5 MHz apart and the floor is read up to 2 MHz.
+
+Two conversion runs that differ only in the bench clock's edges (200 ps and
+150 ps) were compared on the extracted core at tt and ff_hot, both scratch
+runs of the benches as committed, 2026-12-20. The table gives both.
 
 .. list-table::
    :header-rows: 1
@@ -348,27 +357,38 @@ scratch copy of the bench with the other edges.
      - floor a, carrier (dB)
      - floor b, carrier (dB)
    * - tt
-     - 28.830
-     - 28.830
-     - 0.0066
-     - 0.0066
-     - 71.7
-     - 71.7
+     - 28.825
+     - 28.825
+     - 0.0019
+     - 0.0019
+     - 75.7
+     - 75.6
    * - ff_hot
-     - 28.721
-     - 28.721
-     - 0.0010
-     - 0.0010
-     - 79.8
-     - 80.0
+     - 28.718
+     - 28.718
+     - 0.0016
+     - 0.0013
+     - 78.7
+     - 78.9
 
-The two runs agree within 0.001 dB on both figures, against the 0.1 dB
-asked. With a 50 ps step limit the same comparison gave 0.12 dB apart at
-ff_hot, and the gain drops of 0.18 to 0.33 dB read in earlier runs were
-numerical. The settle bench keeps the 50 ps limit to stay inside the CPU
-budget. Its figure moved by up to 2.7 mV between two such runs at tt on the
-schematic core (0.24 and 2.96 mV), which is small against the 20 mV limit
-and is carried as margin.
+The two runs agree within 0.0003 dB on both figures, against the 0.1 dB
+asked, and their settling figures within 0.005 mV (0.602 and 0.606 mV at
+tt, 0.620 and 0.623 mV at ff_hot). The tone-free channel's floor lies 92 to
+98 dB under the tone. With a 50 ps step limit the same comparison had given
+0.12 dB apart at ff_hot.
+
+The settle bench runs at the same 25 ps limit. Its 16 mismatch samples were
+run twice in the same way (scratch runs, 200 ps and 150 ps clock edges):
+every sample agrees within 0.006 mV, the worst reads 3.047 and 3.043 mV
+(sample 10), and the output keeps 0.07 to 0.08 mV rms of numerical noise
+between 3 and 5.5 us. At 50 ps the same samples had kept 1 to 2.5 mV rms,
+and the settle bench at ff_hot 15 mV rms with 5.4 mV of settling against
+0.91 mV at 25 ps.
+
+The model's transistor reference (a 2.55 us run of the channel without the
+carrier) was run at 25 ps and at 20 ps: 28.822 and 28.823 dB at tt, 28.716
+and 28.716 dB at ff_hot. At 50 ps it read 0.03 to 0.17 dB low, depending on
+the fit window, with its floor 37 dB under the tone.
 
 6. Operating point in the reset state
 =====================================
@@ -386,8 +406,9 @@ falls back to a transient for the operating point.
 ``make crossed`` runs ac, noise, stability and power at eight crossings
 that the locked corners do not cover, and settle (without mismatch) at the
 two crossings where the N-side input pairs have the least source-drain
-voltage under the carrier. The table comes from one run of ``make crossed``
-on the extracted core with the lvt NMOS loads, 2026-12-20. Noise is given
+voltage under the carrier. The table comes from the run of ``make crossed``
+on the extracted core of the final commit, 2026-12-20, with the settle
+bench at its 25 ps step limit. Noise is given
 at the quiescent point and under the carrier, and the A1N column is the
 smaller source-drain voltage of A1N's input pair under the carrier.
 
@@ -434,7 +455,7 @@ smaller source-drain voltage of A1N's input pair under the carrier.
      - 55.9
      - 1.89
      - 65.5
-     - 2.29
+     - 0.91
    * - ss, -40 C, 1.62 V, passives low
      - 0.33
      - 7.12 / 7.11
@@ -466,7 +487,7 @@ smaller source-drain voltage of A1N's input pair under the carrier.
      - 65.7
      - 2.11
      - 82.0
-     - 1.81
+     - 1.13
 
 Every crossing meets every row. The first run of the crossings, on the
 schematic core before the NMOS loads became lvt, missed three of them
@@ -494,54 +515,51 @@ under the carrier at ff, 85 C, 1.62 V.
 ====================
 
 ``make carrier`` steps the carrier above the specification's -5 dBm, in the
-level convention of the README (peak volts at the pin into 50 ohm). The
-table comes from one run of ``make carrier`` on the extracted core,
-2026-12-20. The gain drop is judged against the specification's 1 dB,
-which applies at -5 dBm.
+level convention of the README (peak volts at the pin into 50 ohm), at tt
+and ss_cold. Its table is in section 6 of the datasheet, from the run on
+the final commit, 2026-12-20. The gain drop is judged against the
+specification's 1 dB, which applies at -5 dBm, so the run ends in an error
+at +1 dBm and ss_cold, where the gain drops 1.43 dB. Up to 0 dBm it stays
+under 0.8 dB at both corners.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - carrier
-     - gain at tt (dB)
-     - drop at tt (dB)
-     - settling at tt (mV)
-     - gain at ss_cold (dB)
-     - drop at ss_cold (dB)
-     - settling at ss_cold (mV)
-   * - -5 dBm, 178 mV
-     - 28.83
-     - 0.007
-     - 0.89
-     - 29.02
-     - 0.038
-     - 0.46
-   * - -2 dBm, 251 mV
-     - 28.82
-     - 0.001
-     - 1.63
-     - 28.83
-     - 0.23
-     - 0.79
-   * - 0 dBm, 316 mV
-     - 28.79
-     - 0.031
-     - 2.20
-     - 28.27
-     - 0.79
-     - 1.11
-   * - +1 dBm, 355 mV
-     - 28.75
-     - 0.071
-     - 2.58
-     - 27.63
-     - 1.42
-     - 1.28
-
-The channel keeps its gain within 1 dB up to 0 dBm at both corners. At
-+1 dBm and ss_cold the gain drops 1.42 dB. A +1 dBm carrier puts the IF
-nodes 226 mV over and under VCM, which at 1.62 V and -40 C is near the top
-of the lvt PMOS input pairs' common-mode range; the operating point of that
-case was not examined further. The settling stays under 3 mV at every
+A +1 dBm carrier puts the IF nodes 226 mV over and under VCM, which at
+1.62 V and -40 C is near the top of the lvt PMOS input pairs' common-mode
+range. The operating point of that case was not examined further. The
+model's gain change, which covers only the carrier's DC at the stages,
+reads 0.01 dB there (section 10). The settling stays under 2 mV at every
 level.
+
+10. Model
+=========
+
+The model and the way it takes its parameters are described in section 5
+of the datasheet. The points below record what was checked and what the
+model leaves out.
+
+* Its gain at 500 kHz agrees with the transistor reference within 0.016 to
+  0.027 dB at the three corners of the sign-off run of section 2. The
+  reference's own numerical spread is about 0.001 dB (section 5).
+* The IF nodes hold the average of RF over each switch's on-time only when
+  the hold capacitor's time constant is long against that time. Here it is
+  about 1.5 ns with the source and switch against an on-time of about
+  0.5 ns. The duty read from the conversion factor (0.43 to 0.46) carries
+  the rest of that effect into the folded noise.
+* The stages' carrier point puts Gmix x 178 mV / 2 on each IF node (125 mV
+  at tt). The noise and stability benches use 113 mV, the (2/pi) figure of
+  ideal 50 % switches.
+* The gain change under the carrier covers the carrier's DC at the stages
+  only, not the carrier's modulation of the switches. It reads at most
+  0.07 dB at +1 dBm, where the conversion bench reads 1.43 dB at ss_cold
+  (datasheet, section 6).
+* Sensitivity assumes the worst carrier phase for the reciprocal mixing, the
+  published synthesizer's phase noise and a 2 ns leakage delay. The residual
+  phase noise (14.4 nV/rtHz at 200 kHz at -5 dBm) is more than twice the
+  channel's own noise, so the sensitivity follows the carrier's level
+  (-86.5 dBm at -20 dBm, -78.9 dBm at -5 dBm and -73.4 dBm at +1 dBm, tt,
+  ``make sensitivity`` on 2026-12-20). The leakage delay scales that term
+  in proportion.
+* The output offset of the 16 mismatch samples at tt (``make offsets`` on
+  2026-12-20) reads, in order, 0.07, 0.08, 0.09, 0.15, 0.24, 0.45, 0.59,
+  0.61, 0.75, 0.80, 1.34, 1.52, 1.53, 1.86, 2.24 and 3.02 mV, against the
+  6 mV (3 sigma) that the settling budget allows the servo. Without
+  mismatch it reads under 2 uV.

@@ -33,8 +33,8 @@ otherwise, the figure comes from the sign-off run of the final commit
      - t1 = R1s Cf at most 0.2 us and t2 = R2s C2 R5/R6 at most 0.5 us at
        ss_cold, a 5 us window, residue budgeted with both exponentials
      - conversion and settle at ss_cold, settling_mismatch
-     - run on the extracted core: settling 0.89, 0.46 and 0.95 mV at tt,
-       ss_cold and ff_hot, worst of 16 mismatch samples 3.8 mV (met)
+     - run on the extracted core: settling 0.60, 0.34 and 0.62 mV at tt,
+       ss_cold and ff_hot, worst of 16 mismatch samples 3.05 mV (met)
    * - R2
      - With LOP high and LON low the held-off IF node had no DC path, so
        gmin put it near 0 V and the .ac and .noise benches ran from a bias
@@ -83,10 +83,10 @@ otherwise, the figure comes from the sign-off run of the final commit
        operating point, circuit faults on ac, noise and stability
      - CPU time of one conversion run at tt and of the whole CI run, in
        the design notes
-     - run: 2.1 CPU minutes per simulated microsecond of the two-channel
-       conversion bench, over the 0.3 budget, since R19's 25 ps step limit
-       doubled it; the whole CI run took 9826 CPU seconds, inside its
-       10,000
+     - run: the two-channel conversion bench takes more than the 0.3 CPU
+       minutes per simulated microsecond, since R19's 25 ps step limit
+       doubled it; the whole CI run stays inside its 10,000 CPU seconds
+       (design notes, section 2)
    * - R7
      - opamp_ln at 0.42 mW gives gm of only 0.9 mS, and noise at ff_hot
        reaches 11.1 to 11.9 nV/rtHz against 12.
@@ -100,15 +100,17 @@ otherwise, the figure comes from the sign-off run of the final commit
      - medium
      - stage two's gain is 5 (R6/R5 = 4), centre 28.9 dB
      - conversion_gain at every corner
-     - run on the extracted core: 28.72 to 29.02 dB over the three
+     - run on the extracted core: 28.72 to 29.01 dB over the three
        corners (met)
    * - R9
      - The sensitivity estimate mixed available power (-174 dBm/Hz) with
        open-circuit pin voltages and read 6 dB optimistic.
      - medium
      - the model works in pin voltages in the 50 ohm convention
-     - a model test with a known answer (the model is not built yet)
-     - not yet: the model is pending
+     - model tests with known answers (tests/test_model.py)
+     - run: a 50 ohm source alone, the level convention (-5 dBm is
+       178 mV, -70 dBm 100 uV) and a hand-computed sensitivity of
+       -81.43 dBm for 12 nV/rtHz in 250 kHz all pass
    * - R10
      - A 10 fF imbalance of the drawn SU wire to the two stage-one inverting
        inputs puts 18 fC into Cf when SU falls, 18 mV at the output, which
@@ -118,7 +120,7 @@ otherwise, the figure comes from the sign-off run of the final commit
        stage-one core once it is drawn
      - conversion and settle on the extracted core
      - run: the extraction couples 0.034 fF from SU to each inverting
-       input; settling 0.95 mV at worst, 3.8 mV in the worst mismatch
+       input; settling 0.62 mV at worst, 3.05 mV in the worst mismatch
        sample (met)
    * - R11
      - R1 as 12 Mohm of res_high_po is about 13 mm of poly with its body
@@ -129,8 +131,8 @@ otherwise, the figure comes from the sign-off run of the final commit
        sections, each with its own substrate capacitance, so the body's
        charging is in every bench; its residue is in the settling budget
      - conversion and settle at every corner
-     - run on the extracted core: settling 0.89, 0.46 and 0.95 mV at tt,
-       ss_cold and ff_hot, worst of 16 mismatch samples 3.8 mV (met)
+     - run on the extracted core: settling 0.60, 0.34 and 0.62 mV at tt,
+       ss_cold and ff_hot, worst of 16 mismatch samples 3.05 mV (met)
    * - R12
      - The benches apply -5 dBm as 178 mV peak at the RF pin (a matched
        50 ohm port), and nothing showed the channel above that level.
@@ -139,7 +141,7 @@ otherwise, the figure comes from the sign-off run of the final commit
        and the datasheet; ``make carrier`` steps the carrier to -2, 0 and
        +1 dBm at tt and ss_cold
      - ``make carrier``, recorded in the design notes
-     - run: see the design notes, section 9
+     - run: see the datasheet, section 6
    * - R13
      - The noise bench's carrier case lifted VCM by 71 mV, so IFN sat at
        0.521 V instead of 0.337 V and the N-side pairs were never tested
@@ -168,7 +170,7 @@ otherwise, the figure comes from the sign-off run of the final commit
      - parallel fingers merged with mult equal to m, shorted dummies left
        out, R1 four strips to a section, receive start at 0.75 us
      - CPU time of one extracted conversion run at tt and of the whole CI
-     - run: 1.11 times the schematic's CPU time; whole CI 9826 CPU
+     - run: 1.11 times the schematic's CPU time; whole CI inside 10,000 CPU
        seconds
    * - R16
      - m copies drew one finger's mismatch for the whole device, and the
@@ -177,7 +179,7 @@ otherwise, the figure comes from the sign-off run of the final commit
      - mult equal to m in the schematic cells and on every merged device
        of the extraction; notes corrected
      - settling_mismatch on the extracted core
-     - run: worst of 16 samples 3.8 mV (met)
+     - run: worst of 16 samples 3.05 mV (met)
    * - R17
      - Two of 16 mismatch samples found their operating point only by
        ngspice's transient fallback, with S1 and S2 open.
@@ -200,12 +202,14 @@ otherwise, the figure comes from the sign-off run of the final commit
      - The 900 MHz transients carried numerical noise as large as the gain
        drop they measure (0.5 dB of spread).
      - high
-     - -40 dBm tone, 25 ps step limit, the floor in the tone's band
-       printed by the bench
+     - -40 dBm tone, 25 ps step limit in the conversion and settle
+       benches and the model's reference, the floor near the tone printed
+       by the bench
      - two conversion runs at tt and ff_hot that differ only in the
-       clock's edges
-     - run: agree within 0.001 dB on gain_db and gain_drop_db; floor 70
-       to 80 dB under the tone (design notes, section 5)
+       clock's edges, and the same for the 16 settle samples
+     - run: agree within 0.0003 dB on gain_db and gain_drop_db and within
+       0.006 mV on every settling figure; floor 70 to 79 dB under the tone
+       (design notes, section 5)
    * - R20
      - No loop was analysed at the carrier's operating point.
      - medium

@@ -95,7 +95,7 @@ datasheet, doc/datasheet.rst, gives the same run in full.
 | main function at tt (conversion gain) | 25 to 33 | 28.83 | dB | tt | extracted core |
 | small-signal gain drop under the -5 dBm carrier | at most 1 | 0.043 | dB | ss_cold | extracted core |
 | differential output 8 us after receive start | at most 20 | 0.62 | mV | ff_hot | extracted core |
-| the same under device mismatch (16 samples) | at most 20 | 3.46 | mV | tt sample 16 | extracted core |
+| the same under device mismatch (16 samples) | at most 20 | 3.05 | mV | tt sample 10 | extracted core |
 | passband flatness, 20 kHz to 2 MHz | at most 3 | 0.53 | dB | ss_cold | extracted core |
 | input-referred noise at 200 kHz (.noise estimate) | at most 12 | 10.06 | nV/rtHz | ff_hot | extracted core |
 | smallest phase margin of every op-amp loop | at least 55 | 58.8 | deg | ff_hot | extracted core |
