@@ -26,7 +26,7 @@ TONE = measure.TONE_PEAK                        # -40 dBm, as in the conversion 
 # mixer IF averaged over the last 40 ns of its 100 ns run (36 LO periods)
 MIXER_WINDOW = (60e-9, 100e-9)
 
-# window opens at 50 ns in the stages' transient
+# the window ends and S1 and S2 open at 50 ns in the stages' transient
 BEFORE_OPENING = (10e-9, 45e-9)
 AFTER_OPENING  = (0.9e-6, 1.0e-6)
 

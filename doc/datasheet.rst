@@ -324,9 +324,10 @@ block at the same corner as the transistor run that it is compared with.
   by folding the noise of every odd LO harmonic down. The two sides add in
   power, and the sum is divided by Gmix.
 * G1(f) and G2(f) and the stages' input noise come from .ac and .noise of
-  stage one and stage two with the servo, at the quiescent point and with
-  the carrier's DC at the IF nodes (Gmix times 178 mV over two on each
-  side). The channel's gain is G(f) = Gmix G1(f) G2(f), and its
+  stage one and stage two with the servo, driven as the switching mixer
+  drives them (about 150 ohm, noiseless, into each hold capacitor), at the
+  quiescent point and with the carrier's DC at the IF nodes (Gmix times
+  178 mV over two on each side). The channel's gain is G(f) = Gmix G1(f) G2(f), and its
   pin-referred noise is the folded mixer noise and the stages' noise over
   Gmix, in power.
 * The untrimmed output offset is what the servo leaves at DC plus the

@@ -250,9 +250,10 @@ repository. The channel-level figures come from the benches in benches/.
 ==================
 
 The 900 MHz transients set the CI time. The table gives the CPU time of
-each bench on the machine that runs CI (8 cores). The conversion figures
-come from single runs timed with ``/usr/bin/time`` next to the sign-off
-run, the short benches from single runs at tt on the schematic core.
+each run on the machine that runs CI (8 cores). The conversion, settle and
+model figures come from single runs at tt on the final benches, timed with
+``/usr/bin/time`` while three of them ran side by side, the short benches
+from single runs at tt on the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -261,41 +262,45 @@ run, the short benches from single runs at tt on the schematic core.
    * - run
      - CPU time
      - note
-   * - conversion at tt, two channels, 10.9 us, 25 ps step limit,
+   * - conversion at tt, two channels, 8.8 us, 25 ps step limit,
        extracted core
-     - 1401 to 1409 s
-     - tt and ff_hot; 2.1 CPU minutes per simulated microsecond of the
-       two-channel bench
-   * - the same bench at 12.8 us, extracted core against schematic core
+     - 702 s
+     - 1.3 CPU minutes per simulated microsecond of the two-channel bench;
+       the same bench at 10.9 us had taken 1401 to 1409 s
+   * - the conversion bench at 12.8 us, extracted core against schematic
+       core
      - 1582 s against 1422 s
-     - 1.11 times, under the 1.3 allowed (both at tt, run side by side)
-   * - one settle sample at tt, 9.8 us, 50 ps step limit
-     - not timed alone
-     - 340 to 480 s wall for each of 16 samples in the sign-off run, with
-       more runs than cores
+     - 1.11 times, under the 1.3 allowed (both at tt, run side by side,
+       before the bench was shortened)
+   * - one settle sample at tt, 8.8 us, 25 ps step limit
+     - 346 s
+     - 16 samples in each sign-off run
+   * - model at tt: block runs and the 2.55 us transistor reference
+     - 94 s
+     - the reference takes 60 s of it
+   * - counter flow, sky130hd, 2 threads
+     - 114 s
+     - Verilog to routed GDS, layout checks and timing at two corners
+   * - counter bench and reset test
+     - 0.6 s
+     - Icarus
    * - ac, noise, stability, power at tt
      - 14, 17, 76 and 70 s
      - stability runs every loop at two operating points
-   * - stage1_loop and the planted faults
-     - about 250 s
-     - wall time in the sign-off run: stage1_loop at three corners, the
-       Miller capacitor fault's stability at three corners, the layout
-       fault's layout, extraction and LVS
-   * - ``.ci/run`` on a clean clone with an empty HOME and the lock
+   * - ``.ci/run`` on a clean clone of the final commit, empty HOME, lock
        beside it
-     - 9826 s (1680 s wall)
+     - 6626 s (18 min 13 s wall)
      - unit tests, layout, extraction and both sign-off runs, alone on the
-       machine; verdicts SIGNOFF OPEN (isar, pending rows only) and
-       SIGNOFF PASS (stage1). Two earlier runs of the same benches took
-       9964 s (1695 s wall) and, with other runs sharing the cores, 9310 s
-       (1971 s wall).
+       machine; verdicts SIGNOFF PASS (isar) and SIGNOFF PASS (stage1)
 
-On a 2-core machine the same CPU time takes about 82 minutes, inside CI's
-120. The run is only 2 % under the 10,000 CPU seconds allowed, and the
-three runs spread over 7 %. The three
-conversion runs take about 4,200 s of it, and the 16 settle samples most of
-the rest (about 4,800 s by difference), so any new transient needs time
-found in them first.
+On a 2-core machine the same CPU time takes about 55 minutes, inside CI's
+120, and the run is 34 % under the 10,000 CPU seconds allowed. The single
+runs above add up to more than that (16 settle samples and three
+conversion runs alone would take about 7,600 s), so they overstate the
+sign-off run's own times, and only the whole run's figure is used for the
+budget. The settle samples are the largest share. The run before the
+settle bench moved from a 50 ps to a 25 ps step limit took 4318 s (11 min
+45 s wall).
 
 3. Loop measurement
 ===================

@@ -208,7 +208,7 @@ def sensitivity_dbm(frequency, density, snr_db=SNR_DB, band=CHANNEL_BAND):
 def output_offset(servo_residual, opening_step):
     """Untrimmed differential output offset as the receive phase begins.
 
-    servo_residual is what the servo leaves at DC with the window open (its
+    servo_residual is what the servo leaves at DC with S1 and S2 open (its
     own offset, which reaches the output at unity); opening_step is the
     output's jump when S1 and S2 open and their channel charge lands on Cf
     and C2. Both are signed.
@@ -238,8 +238,8 @@ class Blocks:
     chain_noise_quiet: np.ndarray
     stage1_noise_carrier: np.ndarray
     chain_noise_carrier: np.ndarray
-    servo_residual: float        # output DC, quiescent, window open
-    opening_step: float          # output step as the window opens
+    servo_residual: float        # output DC, quiescent, S1 and S2 open
+    opening_step: float          # output step as S1 and S2 open
 
 
 def evaluate(blocks, carrier=None):

@@ -14,14 +14,20 @@ XBIAS    ibias ib vcm vdd 0 bias
 * Stage one and stage two, as in the channel cell
 * ----------------------------------------------------------------------------
 * The inputs sit at VCM, or at VCM +/- carrier_if for the carrier's point,
-* and take the differential test signal from VIN. Controlled sources are
-* noiseless, so only the stages make noise.
+* and take the differential test signal from VIN. Each is driven as the
+* switching mixer drives it, through about 150 ohm (source and switch over
+* the duty) into its hold capacitor. The sources and the 150 ohm are
+* noiseless, because the model adds the mixer's folded noise itself.
 EVCM     vcm_copy 0 vcm 0 1
 VCARP    carp vcm_copy dc {carrier_if}
 VCARN    carn vcm_copy dc {-carrier_if}
 VIN      vin 0 dc 0 ac 1
-EINP     inp carp vin 0 0.5
-EINN     inn carn vin 0 -0.5
+EINP     inp_src carp vin 0 0.5
+EINN     inn_src carn vin 0 -0.5
+RSRCP    inp_src inp 150 noisy=0
+RSRCN    inn_src inn 150 noisy=0
+XCIFP    inp 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=10
+XCIFN    inn 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=10
 
 XS1      inp inn out1p out1n out1p out1n su ib vdd 0 stage1
 XS2      out1p out1n outp outn outp outn yp yn yp yn yp yn cmfb cmfb su ib vdd 0
@@ -33,8 +39,9 @@ CW1P     out1p 0 20f
 CW1N     out1n 0 20f
 CWSU     su    0 50f
 
-* speed-up window: closed for the small-signal runs; in the transient it
-* opens at 50 ns through the switch driver, for the switches' charge
+* speed-up window: closed (SPEEDUP low) for the small-signal runs. The
+* transient starts inside it and ends it at 50 ns through the switch driver,
+* so S1 and S2 open and leave their channel charge.
 VSU      speedup_src 0 pwl(0 0)
 RSU      speedup_src speedup 1k
 
@@ -89,7 +96,7 @@ noise v(hifp) vhrf dec 20 1k 10meg
 setplot previous
 wrdata mixer_noise.txt inoise_spectrum
 
-* switch charge: the window opens at 50 ns from its reset state
+* switch charge: the window ends at 50 ns, from its reset state
 alter @vsu[pwl] = [ 0 $supply_volts 50n $supply_volts 50.2n 0 ]
 save v(outp) v(outn)
 tran 0.5n 1.05u
