@@ -19,8 +19,9 @@ Speed-up switches S1 and S2 put smaller resistors across the large ones for
 counter, so the carrier's DC step settles before a tag answers.
 
 The channel converts a tag tone at 500 kHz offset with 28.7 to 29.0 dB of
-gain, holds an input-referred noise of 10.1 nV/rtHz at 200 kHz at worst
-with a -5 dBm carrier at DC, and draws 2.1 mW at 1.8 V. The op-amps are
+gain, keeps its input-referred noise at 200 kHz (a .noise estimate) at or
+under 10.1 nV/rtHz at every corner with or without a -5 dBm carrier at DC,
+and draws 2.1 mW at 1.8 V. The op-amps are
 plain two-stage Miller OTAs (opamp_ln for stage one, opamp for stage two)
 and the servo is a fully differential two-stage Miller OTA with
 continuous-time common-mode feedback.
@@ -392,7 +393,7 @@ without the carrier, with the conversion bench's tone and step limit.
      - -85.8
 
 The model's pin-referred noise is lower than the noise row's .noise
-estimate (6.0 against 8.4 nV/rtHz at tt), because the switching channel
+estimate (6.0 against 8.5 nV/rtHz at tt), because the switching channel
 converts the tone with Gmix (about 1.4) while the held-on bench passes it
 at unity, and because the held-off IF node's 11 Mohm bias element, which
 the bench sees, is shunted by the switches in operation. The carrier's
