@@ -289,12 +289,14 @@ from single runs at tt on the schematic core.
      - stability runs every loop at two operating points
    * - ``.ci/run`` on a clean clone of the final commit, empty HOME, lock
        beside it
-     - 6626 s (18 min 13 s wall)
+     - 7105 s (19 min 45 s wall)
      - unit tests, layout, extraction and both sign-off runs, alone on the
-       machine; verdicts SIGNOFF PASS (isar) and SIGNOFF PASS (stage1)
+       machine; verdicts SIGNOFF PASS (isar) and SIGNOFF PASS (stage1). A
+       run of the commit before, with the same benches and figures, took
+       6626 s (18 min 13 s wall).
 
-On a 2-core machine the same CPU time takes about 55 minutes, inside CI's
-120, and the run is 34 % under the 10,000 CPU seconds allowed. The single
+On a 2-core machine the same CPU time takes about 60 minutes, inside CI's
+120, and the run is 29 % under the 10,000 CPU seconds allowed. The single
 runs above add up to more than that (16 settle samples and three
 conversion runs alone would take about 7,600 s), so they overstate the
 sign-off run's own times, and only the whole run's figure is used for the
