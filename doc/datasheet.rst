@@ -143,8 +143,9 @@ The channel works from one supply over the conditions in the table below.
      - 82 pF on the board (2.2 ohm at 900 MHz)
    * - power-up
      - VCM settles within 1 mV in 3.8 us and the output common mode in
-       76 us at tt (up to 108 us at the crossed corners), because of stage
-       two's common-mode reference filter
+       76 us at tt (power bench of the sign-off run; up to 108 us at the
+       crossed corners), because of stage two's common-mode reference
+       filter
 
 Levels are referred to 50 ohm at the RF pin and assume a matched input. A
 level is the voltage that a matched 50 ohm port puts on the pin, which is
@@ -152,7 +153,7 @@ the source's open-circuit voltage at the high-impedance pin, so -5 dBm is
 178 mV peak and -70 dBm is 100 uV peak. An unterminated 50 ohm source would
 put twice the voltage on the pin. The conversion bench's tag tone is
 -40 dBm (3.16 mV peak), where the gain equals its small-signal value within
-0.02 dB.
+0.02 dB (scratch conversion runs at -40 and -50 dBm, tt, schematic core).
 
 4. Results
 ==========

@@ -562,9 +562,8 @@ model leaves out.
   published synthesizer's phase noise and a 2 ns leakage delay. The residual
   phase noise (14.4 nV/rtHz at 200 kHz at -5 dBm) is more than twice the
   channel's own noise, so the sensitivity follows the carrier's level
-  (-86.5 dBm at -20 dBm, -78.9 dBm at -5 dBm and -73.4 dBm at +1 dBm, tt,
-  ``make sensitivity`` on 2026-12-20). The leakage delay scales that term
-  in proportion.
+  (datasheet, section 5, from ``make sensitivity`` on 2026-12-20). The
+  leakage delay scales that term in proportion.
 * The output offset of the 16 mismatch samples at tt (``make offsets`` on
   2026-12-20) reads, in order, 0.07, 0.08, 0.09, 0.15, 0.24, 0.45, 0.59,
   0.61, 0.75, 0.80, 1.34, 1.52, 1.53, 1.86, 2.24 and 3.02 mV, against the

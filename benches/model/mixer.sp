@@ -16,8 +16,11 @@ XBIAS    ibias ib vcm vdd 0 bias
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
 
-* window closed
-VSU      su 0 0
+* window closed, through the switch driver as in the channel
+VSU      speedup_src 0 0
+RSU      speedup_src speedup 1k
+XDRV     speedup su vdd 0 swdrv
+CWSU     su 0 50f
 
 * ----------------------------------------------------------------------------
 * Three mixers: no tone, tone in phase and in quadrature with the LO

@@ -50,8 +50,10 @@ RSU      speedup_src speedup 1k
 * ----------------------------------------------------------------------------
 * P switch on, N switch off, 50 ohm source: the noise of the source and the
 * switch at IFP, before the switching folds it
-VHLOP    hlop 0 {vdd}
-VHLON    hlon 0 0
+VHLOP    hlop_src 0 {vdd}
+VHLON    hlon_src 0 0
+RHLOP    hlop_src hlop 50
+RHLON    hlon_src hlon 50
 VHRF     hrf_src 0 dc 0 ac 1
 RHRF     hrf_src hrf_cpl 50
 CHRF     hrf_cpl hrf 1u
