@@ -216,6 +216,12 @@ repository. The channel-level figures come from the benches in benches/.
        channel.
      - The conversion bench's 25 ps limit: floor 87 to 91 dB under the
        tone, 60 s at tt (scratch runs at tt, extracted core).
+   * - The model's mixer run held SU at 0 V from an ideal source, and its
+       held mixer's LO pins had no source resistance
+     - Written so in the first cut of the deck, found on reading it again.
+     - SU comes from SPEEDUP through 1 kohm and the switch driver, and the
+       held LO through 50 ohm, as in the other benches. Every model figure
+       stayed within 0.001 dB and 0.001 nV/rtHz.
    * - Settle bench at ff_hot read 5.4 mV of settling where the
        conversion bench read 0.62 mV
      - Its 50 ps step limit left 15 mV rms of numerical noise on the output
@@ -289,14 +295,14 @@ from single runs at tt on the schematic core.
      - stability runs every loop at two operating points
    * - ``.ci/run`` on a clean clone of the final commit, empty HOME, lock
        beside it
-     - 7105 s (19 min 45 s wall)
+     - 6223 s (17 min 33 s wall)
      - unit tests, layout, extraction and both sign-off runs, alone on the
-       machine; verdicts SIGNOFF PASS (isar) and SIGNOFF PASS (stage1). A
-       run of the commit before, with the same benches and figures, took
-       6626 s (18 min 13 s wall).
+       machine; verdicts SIGNOFF PASS (isar) and SIGNOFF PASS (stage1). Two
+       runs of earlier commits with the same figures took 7105 s (19 min
+       45 s wall) and 6626 s (18 min 13 s wall).
 
-On a 2-core machine the same CPU time takes about 60 minutes, inside CI's
-120, and the run is 29 % under the 10,000 CPU seconds allowed. The single
+On a 2-core machine the same CPU time takes 52 to 60 minutes, inside CI's
+120, and the runs are 29 to 38 % under the 10,000 CPU seconds allowed. The single
 runs above add up to more than that (16 settle samples and three
 conversion runs alone would take about 7,600 s), so they overstate the
 sign-off run's own times, and only the whole run's figure is used for the
