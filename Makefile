@@ -27,7 +27,8 @@ build/speedup_counter.vvp: rtl/speedup_counter.sv
 # Drawn stage-one core
 # ----------------------------------------------------------------------------
 # The sign-off simulates build/extracted/stage1.spice, Magic's extraction of
-# the core with its parallel fingers merged.
+# the core with its parallel fingers merged. The drawn diffusion of each net
+# is kept beside it in stage1.diffusion.
 
 LAYOUT_SOURCES := $(wildcard layout/stage1*.py)
 
@@ -145,7 +146,8 @@ plots: picture
 
 test: unit signoff
 
-unit:
+# The extraction tests read the core's netlist in build/.
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole; the open items are printed before the

@@ -83,7 +83,7 @@ def tidy(text, name, ports):
 
     Each merged transistor gets mult equal to its count, so that it draws
     the mismatch of its whole area, each resistor the generic model, and the
-    shorted dummy capacitors are left out.
+    shorted dummy capacitors and transistors are left out.
     """
     lines = []
     joined = re.sub(r"\n\+", " ", text)
@@ -107,6 +107,12 @@ def tidy(text, name, ports):
             # A dummy MIM with both plates on one net carries no current,
             # and dropping it saves about a quarter of the transients' time.
             if "__cap_mim_" in model and len(set(words[1:place])) == 1:
+                continue
+
+            # Magic gives a shorted dummy transistor the whole junction area
+            # of its net, multiplied again by M (4,579 um2 on a tail drawn
+            # with 417.6 um2). It is dropped, as the LVS drops it.
+            if re.search(r"__[np]fet_", model) and place == 5 and len(set(words[1:4])) == 1:
                 continue
             resistor = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+p\d+)", model)
             if resistor:
@@ -223,6 +229,130 @@ def merge_strips(lines, ports, group):
 
 
 # ----------------------------------------------------------------------------
+# Junction area against the drawn diffusion
+# ----------------------------------------------------------------------------
+
+# Resistance classes of the diffusions (ndiff, pdiff and their 5 V forms),
+# in the order of the extract section of the kit's sky130A.tech
+DIFFUSION_CLASSES = (4, 5, 6, 7)
+
+# Magic's length unit in um for each count of the .ext scale line's third
+# figure (500000 for sky130A, a 5 nm grid)
+UNIT_PER_LSCALE_UM = 1e-8
+
+# rounding of Magic's printed areas
+JUNCTION_SLACK_UM2 = 0.01
+
+
+def drawn_diffusion(text):
+    """Drawn source and drain diffusion of each net, in um2, from Magic's .ext node records.
+
+    The substrate net has a record of its own, in the same form.
+    """
+    scale = None
+    areas = {}
+    aliases = []
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "scale":
+            try:
+                scale = float(words[3]) * UNIT_PER_LSCALE_UM
+            except (IndexError, ValueError):
+                raise ExtractError(f".ext line {number}: unreadable scale") from None
+        elif words[0] in ("node", "substrate"):
+            if scale is None:
+                raise ExtractError(f".ext line {number}: node before the scale line")
+            try:
+                pairs = [float(word) for word in words[7:]]
+            except ValueError:
+                raise ExtractError(f".ext line {number}: unreadable node record") from None
+            if len(pairs) % 2 or len(pairs) < 2 * (max(DIFFUSION_CLASSES) + 1):
+                raise ExtractError(f".ext line {number}: node record without every class")
+            name = words[1].strip('"')
+            area = sum(pairs[2 * index] for index in DIFFUSION_CLASSES) * scale ** 2
+            areas[name] = areas.get(name, 0.0) + area
+        elif words[0] == "equiv" and len(words) == 3:
+            aliases.append([word.strip('"') for word in words[1:]])
+    if not areas:
+        raise ExtractError("no node records in Magic's .ext file")
+
+    # a net with several labels is one node record and its equiv lines
+    for first, second in aliases:
+        known = first if first in areas else second
+        if known in areas:
+            areas[first] = areas[second] = areas[known]
+    return areas
+
+
+def write_diffusion(drawn):
+    lines = ["* drawn source and drain diffusion per net (um2), from Magic's .ext"]
+    lines += [f"{name} {area:.4f}" for name, area in sorted(drawn.items()) if area > 0]
+    return "\n".join(lines) + "\n"
+
+
+def read_diffusion(path):
+    drawn = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            try:
+                name, area = words[0], float(words[1])
+            except (IndexError, ValueError):
+                raise ExtractError(f"{path}:{number}: not a net and an area") from None
+            if len(words) != 2:
+                raise ExtractError(f"{path}:{number}: not a net and an area")
+            drawn[name] = area
+    if not drawn:
+        raise ExtractError(f"{path}: no nets")
+    return drawn
+
+
+def junction_areas(netlist):
+    """Source and drain junction area that the netlist gives each net, in um2, M included."""
+    areas = {}
+    for line in netlist.split("\n"):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or not any(re.search(r"__[np]fet_", word) for word in words):
+            continue
+        values = {}
+        for word in words[6:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                values[key.lower()] = value
+        try:
+            count = float(values.get("m", "1"))
+            drain, source = (spice_number(values[key]) for key in ("ad", "as"))
+        except (KeyError, ValueError):
+            raise ExtractError(f"transistor without readable ad, as or M: '{line}'") from None
+        for node, area in ((words[1], drain), (words[3], source)):
+            areas[node] = areas.get(node, 0.0) + area * count
+    return areas
+
+
+def spice_number(text):
+    scales = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    lowered = text.lower()
+    if lowered and lowered[-1] in scales:
+        return float(lowered[:-1]) * scales[lowered[-1]]
+    return float(lowered)
+
+
+def check_junctions(netlist, drawn):
+    """Fails where a net carries more junction area than is drawn on it."""
+    over = []
+    for node, area in sorted(junction_areas(netlist).items()):
+        limit = drawn.get(node, 0.0)
+        if area > limit + JUNCTION_SLACK_UM2:
+            over.append(f"{node} {area:.2f} um2 against {limit:.2f} drawn")
+    if over:
+        raise ExtractError("junction area above the drawn diffusion: " + "; ".join(over))
+
+
+# ----------------------------------------------------------------------------
 # Magic
 # ----------------------------------------------------------------------------
 
@@ -242,10 +372,15 @@ def extract(gds, top_name, output, ports):
             raise ExtractError(f"Magic stopped early:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
         with open(os.path.join(folder, "merged.spice")) as handle:
             text = handle.read()
+        with open(os.path.join(folder, f"{top_name}.ext")) as handle:
+            drawn = drawn_diffusion(handle.read())
     netlist = tidy(text, top_name, ports)
+    check_junctions(netlist, drawn)
     os.makedirs(os.path.dirname(output), exist_ok=True)
     with open(output, "w") as handle:
         handle.write(netlist)
+    with open(os.path.splitext(output)[0] + ".diffusion", "w") as handle:
+        handle.write(write_diffusion(drawn))
 
 
 def main(argv):

@@ -122,3 +122,107 @@ def test_port_join_is_kept():
     merged = extract.merge_strips(chain(8), ["A", "B", "n3"], 4)
     ends = {node for words in sections(merged) for node in words[1:3]}
     assert "n3" in ends
+
+
+# ----------------------------------------------------------------------------
+# Junction area against the drawn diffusion
+# ----------------------------------------------------------------------------
+
+def nodes_text():
+    with open(os.path.join(HERE, "cases", "magic_nodes.ext")) as handle:
+        return handle.read()
+
+
+def test_shorted_dummy_transistor_dropped():
+    netlist = extract.tidy(magic_text(), "cell", PORTS)
+    assert "X5 " not in netlist and "X0 " in netlist and "X1 " in netlist
+
+
+def test_drawn_diffusion_per_net():
+    drawn = extract.drawn_diffusion(nodes_text())
+    assert drawn["OUT"] == pytest.approx(7.25, abs=1e-3)
+    assert drawn["VSS"] == pytest.approx(5.8, abs=1e-3)
+    assert drawn["VDD"] == pytest.approx(1.45, abs=1e-3)
+    assert drawn["IN"] == 0 and drawn["a_10_20#"] == 0
+
+
+def test_label_alias_carries_the_area():
+    assert extract.drawn_diffusion(nodes_text())["Y"] == pytest.approx(7.25, abs=1e-3)
+
+
+def test_junction_area_counts_every_copy():
+    areas = extract.junction_areas(extract.tidy(magic_text(), "cell", PORTS))
+    assert areas["OUT"] == pytest.approx(5.8 + 1.45)
+    assert areas["VSS"] == pytest.approx(5.8)
+
+
+def test_extraction_within_the_drawn_diffusion_passes():
+    netlist = extract.tidy(magic_text(), "cell", PORTS)
+    extract.check_junctions(netlist, extract.drawn_diffusion(nodes_text()))
+
+
+def test_kept_dummy_exceeds_the_drawn_diffusion():
+    dummy = next(line for line in magic_text().split("\n") if line.startswith("X5 "))
+    netlist = extract.tidy(magic_text(), "cell", PORTS) + dummy + "\n"
+    with pytest.raises(extract.ExtractError, match="OUT"):
+        extract.check_junctions(netlist, extract.drawn_diffusion(nodes_text()))
+
+
+def test_net_without_drawn_diffusion_fails():
+    netlist = extract.tidy(magic_text(), "cell", PORTS)
+    drawn = extract.drawn_diffusion(nodes_text())
+    del drawn["VDD"]
+    with pytest.raises(extract.ExtractError, match="VDD"):
+        extract.check_junctions(netlist, drawn)
+
+
+@pytest.mark.parametrize("change", [("scale 1000 1 500000\n", ""),
+                                    (" 400000 4000", " 400000"),
+                                    ("232000", "2.3e5x")])
+def test_garbled_node_records_fail(change):
+    with pytest.raises(extract.ExtractError):
+        extract.drawn_diffusion(nodes_text().replace(*change))
+
+
+def test_diffusion_file_round_trip(tmp_path):
+    drawn = extract.drawn_diffusion(nodes_text())
+    path = tmp_path / "cell.diffusion"
+    path.write_text(extract.write_diffusion(drawn))
+    read = extract.read_diffusion(str(path))
+    assert read["OUT"] == pytest.approx(7.25, abs=1e-3) and "IN" not in read
+    path.write_text("OUT seven\n")
+    with pytest.raises(extract.ExtractError):
+        extract.read_diffusion(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Extraction of the drawn core (make layout)
+# ----------------------------------------------------------------------------
+
+CORE = os.path.join(HERE, "..", "build", "extracted", "stage1")
+
+
+def core():
+    with open(CORE + ".spice") as handle:
+        return handle.read(), extract.read_diffusion(CORE + ".diffusion")
+
+
+def test_core_tails_carry_their_drawn_diffusion():
+    netlist, drawn = core()
+    areas = extract.junction_areas(netlist)
+    for tail in ("xa1p_tail", "xa1n_tail"):
+        assert drawn[tail] == pytest.approx(417.6, abs=0.1)
+        assert 0 < areas[tail] <= drawn[tail] + extract.JUNCTION_SLACK_UM2
+
+
+def test_core_within_its_drawn_diffusion():
+    netlist, drawn = core()
+    extract.check_junctions(netlist, drawn)
+
+
+def test_core_has_no_shorted_transistor():
+    netlist, _ = core()
+    for line in netlist.split("\n"):
+        words = line.split()
+        if words and words[0].startswith("X") and "fet_" in line:
+            assert len(set(words[1:4])) > 1, line
