@@ -367,8 +367,34 @@ def bench_noise(folder):
     return figures
 
 
+# Loops by name and mode that must reach unity gain in every state. The
+# common-mode halves of the DC cancellation (dc_cm) and of the servo (sv_cm)
+# stay below one and print their peak gain.
+CROSSING_LOOPS = ("s1_cm", "s1_dm", "a2_cm", "a2_dm", "dc_dm", "sv_dm", "sc_cm")
+PEAK_LOOPS     = ("dc_cm", "sv_cm")
+
+
+def _halves(folder, loop):
+    """Loop gain of each half that the deck wrote, with its frequency."""
+    volts = read_wrdata(os.path.join(folder, f"loop_{loop}_v.txt"))
+    amps = read_wrdata(os.path.join(folder, f"loop_{loop}_i.txt"))
+    frequency = np.real(column(volts, "frequency"))
+    other = np.real(column(amps, "frequency"))
+    if frequency.shape != other.shape or not np.allclose(frequency, other):
+        raise MeasureError(f"{loop}: sweeps differ")
+    halves = {"p": loop_gain(column(volts, "fb"), column(volts, "drv"),
+                             column(amps, "fb"), column(amps, "drv"))}
+    if "fb_n" in volts or "fb_n" in amps:
+        halves["n"] = loop_gain(column(volts, "fb_n"), column(volts, "drv_n"),
+                                column(amps, "fb_n"), column(amps, "drv_n"))
+    return frequency, halves
+
+
 def bench_stability(folder, prefix=""):
-    """Every loop in stability_loops.txt whose name starts with prefix."""
+    """Every loop in stability_loops.txt whose name starts with prefix.
+
+    Each pair is read on both halves and the worse margin is kept.
+    """
     check_points(os.path.join(folder, "stability_points.txt"))
     listing = os.path.join(folder, "stability_loops.txt")
     if not os.path.isfile(listing):
@@ -380,21 +406,27 @@ def bench_stability(folder, prefix=""):
         raise MeasureError(f"no loops{' ' + prefix + '*' if prefix else ''} listed")
     figures = {}
     for loop in loops:
-        volts = read_wrdata(os.path.join(folder, f"loop_{loop}_v.txt"))
-        amps = read_wrdata(os.path.join(folder, f"loop_{loop}_i.txt"))
-        frequency = np.real(column(volts, "frequency"))
-        if not np.allclose(frequency, np.real(column(amps, "frequency"))):
-            raise MeasureError(f"{loop}: sweeps differ")
-        gain = loop_gain(column(volts, "fb"), column(volts, "drv"),
-                         column(amps, "fb"), column(amps, "drv"))
-        result = phase_margin(frequency, gain)
-        if result is None:
+        family = "_".join(loop.split("_")[:2])
+        if family not in CROSSING_LOOPS + PEAK_LOOPS:
+            raise MeasureError(f"{loop}: not a known loop")
+        frequency, halves = _halves(folder, loop)
+        if family != "sc_cm" and "n" not in halves:
+            raise MeasureError(f"{loop}: no N half written")
+        results = {side: phase_margin(frequency, gain) for side, gain in halves.items()}
+        crossed = [result for result in results.values() if result is not None]
+        if family in CROSSING_LOOPS and len(crossed) != len(results):
+            missing = " and ".join(side.upper() for side, result in results.items() if result is None)
+            raise MeasureError(f"{loop}: {missing} half never reaches unity gain")
+        if not crossed:
             # no crossover: the loop cannot ring, so its peak gain is printed
-            figures[f"tmax_{loop}_db"] = float(20 * np.log10(np.max(np.abs(gain))))
+            peak = max(np.max(np.abs(gain)) for gain in halves.values())
+            figures[f"tmax_{loop}_db"] = float(20 * np.log10(peak))
             continue
-        figures[f"pm_{loop}_deg"], crossing = result
+        side, (margin, crossing) = min(((side, result) for side, result in results.items()
+                                        if result is not None), key=lambda item: item[1][0])
+        figures[f"pm_{loop}_deg"] = margin
         figures[f"fc_{loop}_mhz"] = crossing / 1e6
-        turns = encirclements(gain)
+        turns = encirclements(halves[side])
         if turns:
             figures[f"turns_{loop}"] = turns
     margins = [value for key, value in figures.items() if key.startswith("pm_")]

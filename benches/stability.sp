@@ -155,6 +155,7 @@ alter ipin dc = 0
 
 save v(ifp) v(ifn) v(vcm) v(s1_ap) v(s1_an) v(dc_ap) v(dc_an)
 save v(s1p_y) v(s1p_x) i(vbs1p) i(vas1p) v(a2p_y) v(a2p_x) i(vba2p) i(vaa2p) v(dcp_y) v(dcp_x) i(vbdcp) i(vadcp) v(svp_y) v(svp_x) i(vbsvp) i(vasvp) v(scp_y) v(scp_x) i(vbscp) i(vascp)
+save v(s1n_y) v(s1n_x) i(vbs1n) i(vas1n) v(a2n_y) v(a2n_x) i(vba2n) i(vaa2n) v(dcn_y) v(dcn_x) i(vbdcn) i(vadcn) v(svn_y) v(svn_x) i(vbsvn) i(vasvn)
 
 * sc is the servo's single common-mode loop; every other loop is a pair
 foreach point quiet carrier
@@ -217,7 +218,13 @@ foreach point quiet carrier
           ac dec 20 10 1g
           let fb = v({$loop}p_y)
           let drv = v({$loop}p_x)
-          wrdata loop_{$name}_v.txt fb drv
+          if $single <> 0
+            let fb_n = v({$loop}n_y)
+            let drv_n = v({$loop}n_x)
+            wrdata loop_{$name}_v.txt fb drv fb_n drv_n
+          else
+            wrdata loop_{$name}_v.txt fb drv
+          end
           alter @vi{$loop}p[acmag] = 0
           if $single <> 0
             alter @vi{$loop}n[acmag] = 0
@@ -231,7 +238,13 @@ foreach point quiet carrier
           ac dec 20 10 1g
           let fb = i(vb{$loop}p)
           let drv = i(va{$loop}p)
-          wrdata loop_{$name}_i.txt fb drv
+          if $single <> 0
+            let fb_n = i(vb{$loop}n)
+            let drv_n = i(va{$loop}n)
+            wrdata loop_{$name}_i.txt fb drv fb_n drv_n
+          else
+            wrdata loop_{$name}_i.txt fb drv
+          end
           alter @ii{$loop}p[acmag] = 0
           if $single <> 0
             alter @ii{$loop}n[acmag] = 0

@@ -244,34 +244,105 @@ def test_probe_reads_return_ratio(tmp_path):
     assert np.max(np.abs(gain / expected - 1)) < 1e-4
 
 
-def two_pole_loops(fast, slow):
-    """Two loops of DC gain 1000 with a pole at 1 kHz; fast has its second
-    pole at 1 MHz (about 52 degrees), slow at 4 MHz."""
+def two_pole(second_pole):
+    """DC gain 1000, a pole at 1 kHz and a second one (1 MHz gives about 52 degrees)."""
     frequency = np.logspace(0, 9, 901)
     s = 1j * frequency
-    return frequency, {fast: 1000 / ((1 + s / 1e3) * (1 + s / 1e6)),
-                       slow: 1000 / ((1 + s / 1e3) * (1 + s / 4e6))}
+    return frequency, 1000 / ((1 + s / 1e3) * (1 + s / second_pole))
 
 
-def write_loops(folder, frequency, loops, order):
-    """The stability deck's files for the given loops, listed in order."""
+def two_pole_loops(fast, slow):
+    """Two loops with equal halves; fast has its second pole at 1 MHz, slow at 4 MHz."""
+    frequency, fast_gain = two_pole(1e6)
+    _, slow_gain = two_pole(4e6)
+    return frequency, {fast: fast_gain, slow: slow_gain}
+
+
+def write_half(columns, names, gain):
+    # voltage injection with an ideal driver gives T directly
+    columns["v"][0].extend(names)
+    columns["v"][1].extend([np.ones_like(gain), -gain])
+    columns["i"][0].extend(names)
+    columns["i"][1].extend([np.full_like(gain, 1e-12), -np.ones_like(gain)])
+
+
+def write_loops(folder, frequency, loops, order, n_halves=None):
+    """The stability deck's files for the given loops, listed in order.
+
+    Every loop but sc gets an N half, equal to its P half unless n_halves
+    gives one.
+    """
     shutil.copy(os.path.join(CASES, "points_stability.txt"), folder / "stability_points.txt")
     (folder / "stability_loops.txt").write_text("\n".join(order) + "\n")
+    n_halves = n_halves or {}
     for name, gain in loops.items():
-        # voltage injection with an ideal driver gives T directly
-        write_columns(str(folder / f"loop_{name}_v.txt"), ["frequency", "fb", "drv"],
-                      [frequency, np.ones_like(gain), -gain])
-        write_columns(str(folder / f"loop_{name}_i.txt"), ["frequency", "fb", "drv"],
-                      [frequency, np.full_like(gain, 1e-12), -np.ones_like(gain)])
+        columns = {"v": (["frequency"], [frequency]), "i": (["frequency"], [frequency])}
+        write_half(columns, ["fb", "drv"], gain)
+        if not name.startswith("sc_"):
+            write_half(columns, ["fb_n", "drv_n"], n_halves.get(name, gain))
+        for kind, (names, values) in columns.items():
+            write_columns(str(folder / f"loop_{name}_{kind}.txt"), names, values)
 
 
 def test_stability_takes_the_worst_loop_in_both_orders(tmp_path):
-    frequency, loops = two_pole_loops("fast", "slow")
-    for order in (["fast", "slow"], ["slow", "fast"]):
+    frequency, loops = two_pole_loops("a2_dm_open", "s1_dm_open")
+    for order in (list(loops), list(reversed(loops))):
         write_loops(tmp_path, frequency, loops, order)
         figures = measure.bench_stability(str(tmp_path))
-        assert figures["pm_min_deg"] == pytest.approx(figures["pm_fast_deg"])
-        assert figures["pm_fast_deg"] < figures["pm_slow_deg"]
+        assert figures["pm_min_deg"] == pytest.approx(figures["pm_a2_dm_open_deg"])
+        assert figures["pm_a2_dm_open_deg"] < figures["pm_s1_dm_open_deg"]
+
+
+def test_stability_takes_the_worse_half_in_both_orders(tmp_path):
+    frequency, worse = two_pole(1e6)
+    _, better = two_pole(4e6)
+    for p_half, n_half in ((worse, better), (better, worse)):
+        write_loops(tmp_path, frequency, {"s1_cm_open": p_half}, ["s1_cm_open"],
+                    n_halves={"s1_cm_open": n_half})
+        figures = measure.bench_stability(str(tmp_path))
+        assert figures["pm_s1_cm_open_deg"] == pytest.approx(51.8, abs=0.3)
+        assert figures["fc_s1_cm_open_mhz"] == pytest.approx(0.786, rel=0.02)
+
+
+def test_loop_without_its_n_half_fails(tmp_path):
+    frequency, gain = two_pole(1e6)
+    write_loops(tmp_path, frequency, {"sc_cm_open": gain}, ["sc_cm_open"])
+    measure.bench_stability(str(tmp_path))
+    os.rename(tmp_path / "loop_sc_cm_open_v.txt", tmp_path / "loop_a2_cm_open_v.txt")
+    os.rename(tmp_path / "loop_sc_cm_open_i.txt", tmp_path / "loop_a2_cm_open_i.txt")
+    (tmp_path / "stability_loops.txt").write_text("a2_cm_open\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_listed_loop_that_never_crosses_fails(tmp_path, side):
+    frequency, crossing = two_pole(1e6)
+    low = 0.5 / (1 + 1j * frequency / 1e3)
+    loops = {"a2_dm_open": low if side == "p" else crossing, "s1_cm_open": crossing}
+    write_loops(tmp_path, frequency, loops, list(loops),
+                n_halves={"a2_dm_open": low if side == "n" else crossing})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+def test_common_mode_of_dc_cancellation_prints_its_peak(tmp_path):
+    frequency, crossing = two_pole(1e6)
+    low = 0.5 / (1 + 1j * frequency / 1e3)
+    higher = 0.8 / (1 + 1j * frequency / 1e3)
+    for p_half, n_half in ((low, higher), (higher, low)):
+        write_loops(tmp_path, frequency, {"dc_cm_open": p_half, "s1_cm_open": crossing},
+                    ["dc_cm_open", "s1_cm_open"], n_halves={"dc_cm_open": n_half})
+        figures = measure.bench_stability(str(tmp_path))
+        assert figures["tmax_dc_cm_open_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+        assert figures["pm_min_deg"] == pytest.approx(51.8, abs=0.3)
+
+
+def test_unknown_loop_fails(tmp_path):
+    frequency, gain = two_pole(1e6)
+    write_loops(tmp_path, frequency, {"xx_cm_open": gain}, ["xx_cm_open"])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
 
 
 def test_stage_one_bench_reads_only_stage_one_loops(tmp_path):
