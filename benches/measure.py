@@ -309,44 +309,56 @@ def bench_ac(folder):
     }
 
 
-# Carrier's DC on each IF node, (2/pi)(178 mV), and how close a bench's
-# operating point must come to it
-CARRIER_DC      = 0.113
+# how close a bench's operating point must come to its targets
 POINT_TOLERANCE = 1e-3
-POINT_CASES     = {"quiet": 0.0, "carrier": CARRIER_DC}
 
 
-def check_points(path):
+def check_points(path, cases=("quiet", "carrier")):
     """Operating points that a bench wrote, one a line.
 
-    Each line holds the case, optionally a state, then IFP, IFN, VCM and the
-    quiescent VCM in volts. IFP and IFN must sit at the quiescent VCM plus
-    and minus the case's offset, and VCM at the quiescent VCM, each within
-    the tolerance. Every case must appear.
+    Each point line holds the case, optionally a state, then IFP, IFN, VCM
+    and the quiescent VCM in volts. IFP and IFN must sit at the quiescent
+    VCM (quiet) or at the carrier's DC about it, and VCM at the quiescent
+    VCM, each within the tolerance. The carrier's DC is the one that the
+    deck measured on its own mixer, on a line `carrier_dc IFP-VCM VCM-IFN`.
+    Every case must appear.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no operating points")
-    seen = set()
+    carrier_dc = None
+    points = []
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
             if not fields:
                 continue
-            if fields[0] not in POINT_CASES or len(fields) not in (5, 6):
+            if fields[0] == "carrier_dc" and len(fields) == 3:
+                try:
+                    carrier_dc = tuple(float(field) for field in fields[1:])
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: not a number") from None
+                if not all(0 < value < 1 for value in carrier_dc):
+                    raise MeasureError(f"{path}:{number}: carrier DC out of range")
+                continue
+            if fields[0] not in cases or len(fields) not in (5, 6):
                 raise MeasureError(f"{path}:{number}: not an operating point")
             try:
-                ifp, ifn, vcm, quiet = (float(field) for field in fields[-4:])
+                values = [float(field) for field in fields[-4:]]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
-            offset = POINT_CASES[fields[0]]
-            targets = {"IFP": (ifp, quiet + offset), "IFN": (ifn, quiet - offset),
-                       "VCM": (vcm, quiet)}
-            for name, (value, target) in targets.items():
-                if not abs(value - target) <= POINT_TOLERANCE:
-                    raise MeasureError(f"{path}:{number}: {' '.join(fields[:-4])} "
-                                       f"{name} at {value:.4f} V, not {target:.4f} V")
-            seen.add(fields[0])
-    missing = sorted(set(POINT_CASES) - seen)
+            points.append((number, fields, values))
+    if "carrier" in cases and carrier_dc is None:
+        raise MeasureError(f"{path}: no measured carrier DC")
+    seen = set()
+    for number, fields, (ifp, ifn, vcm, quiet) in points:
+        high, low = carrier_dc if fields[0] == "carrier" else (0.0, 0.0)
+        targets = {"IFP": (ifp, quiet + high), "IFN": (ifn, quiet - low), "VCM": (vcm, quiet)}
+        for name, (value, target) in targets.items():
+            if not abs(value - target) <= POINT_TOLERANCE:
+                raise MeasureError(f"{path}:{number}: {' '.join(fields[:-4])} "
+                                   f"{name} at {value:.4f} V, not {target:.4f} V")
+        seen.add(fields[0])
+    missing = sorted(set(cases) - seen)
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} point")
 

@@ -20,10 +20,10 @@
 VDD      vdd 0 {vdd}
 
 * mixer held with the P switch on, 50 ohm drive
-VLOP     lop_src 0 {vdd}
-VLON     lon_src 0 0
-RLOP     lop_src lop 50
-RLON     lon_src lon 50
+VLOP     lop_hold 0 {vdd}
+VLON     lon_hold 0 0
+RLOP     lop_hold lop 50
+RLON     lon_hold lon 50
 * RF source, 50 ohm, DC-coupled so that it sets RF's DC. It starts at VDD/4,
 * where the RF divider sits, because with RF left to the divider alone
 * Newton's method and its fallback both fail at the fast corners.
@@ -97,10 +97,37 @@ IISCP    0 scp_y dc 0 ac 0
 VBSCP    scp_y cm_b 0
 
 * ----------------------------------------------------------------------------
+* Carrier's IF DC
+* ----------------------------------------------------------------------------
+* A mixer of its own, loaded by a stage one, takes the -5 dBm carrier with
+* its peak centred in LOP's high half-period, as the conversion bench does.
+* Its IF DC over the last 40 ns of a 100 ns transient sets the carrier
+* case's pins.
+.param carrier = 178m
+.include benches/lo.inc
+VCAR     car_src 0 sin(0 {carrier} {lo_frequency})
+RCAR     car_src car_cpl 50
+CCAR     car_cpl car_rf 1u
+RCLOP    lop_src car_lop 50
+RCLON    lon_src car_lon 50
+ICIB     car_ibias 0 10u
+RCIB     car_ibias 0 10meg
+VCSU     car_speedup_src 0 0
+RCSU     car_speedup_src car_speedup 1k
+XCBIAS   car_ibias car_ib car_vcm vdd 0 bias
+XCMIX    car_rf car_lop car_lon car_ifp car_ifn car_vcm vdd 0 mixer
+XCS1     car_ifp car_ifn car_o1p car_o1n car_o1p car_o1n car_su car_ib vdd 0 stage1
+XCDRV    car_speedup car_su vdd 0 swdrv
+CCW1P    car_o1p 0 20f
+CCW1N    car_o1n 0 20f
+CCWSU    car_su 0 50f
+
+* ----------------------------------------------------------------------------
 * Operating-point pins
 * ----------------------------------------------------------------------------
-* The carrier case sets RF to VCM + 113 mV with the source, and holds IFN at
-* VCM - 113 mV with an ideal current source, as in the noise bench.
+* The carrier case sets RF to VCM plus the carrier's IF DC with the source,
+* and holds IFN at VCM minus it with an ideal current source, as in the
+* noise bench.
 IPIN     0 ifn 0
 
 .control
@@ -108,10 +135,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* carrier's IF DC from the mixer, before any pin is set
+save v(car_ifp) v(car_ifn) v(car_vcm)
+tran 25p 100n 0 25p
+meas tran car_ifp_v avg v(car_ifp) from=60n to=100n
+meas tran car_ifn_v avg v(car_ifn) from=60n to=100n
+meas tran car_vcm_v avg v(car_vcm) from=60n to=100n
+let carrier_dc_ifp_v = car_ifp_v - car_vcm_v
+let carrier_dc_ifn_v = car_vcm_v - car_ifn_v
+print carrier_dc_ifp_v carrier_dc_ifn_v
+set carrier_dc_high = $&carrier_dc_ifp_v
+set carrier_dc_low = $&carrier_dc_ifn_v
+delete all
+
+
 * fallback transient long enough for the 0.2 ms IF nodes, as in the noise bench
 optran 1 1 1 1u 3m 0
 echo "" > stability_loops.txt
 echo "" > stability_points.txt
+echo carrier_dc $carrier_dc_high $carrier_dc_low >> stability_points.txt
 
 * quiescent point, the source at VCM
 op
@@ -126,8 +168,8 @@ set ifn_volts = $&ifn_quiet
 alter ipin dc = 1n
 op
 let ifn_ohms = (v(ifn) - $ifn_volts) / 1n
-let carrier_high = $vcm_volts + 0.113
-let carrier_low = $vcm_volts - 0.113
+let carrier_high = $vcm_volts + $carrier_dc_high
+let carrier_low = $vcm_volts - $carrier_dc_low
 let pin_ifn = (carrier_low - $ifn_volts) / ifn_ohms
 set high_volts = $&carrier_high
 set low_volts = $&carrier_low

@@ -391,16 +391,39 @@ def test_points_at_the_carrier_pass():
 
 @pytest.mark.parametrize("case", ["points_lifted_vcm.txt", "points_swapped.txt",
                                   "points_garbled.txt", "points_quiet_only.txt",
-                                  "no_such_points.txt"])
+                                  "points_no_carrier_dc.txt", "points_ideal_carrier_dc.txt",
+                                  "points_garbled_carrier_dc.txt", "no_such_points.txt"])
 def test_points_off_the_carrier_fail(case):
     with pytest.raises(measure.MeasureError):
         measure.check_points(os.path.join(CASES, case))
 
 
+def test_points_follow_the_measured_carrier_dc(tmp_path):
+    # 125.1 and 123.8 mV measured, unequal so that a swap is caught
+    path = tmp_path / "points.txt"
+    points = "quiet 0.45 0.45 0.45 0.45\ncarrier 0.5751 0.3262 0.45 0.45\n"
+    path.write_text("carrier_dc 0.1251 0.1238\n" + points)
+    measure.check_points(str(path))
+    for measured in ("0.1238 0.1251", "0.113 0.113"):
+        path.write_text(f"carrier_dc {measured}\n" + points)
+        with pytest.raises(measure.MeasureError):
+            measure.check_points(str(path))
+
+
+def test_quiet_points_need_no_carrier_dc(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("quiet 0.45 0.4505 0.45 0.45\n")
+    measure.check_points(str(path), cases=("quiet",))
+    path.write_text("quiet 0.45 0.4515 0.45 0.45\n")
+    with pytest.raises(measure.MeasureError):
+        measure.check_points(str(path), cases=("quiet",))
+
+
 def test_points_tolerance_is_one_millivolt(tmp_path):
     path = tmp_path / "points.txt"
     for error, passes in ((0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)):
-        path.write_text(f"quiet 0.45 0.45 0.45 0.45\ncarrier 0.563 {0.337 + error:.6f} 0.45 0.45\n")
+        path.write_text(f"carrier_dc 0.113 0.113\nquiet 0.45 0.45 0.45 0.45\n"
+                        f"carrier 0.563 {0.337 + error:.6f} 0.45 0.45\n")
         if passes:
             measure.check_points(str(path))
         else:
