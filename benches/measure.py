@@ -94,11 +94,12 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(v, t) / (stop - start)
 
 
-def _tone_fit(time, value, frequency, start, stop):
+def _tone_fit(time, value, frequency, start, stop, at=None):
     """Least-squares fit of offset, slope, curvature and the tone.
 
     Returns the tone's peak amplitude, the uniform time grid of the window
-    and the residual on it. The polynomial takes up the slow settling drift
+    and the residual on it, and the polynomial's value at the instant at
+    (None without one). The polynomial takes up the slow settling drift
     under the tone, so it does not leak into the amplitude. The window
     should hold a whole number of periods.
     """
@@ -115,12 +116,23 @@ def _tone_fit(time, value, frequency, start, stop):
     step = np.median(np.diff(t))
     grid = np.arange(start, stop, step)
     residual = np.interp(grid, t, v - basis @ solution)
-    return math.hypot(solution[3], solution[4]), grid, residual
+    drift = None
+    if at is not None:
+        if not start <= at <= stop:
+            raise MeasureError(f"instant {at:g} s outside the fit's window")
+        where = (at - (start + stop) / 2) / (stop - start)
+        drift = float(solution[0] + solution[1] * where + solution[2] * where ** 2)
+    return math.hypot(solution[3], solution[4]), grid, residual, drift
 
 
 def fourier_amplitude(time, value, frequency, start, stop):
     """Peak amplitude of the component at frequency over [start, stop]."""
     return _tone_fit(time, value, frequency, start, stop)[0]
+
+
+def drift_at(time, value, frequency, start, stop, at):
+    """The fit's offset, slope and curvature evaluated at the instant at, without the tone."""
+    return _tone_fit(time, value, frequency, start, stop, at)[3]
 
 
 def band_rms(grid, residual, low, high):
@@ -150,7 +162,7 @@ def floor_below_tone_db(time, value, frequency, start, stop, low, high):
     In a transient the devices make no noise, so what stays in the tone's
     band after the fit is the simulator's own numerical error.
     """
-    amplitude, grid, residual = _tone_fit(time, value, frequency, start, stop)
+    amplitude, grid, residual, _ = _tone_fit(time, value, frequency, start, stop)
     floor = band_rms(grid, residual, low, high)
     if amplitude <= 0:
         raise MeasureError("no tone at the output")
@@ -251,11 +263,14 @@ TONE_IF     = 500e3        # 900.5 MHz against the 900 MHz LO
 RX_START    = 0.75e-6      # RX_EN and the carrier step
 TONE_ON     = RX_START + 5.125e-6
 SETTLE_AT   = RX_START + 8e-6
-# One tone period that ends at the settling instant carries both the
-# settling mean and the gain fit, so the run ends 8 us after receive start.
+# One tone period that ends at the settling instant carries the gain fit,
+# and the fit's drift terms give the output at the instant.
 TONE_PERIOD = 1 / TONE_IF
 GAIN_WINDOW = (SETTLE_AT - TONE_PERIOD, SETTLE_AT)
 FLOOR_BAND  = (0.3e6, 2e6)
+# Without a tone the output is averaged over nine LO periods centred on the
+# instant, which takes out the LO's ripple.
+SETTLE_SPAN = 10e-9
 
 
 def differential(columns, positive, negative):
@@ -263,9 +278,14 @@ def differential(columns, positive, negative):
 
 
 def settle_mv(time, output):
-    # mean over the tone period that ends at the settling instant, so the tone
-    # averages out
-    return abs(window_mean(time, output, SETTLE_AT - TONE_PERIOD, SETTLE_AT)) * 1e3
+    """Output at the settling instant under the tone, from the gain fit's drift terms."""
+    return abs(drift_at(time, output, TONE_IF, *GAIN_WINDOW, SETTLE_AT)) * 1e3
+
+
+def settle_quiet_mv(time, output):
+    """Output at the settling instant without a tone, a short mean centred on it."""
+    return abs(window_mean(time, output, SETTLE_AT - SETTLE_SPAN / 2,
+                           SETTLE_AT + SETTLE_SPAN / 2)) * 1e3
 
 
 def gain_db(time, output):
@@ -295,7 +315,7 @@ def bench_conversion(folder):
 def bench_settle(folder):
     data = read_wrdata(os.path.join(folder, "settle.txt"))
     time = column(data, "time")
-    return {"settle_mv": settle_mv(time, differential(data, "v(outp)", "v(outn)"))}
+    return {"settle_mv": settle_quiet_mv(time, differential(data, "v(outp)", "v(outn)"))}
 
 
 def bench_ac(folder):

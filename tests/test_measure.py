@@ -103,8 +103,38 @@ def test_settle_is_a_magnitude_and_ignores_the_tone():
     assert measure.settle_mv(time, positive) == pytest.approx(7.0, rel=1e-3)
 
 
+def ramp_and_ring(time):
+    """0 to 30 mV across the tone period before the instant, and a 25 mV ring at 250 kHz
+    that peaks at it; the period's mean reads 15 mV and 0."""
+    start = measure.SETTLE_AT - measure.TONE_PERIOD
+    ramp = 30e-3 * (time - start) / measure.TONE_PERIOD
+    ring = 25e-3 * np.cos(2 * math.pi * 250e3 * (time - measure.SETTLE_AT))
+    return ramp, ring
+
+
+def test_settle_under_the_tone_is_the_output_at_the_instant():
+    time, tone = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
+    ramp, ring = ramp_and_ring(time)
+    assert measure.settle_mv(time, tone + ramp) == pytest.approx(30.0, abs=0.1)
+    assert measure.settle_mv(time, tone - ramp) == pytest.approx(30.0, abs=0.1)
+    # a ring at half the tone's frequency is only roughly a parabola over one period
+    assert measure.settle_mv(time, tone + ring) == pytest.approx(25.0, abs=1.5)
+
+
+def test_settle_without_a_tone_is_the_output_at_the_instant():
+    time = np.linspace(0, 12.8e-6, 128001)
+    ramp, ring = ramp_and_ring(time)
+    lo_ripple = 2e-3 * np.sin(2 * math.pi * 900e6 * time)
+    assert measure.settle_quiet_mv(time, ramp + lo_ripple) == pytest.approx(30.0, abs=0.05)
+    assert measure.settle_quiet_mv(time, ring + lo_ripple) == pytest.approx(25.0, abs=0.05)
+    assert measure.settle_quiet_mv(time, -ring) == pytest.approx(25.0, abs=0.05)
+
+
 def test_window_outside_run_fails():
     time = np.arange(0, measure.SETTLE_AT, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_quiet_mv(time, np.zeros_like(time))
+    time = np.arange(0, measure.SETTLE_AT - 1e-6, 2e-9)
     with pytest.raises(measure.MeasureError):
         measure.settle_mv(time, np.zeros_like(time))
 
