@@ -41,8 +41,9 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 * The conversion bench's 25 ps step limit. At 50 ps the output carried 1 to
-* 2.5 mV rms of numerical noise at tt and 15 mV at ff_hot.
-tran 2n 8.8u 0 25p
+* 2.5 mV rms of numerical noise at tt and 15 mV at ff_hot. The 0.25 ns
+* output step puts 40 samples in the 10 ns mean at the settling instant.
+tran 0.25n 8.8u 0 25p
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc
