@@ -55,6 +55,8 @@ let out1n_v = v(xch.out1n)
 let outp_v = v(outp)
 let outn_v = v(outn)
 print ifp_v ifn_v vcm_v out1p_v out1n_v outp_v outn_v
+* checked by the measurement, IF nodes at VCM
+echo quiet $&ifp_v $&ifn_v $&vcm_v $&vcm_v > ac_points.txt
 save v(outp) v(outn)
 ac dec 40 1k 20meg
 wrdata ac.txt v(outp) v(outn)

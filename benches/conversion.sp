@@ -25,16 +25,17 @@
 * output) and lifts the tone 20 dB further above the transient's numerical
 * error than -60 dBm
 .param tone      = 3.162m
+.param tone_offset = 500k
 
 .include benches/receive.inc
 
 * RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled;
 * receive starts on a whole LO period
 VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start})
-VTONE1   rf1_src rf1_car sin(0 {tone} {lo_frequency+500k} {tone_on})
+VTONE1   rf1_src rf1_car sin(0 {tone} {lo_frequency+tone_offset} {tone_on})
 RRF1     rf1_src rf1_cpl 50
 CRF1     rf1_cpl rf1 1u
-VTONE2   rf2_src 0 sin(0 {tone} {lo_frequency+500k} {tone_on})
+VTONE2   rf2_src 0 sin(0 {tone} {lo_frequency+tone_offset} {tone_on})
 RRF2     rf2_src rf2_cpl 50
 CRF2     rf2_cpl rf2 1u
 
@@ -59,10 +60,20 @@ CLN1     outn1 0 1p
 CLP2     outp2 0 1p
 CLN2     outn2 0 1p
 
+* stimulus for the measurement
+.csparam stimulus_tone = {tone}
+.csparam stimulus_tone_offset = {tone_offset}
+.csparam stimulus_rx_start = {rx_start}
+.csparam stimulus_tone_on = {tone_on}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo tone $&stimulus_tone > stimulus.txt
+echo tone_offset $&stimulus_tone_offset >> stimulus.txt
+echo rx_start $&stimulus_rx_start >> stimulus.txt
+echo tone_on $&stimulus_tone_on >> stimulus.txt
 save v(outp1) v(outn1) v(outp2) v(outn2)
 * With a 50 ps step limit the carrier channel's numerical error in the
 * tone's band was only 29 to 32 dB under the tone at ff_hot, and two runs

@@ -257,68 +257,102 @@ def phase_margin(frequency, gain):
 # Bench figures
 # ----------------------------------------------------------------------------
 
-# Stimulus of the conversion and settle benches (open-circuit source volts)
-TONE_PEAK   = 3.162e-3     # -40 dBm in 50 ohm
-TONE_IF     = 500e3        # 900.5 MHz against the 900 MHz LO
-RX_START    = 0.75e-6      # RX_EN and the carrier step
-TONE_ON     = RX_START + 5.125e-6
-SETTLE_AT   = RX_START + 8e-6
-# One tone period that ends at the settling instant carries the gain fit,
-# and the fit's drift terms give the output at the instant.
-TONE_PERIOD = 1 / TONE_IF
-GAIN_WINDOW = (SETTLE_AT - TONE_PERIOD, SETTLE_AT)
-FLOOR_BAND  = (0.3e6, 2e6)
+# The settling row's instant after receive start
+SETTLE_DELAY = 8e-6
+FLOOR_BAND   = (0.3e6, 2e6)
 # Without a tone the output is averaged over nine LO periods centred on the
 # instant, which takes out the LO's ripple.
-SETTLE_SPAN = 10e-9
+SETTLE_SPAN  = 10e-9
+
+
+def read_stimulus(folder, names):
+    """The stimulus that a deck wrote to stimulus.txt, one `name value` a line.
+
+    Values are open-circuit source volts, seconds and hertz. Every name
+    asked for must be there, once, positive and finite.
+    """
+    path = os.path.join(folder, "stimulus.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no stimulus")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or fields[0] in values:
+                raise MeasureError(f"{path}:{number}: not a single name and value")
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"{path}:{number}: {fields[0]} is not positive")
+            values[fields[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: values[name] for name in names}
 
 
 def differential(columns, positive, negative):
     return column(columns, positive) - column(columns, negative)
 
 
-def settle_mv(time, output):
-    """Output at the settling instant under the tone, from the gain fit's drift terms."""
-    return abs(drift_at(time, output, TONE_IF, *GAIN_WINDOW, SETTLE_AT)) * 1e3
+def gain_window(frequency, at):
+    """One tone period that ends at the settling instant, for the gain fit."""
+    return at - 1 / frequency, at
 
 
-def settle_quiet_mv(time, output):
-    """Output at the settling instant without a tone, a short mean centred on it."""
-    return abs(window_mean(time, output, SETTLE_AT - SETTLE_SPAN / 2,
-                           SETTLE_AT + SETTLE_SPAN / 2)) * 1e3
+def settle_mv(time, output, frequency, at):
+    """Output at the instant under the tone, from the gain fit's drift terms."""
+    return abs(drift_at(time, output, frequency, *gain_window(frequency, at), at)) * 1e3
 
 
-def gain_db(time, output):
-    amplitude = fourier_amplitude(time, output, TONE_IF, *GAIN_WINDOW)
+def settle_quiet_mv(time, output, at):
+    """Output at the instant without a tone, a short mean centred on it."""
+    return abs(window_mean(time, output, at - SETTLE_SPAN / 2, at + SETTLE_SPAN / 2)) * 1e3
+
+
+def gain_db(time, output, tone, frequency, at):
+    amplitude = fourier_amplitude(time, output, frequency, *gain_window(frequency, at))
     if amplitude <= 0:
         raise MeasureError("no tone at the output")
-    return 20 * math.log10(amplitude / TONE_PEAK)
+    return 20 * math.log10(amplitude / tone)
 
 
 def bench_conversion(folder):
+    stimulus = read_stimulus(folder, ("tone", "tone_offset", "rx_start", "tone_on"))
+    frequency = stimulus["tone_offset"]
+    at = stimulus["rx_start"] + SETTLE_DELAY
+    window = gain_window(frequency, at)
+    if stimulus["tone_on"] > window[0]:
+        raise MeasureError("the tone starts inside the gain window")
     data = read_wrdata(os.path.join(folder, "conversion.txt"))
     time = column(data, "time")
     loaded = differential(data, "v(outp1)", "v(outn1)")
     clear = differential(data, "v(outp2)", "v(outn2)")
-    gain = gain_db(time, loaded)
-    gain_clear = gain_db(time, clear)
+    gain = gain_db(time, loaded, stimulus["tone"], frequency, at)
+    gain_clear = gain_db(time, clear, stimulus["tone"], frequency, at)
     return {
         "gain_db": gain,
         "gain_clear_db": gain_clear,
         "gain_drop_db": abs(gain - gain_clear),
-        "settle_mv": settle_mv(time, loaded),
-        "floor_carrier_db": floor_below_tone_db(time, loaded, TONE_IF, *GAIN_WINDOW, *FLOOR_BAND),
-        "floor_clear_db": floor_below_tone_db(time, clear, TONE_IF, *GAIN_WINDOW, *FLOOR_BAND),
+        "settle_mv": settle_mv(time, loaded, frequency, at),
+        "floor_carrier_db": floor_below_tone_db(time, loaded, frequency, *window, *FLOOR_BAND),
+        "floor_clear_db": floor_below_tone_db(time, clear, frequency, *window, *FLOOR_BAND),
     }
 
 
 def bench_settle(folder):
+    at = read_stimulus(folder, ("rx_start",))["rx_start"] + SETTLE_DELAY
     data = read_wrdata(os.path.join(folder, "settle.txt"))
     time = column(data, "time")
-    return {"settle_mv": settle_quiet_mv(time, differential(data, "v(outp)", "v(outn)"))}
+    return {"settle_mv": settle_quiet_mv(time, differential(data, "v(outp)", "v(outn)"), at)}
 
 
 def bench_ac(folder):
+    check_points(os.path.join(folder, "ac_points.txt"), cases=("quiet",))
     data = read_wrdata(os.path.join(folder, "ac.txt"))
     frequency = np.real(column(data, "frequency"))
     gain = column(data, "v(outp)") - column(data, "v(outn)")

@@ -21,7 +21,9 @@ from measure import MeasureError                # noqa: E402
 from model import channel                       # noqa: E402
 from model.channel import ModelError            # noqa: E402
 
-TONE = measure.TONE_PEAK                        # -40 dBm, as in the conversion bench
+# the model's own tag tone: -40 dBm (peak volts at the pin), 500 kHz from the LO
+TONE        = 3.162e-3
+TONE_OFFSET = 500e3
 
 # mixer IF averaged over the last 40 ns of its 100 ns run (36 LO periods)
 MIXER_WINDOW = (60e-9, 100e-9)
@@ -114,9 +116,22 @@ def simulate(name, work, parameters):
                                 stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {name}, see {log}")
+    check_log(log)
     for output in outputs:
         if not os.path.isfile(os.path.join(work, output)):
             raise BenchError(f"{name} wrote no {output}, see {log}")
+
+
+def check_log(path):
+    """Fails where ngspice fell back to a transient operating point.
+
+    A failed Newton solve does not stop the run but leaves the IF nodes and
+    latches wherever the fallback transient ended.
+    """
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            if "Transient op" in line:
+                raise BenchError(f"{path}:{number}: operating point by fallback transient")
 
 
 # ----------------------------------------------------------------------------
@@ -203,7 +218,7 @@ def read_reference(work):
     data = measure.read_wrdata(os.path.join(work, "reference.txt"))
     time = measure.column(data, "time")
     output = measure.differential(data, "v(outp)", "v(outn)")
-    amplitude = measure.fourier_amplitude(time, output, measure.TONE_IF, *REFERENCE_WINDOW)
+    amplitude = measure.fourier_amplitude(time, output, TONE_OFFSET, *REFERENCE_WINDOW)
     if amplitude <= 0:
         raise BenchError("no tone at the reference's output")
     return 20 * math.log10(amplitude / TONE)
@@ -257,7 +272,7 @@ def main(argv):
     write_curves(work, blocks, figures)
 
     if not blocks_only:
-        simulate("reference", work, {"tone": TONE})
+        simulate("reference", work, {"tone": TONE, "tone_offset": TONE_OFFSET})
         figures["transistor_gain_db"] = read_reference(work)
         figures["gain_error_db"] = abs(figures["gain_db"] - figures["transistor_gain_db"])
 

@@ -35,10 +35,14 @@ XCH      rf lop lon outp outn speedup ibias vdd 0 channel
 CLP      outp 0 1p
 CLN      outn 0 1p
 
+* stimulus for the measurement
+.csparam stimulus_rx_start = {rx_start}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo rx_start $&stimulus_rx_start > stimulus.txt
 save v(outp) v(outn)
 * The conversion bench's 25 ps step limit. At 50 ps the output carried 1 to
 * 2.5 mV rms of numerical noise at tt and 15 mV at ff_hot. The 0.25 ns

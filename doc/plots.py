@@ -126,10 +126,12 @@ def sensitivity(folder, output):
 
 
 def settling(folder, corner, output):
-    data = measure.read_wrdata(os.path.join(folder, "spec", "settle", corner, "settle.txt"))
+    run = os.path.join(folder, "spec", "settle", corner)
+    data = measure.read_wrdata(os.path.join(run, "settle.txt"))
+    rx_start = measure.read_stimulus(run, ("rx_start",))["rx_start"]
     time = measure.column(data, "time")
     output_mv = measure.differential(data, "v(outp)", "v(outn)") * 1e3
-    since = (time - measure.RX_START) * 1e6
+    since = (time - rx_start) * 1e6
     plt, figure, (top, bottom) = axes(2)
     top.plot(since, output_mv, linewidth=0.6)
     top.set_ylabel("output (mV)")
@@ -137,7 +139,7 @@ def settling(folder, corner, output):
     bottom.plot(since, output_mv, linewidth=0.6)
     for level in (-20, 20):
         bottom.axhline(level, color="black", linestyle="--", linewidth=1)
-    bottom.axvline(8, color="grey", linewidth=1)
+    bottom.axvline(measure.SETTLE_DELAY * 1e6, color="grey", linewidth=1)
     bottom.set_ylim(-40, 40)
     bottom.set_xlabel("time from receive start (us)")
     bottom.set_ylabel("output (mV)")

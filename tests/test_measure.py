@@ -18,6 +18,16 @@ import measure  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
+# the conversion bench's stimulus
+TONE        = 3.162e-3
+TONE_IF     = 500e3
+RX_START    = 0.75e-6
+TONE_ON     = RX_START + 5.125e-6
+SETTLE_AT   = RX_START + measure.SETTLE_DELAY
+TONE_PERIOD = 1 / TONE_IF
+GAIN_WINDOW = measure.gain_window(TONE_IF, SETTLE_AT)
+STIMULUS    = f"tone {TONE}\ntone_offset {TONE_IF}\nrx_start {RX_START}\ntone_on {TONE_ON}\n"
+
 
 def write_columns(path, names, columns):
     """A wrdata-style file; complex columns take two columns under one name."""
@@ -79,85 +89,141 @@ def tone_record(amplitude, offset=0.0, phase=0.3):
 
 def test_gain_of_known_tone():
     # 29 dB above the -60 dBm tone, with a DC offset that must not leak in
-    time, value = tone_record(measure.TONE_PEAK * 10 ** (29 / 20), offset=5e-3)
-    assert measure.gain_db(time, value) == pytest.approx(29.0, abs=0.02)
+    time, value = tone_record(TONE * 10 ** (29 / 20), offset=5e-3)
+    assert measure.gain_db(time, value, TONE, TONE_IF, SETTLE_AT) == pytest.approx(29.0, abs=0.02)
 
 
 def test_gain_ignores_a_settling_ramp():
     # 20 mV of drift across the window is more than the 8 mV tone
-    time, value = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
-    ramp = 20e-3 * (time - measure.GAIN_WINDOW[0]) / measure.TONE_PERIOD
-    assert measure.gain_db(time, value + ramp) == pytest.approx(28.0, abs=0.02)
+    time, value = tone_record(TONE * 10 ** (28 / 20))
+    ramp = 20e-3 * (time - GAIN_WINDOW[0]) / TONE_PERIOD
+    assert measure.gain_db(time, value + ramp, TONE, TONE_IF, SETTLE_AT) == pytest.approx(28.0, abs=0.02)
 
 
 def test_gain_halved_tone_reads_6db_less():
-    time, value = tone_record(measure.TONE_PEAK * 10)
-    _, half = tone_record(measure.TONE_PEAK * 5)
-    assert measure.gain_db(time, value) - measure.gain_db(time, half) == pytest.approx(6.02, abs=0.02)
+    time, value = tone_record(TONE * 10)
+    _, half = tone_record(TONE * 5)
+    difference = (measure.gain_db(time, value, TONE, TONE_IF, SETTLE_AT)
+                  - measure.gain_db(time, half, TONE, TONE_IF, SETTLE_AT))
+    assert difference == pytest.approx(6.02, abs=0.02)
 
 
 def test_settle_is_a_magnitude_and_ignores_the_tone():
     time, value = tone_record(0.1, offset=-7e-3)
-    assert measure.settle_mv(time, value) == pytest.approx(7.0, rel=1e-3)
+    assert measure.settle_mv(time, value, TONE_IF, SETTLE_AT) == pytest.approx(7.0, rel=1e-3)
     _, positive = tone_record(0.1, offset=7e-3)
-    assert measure.settle_mv(time, positive) == pytest.approx(7.0, rel=1e-3)
+    assert measure.settle_mv(time, positive, TONE_IF, SETTLE_AT) == pytest.approx(7.0, rel=1e-3)
 
 
 def ramp_and_ring(time):
     """0 to 30 mV across the tone period before the instant, and a 25 mV ring at 250 kHz
     that peaks at it; the period's mean reads 15 mV and 0."""
-    start = measure.SETTLE_AT - measure.TONE_PERIOD
-    ramp = 30e-3 * (time - start) / measure.TONE_PERIOD
-    ring = 25e-3 * np.cos(2 * math.pi * 250e3 * (time - measure.SETTLE_AT))
+    start = SETTLE_AT - TONE_PERIOD
+    ramp = 30e-3 * (time - start) / TONE_PERIOD
+    ring = 25e-3 * np.cos(2 * math.pi * 250e3 * (time - SETTLE_AT))
     return ramp, ring
 
 
 def test_settle_under_the_tone_is_the_output_at_the_instant():
-    time, tone = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
+    time, tone = tone_record(TONE * 10 ** (28 / 20))
     ramp, ring = ramp_and_ring(time)
-    assert measure.settle_mv(time, tone + ramp) == pytest.approx(30.0, abs=0.1)
-    assert measure.settle_mv(time, tone - ramp) == pytest.approx(30.0, abs=0.1)
+    assert measure.settle_mv(time, tone + ramp, TONE_IF, SETTLE_AT) == pytest.approx(30.0, abs=0.1)
+    assert measure.settle_mv(time, tone - ramp, TONE_IF, SETTLE_AT) == pytest.approx(30.0, abs=0.1)
     # a ring at half the tone's frequency is only roughly a parabola over one period
-    assert measure.settle_mv(time, tone + ring) == pytest.approx(25.0, abs=1.5)
+    assert measure.settle_mv(time, tone + ring, TONE_IF, SETTLE_AT) == pytest.approx(25.0, abs=1.5)
 
 
 def test_settle_without_a_tone_is_the_output_at_the_instant():
     time = np.linspace(0, 12.8e-6, 128001)
     ramp, ring = ramp_and_ring(time)
     lo_ripple = 2e-3 * np.sin(2 * math.pi * 900e6 * time)
-    assert measure.settle_quiet_mv(time, ramp + lo_ripple) == pytest.approx(30.0, abs=0.05)
-    assert measure.settle_quiet_mv(time, ring + lo_ripple) == pytest.approx(25.0, abs=0.05)
-    assert measure.settle_quiet_mv(time, -ring) == pytest.approx(25.0, abs=0.05)
+    assert measure.settle_quiet_mv(time, ramp + lo_ripple, SETTLE_AT) == pytest.approx(30.0, abs=0.05)
+    assert measure.settle_quiet_mv(time, ring + lo_ripple, SETTLE_AT) == pytest.approx(25.0, abs=0.05)
+    assert measure.settle_quiet_mv(time, -ring, SETTLE_AT) == pytest.approx(25.0, abs=0.05)
 
 
 def test_window_outside_run_fails():
-    time = np.arange(0, measure.SETTLE_AT, 2e-9)
+    time = np.arange(0, SETTLE_AT, 2e-9)
     with pytest.raises(measure.MeasureError):
-        measure.settle_quiet_mv(time, np.zeros_like(time))
-    time = np.arange(0, measure.SETTLE_AT - 1e-6, 2e-9)
+        measure.settle_quiet_mv(time, np.zeros_like(time), SETTLE_AT)
+    time = np.arange(0, SETTLE_AT - 1e-6, 2e-9)
     with pytest.raises(measure.MeasureError):
-        measure.settle_mv(time, np.zeros_like(time))
+        measure.settle_mv(time, np.zeros_like(time), TONE_IF, SETTLE_AT)
+
+
+def write_conversion(folder, loaded, clear, time, stimulus=STIMULUS):
+    zero = np.zeros_like(time)
+    write_columns(str(folder / "conversion.txt"),
+                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"],
+                  [time, loaded, zero, clear, zero])
+    (folder / "stimulus.txt").write_text(stimulus)
 
 
 def test_conversion_drop_in_both_orders(tmp_path):
-    time, loaded = tone_record(measure.TONE_PEAK * 10 ** (28 / 20))
-    _, clear = tone_record(measure.TONE_PEAK * 10 ** (28.5 / 20))
-    zero = np.zeros_like(time)
+    time, loaded = tone_record(TONE * 10 ** (28 / 20))
+    _, clear = tone_record(TONE * 10 ** (28.5 / 20))
     for first, second in ((loaded, clear), (clear, loaded)):
-        write_columns(str(tmp_path / "conversion.txt"),
-                      ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"],
-                      [time, first, zero, second, zero])
+        write_conversion(tmp_path, first, second, time)
         figures = measure.bench_conversion(str(tmp_path))
         assert figures["gain_drop_db"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_conversion_reads_the_tone_level_of_the_run(tmp_path):
+    # -50 dBm at the pin and 28 dB of gain
+    tone = 1e-3
+    time, output = tone_record(tone * 10 ** (28 / 20))
+    stimulus = STIMULUS.replace(f"tone {TONE}", f"tone {tone}")
+    write_conversion(tmp_path, output, output, time, stimulus)
+    assert measure.bench_conversion(str(tmp_path))["gain_db"] == pytest.approx(28.0, abs=0.02)
+
+
+def test_conversion_reads_the_instant_of_the_run(tmp_path):
+    # receive starts 1 us later, by which a drift of 12 mV/us has reached 12 mV
+    time, output = tone_record(TONE * 10 ** (28 / 20))
+    step = 12e-3 * (time - SETTLE_AT) / 1e-6
+    stimulus = STIMULUS.replace(f"rx_start {RX_START}", f"rx_start {RX_START + 1e-6}")
+    write_conversion(tmp_path, output + step, output, time, stimulus)
+    assert measure.bench_conversion(str(tmp_path))["settle_mv"] == pytest.approx(12.0, abs=0.01)
+    write_conversion(tmp_path, output + step, output, time)
+    assert measure.bench_conversion(str(tmp_path))["settle_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("stimulus", [None, "", STIMULUS.replace("tone_on", "tone_start"),
+                                      STIMULUS.replace(f"tone {TONE}", "tone 3.162mV"),
+                                      STIMULUS.replace(f"tone {TONE}", "tone -3.162e-3"),
+                                      STIMULUS + f"tone {TONE}\n",
+                                      STIMULUS.replace(f"tone_on {TONE_ON}",
+                                                       f"tone_on {GAIN_WINDOW[0] + 1e-7}")])
+def test_conversion_without_a_sound_stimulus_fails(tmp_path, stimulus):
+    time, output = tone_record(TONE * 10 ** (28 / 20))
+    write_conversion(tmp_path, output, output, time, stimulus or "")
+    if stimulus is None:
+        os.remove(tmp_path / "stimulus.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_conversion(str(tmp_path))
+
+
+def test_settle_bench_reads_its_instant(tmp_path):
+    time = np.linspace(0, 12.8e-6, 128001)
+    step = 9e-3 * (time > SETTLE_AT + 0.5e-6)
+    write_columns(str(tmp_path / "settle.txt"), ["time", "v(outp)", "v(outn)"],
+                  [time, step, np.zeros_like(time)])
+    (tmp_path / "stimulus.txt").write_text(f"rx_start {RX_START + 1e-6}\n")
+    assert measure.bench_settle(str(tmp_path))["settle_mv"] == pytest.approx(9.0, abs=1e-3)
+    (tmp_path / "stimulus.txt").write_text(f"rx_start {RX_START}\n")
+    assert measure.bench_settle(str(tmp_path))["settle_mv"] == pytest.approx(0.0, abs=1e-3)
+    (tmp_path / "stimulus.txt").write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle(str(tmp_path))
 
 
 def test_floor_of_a_known_interferer():
     # a line 20 dB under the tone, at 1.5 MHz inside the band, on a ramp
     time, value = tone_record(10e-3)
     interferer = 1e-3 * np.sin(2 * math.pi * 1.5e6 * time)
-    ramp = 5e-3 * (time - measure.GAIN_WINDOW[0]) / measure.TONE_PERIOD
-    floor = measure.floor_below_tone_db(time, value + interferer + ramp, measure.TONE_IF,
-                                        *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
+    ramp = 5e-3 * (time - GAIN_WINDOW[0]) / TONE_PERIOD
+    floor = measure.floor_below_tone_db(time, value + interferer + ramp, TONE_IF,
+                                        *GAIN_WINDOW, *measure.FLOOR_BAND)
     assert floor == pytest.approx(20.0, abs=1.0)
 
 
@@ -166,8 +232,8 @@ def test_floor_drops_6db_for_a_doubled_interferer():
     floors = []
     for level in (0.1e-3, 0.2e-3):
         record = value + level * np.sin(2 * math.pi * 1.5e6 * time)
-        floors.append(measure.floor_below_tone_db(time, record, measure.TONE_IF,
-                                                  *measure.GAIN_WINDOW, *measure.FLOOR_BAND))
+        floors.append(measure.floor_below_tone_db(time, record, TONE_IF,
+                                                  *GAIN_WINDOW, *measure.FLOOR_BAND))
     assert floors[0] - floors[1] == pytest.approx(6.02, abs=0.1)
 
 
@@ -175,8 +241,8 @@ def test_floor_ignores_lines_outside_the_band():
     time, value = tone_record(10e-3)
     near = 1e-3 * np.sin(2 * math.pi * 1.5e6 * time)
     far = 10e-3 * np.sin(2 * math.pi * 5e6 * time)
-    floors = [measure.floor_below_tone_db(time, record, measure.TONE_IF,
-                                          *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
+    floors = [measure.floor_below_tone_db(time, record, TONE_IF,
+                                          *GAIN_WINDOW, *measure.FLOOR_BAND)
               for record in (value + near, value + near + far)]
     assert floors[1] == pytest.approx(floors[0], abs=0.5)
 
@@ -184,8 +250,8 @@ def test_floor_ignores_lines_outside_the_band():
 def test_floor_without_a_tone_fails():
     time, value = tone_record(10e-3)
     with pytest.raises(measure.MeasureError):
-        measure.floor_below_tone_db(time, value * 0, measure.TONE_IF,
-                                    *measure.GAIN_WINDOW, *measure.FLOOR_BAND)
+        measure.floor_below_tone_db(time, value * 0, TONE_IF,
+                                    *GAIN_WINDOW, *measure.FLOOR_BAND)
 
 
 # ----------------------------------------------------------------------------
@@ -470,6 +536,24 @@ def test_noise_takes_the_larger_case_in_both_orders(tmp_path):
         write_columns(str(tmp_path / "noise_carrier.txt"), ["frequency", "inoise_spectrum"],
                       [frequency, np.full_like(frequency, carrier)])
         assert measure.bench_noise(str(tmp_path))["vn_200k_nv"] == pytest.approx(9.0)
+
+
+def test_ac_checks_its_operating_point(tmp_path):
+    frequency = np.logspace(3, 8, 401)
+    s = 1j * frequency
+    gain = 20 * (s / 10e3) / (1 + s / 10e3) / (1 + s / 10e6)
+    write_columns(str(tmp_path / "ac.txt"), ["frequency", "v(outp)", "v(outn)"],
+                  [frequency, gain / 2, -gain / 2])
+    points = tmp_path / "ac_points.txt"
+    points.write_text("quiet 0.45 0.44995 0.45 0.45\n")
+    assert measure.bench_ac(str(tmp_path))["gain_500k_db"] == pytest.approx(26.02, abs=0.02)
+    for text in ("quiet 0.45 0.4485 0.45 0.45\n", "quiet 0.4515 0.45 0.45 0.45\n", "quiet 0.45 0.45\n"):
+        points.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.bench_ac(str(tmp_path))
+    os.remove(points)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ac(str(tmp_path))
 
 
 def test_command_fails_on_missing_data(tmp_path):

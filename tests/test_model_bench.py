@@ -103,3 +103,16 @@ def test_spice_numbers():
     assert bench.spice_number("0.5") == pytest.approx(0.5)
     with pytest.raises(bench.BenchError):
         bench.spice_number("178 mV")
+
+
+def test_clean_log_passes(tmp_path):
+    log = tmp_path / "mixer.log"
+    log.write_text("Circuit: model\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 4012\n")
+    bench.check_log(str(log))
+
+
+def test_fallback_operating_point_fails(tmp_path):
+    log = tmp_path / "stages.log"
+    log.write_text("Warning: singular matrix\nNote: Transient op started\nTransient op finished successfully\n")
+    with pytest.raises(bench.BenchError, match="stages.log:2"):
+        bench.check_log(str(log))

@@ -3,8 +3,8 @@
 * reference.sp : transistor reference of the model's gain
 * ============================================================================
 * The model's bench puts the corner header, the cell netlist, stage2,
-* channel, the LO (benches/lo.inc) and the parameter tone (peak volts at the
-* pin) in front of this.
+* channel, the LO (benches/lo.inc) and the parameters tone (peak volts at the
+* pin) and tone_offset (from the LO) in front of this.
 * The window stays closed: with no carrier there is nothing to settle, and
 * the operating point has S1 and S2 open as in the receive phase.
 
@@ -12,8 +12,8 @@ VDD      vdd 0 {vdd}
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
 
-* tag tone at 900.5 MHz from t = 0, 50 ohm, AC-coupled
-VTONE    rf_src 0 sin(0 {tone} {lo_frequency+500k} 0)
+* tag tone from t = 0, 50 ohm, AC-coupled
+VTONE    rf_src 0 sin(0 {tone} {lo_frequency+tone_offset} 0)
 RRF      rf_src rf_cpl 50
 CRF      rf_cpl rf 1u
 
