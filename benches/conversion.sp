@@ -44,17 +44,14 @@ RLOP1    lop_src lop1 50
 RLON1    lon_src lon1 50
 RLOP2    lop_src lop2 50
 RLON2    lon_src lon2 50
-* standard-cell output resistance
-RSU1     speedup_cell speedup1 1k
-RSU2     speedup_cell speedup2 1k
 IBIAS1   ibias1 0 10u
 RIB1     ibias1 0 10meg
 IBIAS2   ibias2 0 10u
 RIB2     ibias2 0 10meg
 
 * channels with the next stage's input as load
-XCH1     rf1 lop1 lon1 outp1 outn1 speedup1 ibias1 vdd 0 channel
-XCH2     rf2 lop2 lon2 outp2 outn2 speedup2 ibias2 vdd 0 channel
+XCH1     rf1 lop1 lon1 outp1 outn1 speedup_cell ibias1 vdd 0 channel
+XCH2     rf2 lop2 lon2 outp2 outn2 speedup_cell ibias2 vdd 0 channel
 CLP1     outp1 0 1p
 CLN1     outn1 0 1p
 CLP2     outp2 0 1p

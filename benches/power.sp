@@ -15,22 +15,44 @@
 
 .param lo_frequency = 900meg
 .param lo_start     = 150u
+* LO during the power-up, 10 times slower, from the end of the supply ramp
+* to a whole slow period before lo_start
+.param slow_frequency = 90meg
+.param slow_start     = 2u
+.param slow_periods   = 13319
 
 * supply ramp, 1 us
 VDD      vdd 0 pwl(0 0 1u {vdd})
 
 * LO
-* Both switches are held on through the power-up and the 900 MHz LO starts
-* at lo_start. The mixer draws no supply current, and with both switches on
-* the IF nodes follow RF's DC as under the running LO, so the power-up needs
-* no 900 MHz steps; the supply power is read with the LO running.
-VLOP     lop_src 0 pulse({vdd} 0 {lo_start} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
-VLON     lon_src 0 pulse({vdd} 0 {lo_start+0.5/lo_frequency} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
+* Both phases stay low, the LO's idle state, until the supply is up. The LO
+* then runs at 90 MHz through the power-up and at 900 MHz from lo_start for
+* the last 1.2 us, where the supply power is read. Only a running LO ties
+* the IF nodes to RF's divider: with both phases low they charge through
+* 11 Mohm (213 us) and the power-up took 145 us. A 900 MHz LO over the
+* whole power-up would need 150 us of steps of a few picoseconds. Pulse
+* sources are used here, not lo.inc, because their breakpoints keep the
+* 10 ns step limit from skipping LO edges. Each phase is the sum of its
+* slow and fast parts.
+VLOPS    lop_slow 0 pulse(0 {vdd} {slow_start} 100p 100p {0.5/slow_frequency-100p} {1/slow_frequency} {slow_periods})
+VLONS    lon_slow 0 pulse(0 {vdd} {slow_start+0.5/slow_frequency} 100p 100p {0.5/slow_frequency-100p} {1/slow_frequency} {slow_periods})
+VLOP     lop_src lop_slow pulse(0 {vdd} {lo_start} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
+VLON     lon_src lon_slow pulse(0 {vdd} {lo_start+0.5/lo_frequency} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
 
-* counter in reset holds SPEEDUP high; it follows the supply like a cell output
-RSU      vdd speedup 1k
+* counter held in reset through the whole run, clock stopped, so SPEEDUP
+* stays at its reset state
+VCLK     clk 0 0
+VRST     rst_n 0 0
+VRX      rx_en 0 0
+VLEN5    len5 0 0
+VLEN4    len4 0 0
+VLEN3    len3 0 0
+VLEN2    len2 0 0
+VLEN1    len1 0 0
+VLEN0    len0 0 0
+.include benches/counter.inc
 
 * RF source idle, 50 ohm, through the board's 82 pF coupling capacitor (2.2
 * ohm at 900 MHz), which starts discharged
@@ -40,7 +62,7 @@ CRF      rf_cpl rf 82p
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+XCH      rf lop lon outp outn speedup_cell ibias vdd 0 channel
 CLP      outp 0 1p
 CLN      outn 0 1p
 

@@ -26,12 +26,10 @@ CRF      rf_cpl rf 1u
 
 RLOP     lop_src lop 50
 RLON     lon_src lon 50
-* standard-cell output resistance
-RSU      speedup_cell speedup 1k
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+XCH      rf lop lon outp outn speedup_cell ibias vdd 0 channel
 CLP      outp 0 1p
 CLN      outn 0 1p
 
