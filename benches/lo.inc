@@ -1,14 +1,35 @@
 * ============================================================================
-* lo.inc : 900 MHz LO pair for the transient benches
+* lo.inc : 900 MHz four-phase LO for the transient benches
 * ============================================================================
 
-* LO, 900 MHz complementary pair, 50 % duty, 50 ohm
-* A tanh-shaped square wave has no breakpoints, so ngspice does not restart
-* its step four times a period. A sharpness of 3.9 gives 100 ps from 10 % to
-* 90 %. Each counter event moves the transient's step pattern against the
-* LO, which leaves numerical noise on the output that the step limit sets
-* (conversion.sp and settle.sp).
+* LOIP, LOQP, LOIN and LOQN are high in that order, one a quarter period
+* after the other. Each pulse is the product of two tanh-shaped square
+* waves, so it has no breakpoints and ngspice does not restart its step at
+* every edge. Divided by its own peak, each phase runs rail to rail, and
+* it stays under 0.25 % of VDD while off.
+*
+* lo_sharpness  3.9 gives 98 ps from 10 % to 90 %
+* lo_window     rising and falling sine zeros 0.2189 of a period apart
+*               give 22.0 % (244 ps) at half swing, so adjacent phases
+*               leave 33 ps between their half-swing crossings
 .param lo_frequency = 900meg
 .param lo_sharpness = 3.9
-BLOP     lop_src 0 v = {vdd/2} * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
-BLON     lon_src 0 v = {vdd/2} * (1 - tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time)))
+.param lo_window    = 0.2189
+.param lo_half      = {pi * lo_window}
+.param lo_edge      = {tanh(lo_sharpness * sin(lo_half))}
+.param lo_peak      = {0.25 * (1 + lo_edge) * (1 + lo_edge)}
+
+* LOIP is centred where sin(2 pi f t) peaks, so a sine source that starts
+* on a whole LO period puts its peak in LOIP's high quarter.
+BLOIP    loip_src 0 v = {vdd / lo_peak / 4}
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {pi / 2 - lo_half})))
++        * (1 + tanh({lo_sharpness} * sin({pi / 2 + lo_half} - 2 * pi * {lo_frequency} * time)))
+BLOQP    loqp_src 0 v = {vdd / lo_peak / 4}
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {pi - lo_half})))
++        * (1 + tanh({lo_sharpness} * sin({pi + lo_half} - 2 * pi * {lo_frequency} * time)))
+BLOIN    loin_src 0 v = {vdd / lo_peak / 4}
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {3 * pi / 2 - lo_half})))
++        * (1 + tanh({lo_sharpness} * sin({3 * pi / 2 + lo_half} - 2 * pi * {lo_frequency} * time)))
+BLOQN    loqn_src 0 v = {vdd / lo_peak / 4}
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {2 * pi - lo_half})))
++        * (1 + tanh({lo_sharpness} * sin({2 * pi + lo_half} - 2 * pi * {lo_frequency} * time)))
