@@ -1,12 +1,9 @@
 * ============================================================================
-* channel.spice : isar-carrier receive channel, one (I) path
+* channel.spice : one receive path, mixer to output
 * ============================================================================
 * Leaf cells come from the bench's includes.
 
-.subckt channel RF LOP LON OUTP OUTN SPEEDUP IBIAS VDD VSS
-
-* references
-XBIAS    IBIAS IB VCM VDD VSS                       bias
+.subckt channel RF LOP LON OUTP OUTN SU IB VCM VDD VSS
 
 * down-conversion
 XMIX     RF LOP LON IFP IFN VCM VDD VSS             mixer
@@ -17,9 +14,6 @@ XS1      IFP IFN OUT1P OUT1N OUT1P OUT1N SU IB VDD VSS stage1
 * stage two and servo, loops closed at the pins
 XS2      OUT1P OUT1N OUTP OUTN OUTP OUTN YP YN YP YN YP YN CMFB CMFB SU IB VDD VSS
 +        stage2
-
-* speed-up drive
-XDRV     SPEEDUP SU VDD VSS                         swdrv
 
 * wire load estimate
 CW1P     OUT1P VSS 20f

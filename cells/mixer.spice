@@ -13,21 +13,10 @@ XM2  IFN  LON  RF  VSS  sky130_fd_pr__nfet_01v8  w=5 l=0.15 m=9 mult=9
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
-* RF bias
-* ----------------------------------------------------------------------------
-* Four equal 26.7 kohm sections, three above and one below, give VDD/4
-* behind 20 kohm, 400 times the source so it costs no gain. RF has its own
-* divider because a board's coupling capacitor starts discharged and would
-* otherwise hold VCM low for tens of microseconds after power-up.
-XRB1  VDD  RB1  VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
-XRB2  RB1  RB2  VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
-XRB3  RB2  RF   VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
-XRB4  RF   VSS  VSS  sky130_fd_pr__res_high_po  w=0.35 l=25.67
-
-* ----------------------------------------------------------------------------
 * Hold capacitors
 * ----------------------------------------------------------------------------
-* 19.4 pF each, 1.5 ns with the source and switch
+* 19.4 pF each, 1.5 ns with the source and switch. The bottom plates sit
+* on VSS, so they need no estimate.
 XCIFP  IFP  VSS  sky130_fd_pr__cap_mim_m3_1  w=31 l=31 m=10
 XCIFN  IFN  VSS  sky130_fd_pr__cap_mim_m3_1  w=31 l=31 m=10
 

@@ -48,4 +48,8 @@ XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd
 XRZ   D2   CZ   VSS      sky130_fd_pr__res_high_po   w=0.35 l=3
 XCC   CZ   OUT           sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 
+* Miller capacitor's bottom plate, 12.4 aF/um2 of met3, which the kit's
+* MIM model leaves out
+CBCC  OUT  VSS  11f
+
 .ends opamp

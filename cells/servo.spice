@@ -53,7 +53,7 @@ XS2B  SWB  SU    VGB  VSS sky130_fd_pr__nfet_01v8     w=2.4   l=0.15 ad=0.696  a
 * ----------------------------------------------------------------------------
 * Integrating capacitors C2, 25 pF
 * ----------------------------------------------------------------------------
-* t2 = R2s C2 R5/R6 is 0.36 us at ss_cold with the 47 kohm R2s
+* t2 = R2s C2 R5/R6 is 0.53 us at ss_cold with the 47 kohm R2s
 XC2A   VGA   FBN   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 XC2B   VGB   FBP   sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
@@ -110,5 +110,16 @@ XM10  CDR  CMREF CSB  VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=1    ad=2.9    a
 XM12  CMO  CMO   S12  VSS sky130_fd_pr__nfet_01v8     w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58  m=1
 XRS12  S12   VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=47.3
 XM13  CDR  CDR   VSS  VSS sky130_fd_pr__nfet_01v8     w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58  m=1
+
+* ----------------------------------------------------------------------------
+* Bottom plates
+* ----------------------------------------------------------------------------
+* The kit's MIM model has no bottom plate, so 12.4 aF/um2 of met3 to
+* substrate is added: C2 (150 fF) on FBN and FBP, which the level above
+* ties to the outputs, and the Miller capacitors (24 fF) on YP and YN.
+CBC2A  FBN   VSS   150f
+CBC2B  FBP   VSS   150f
+CBCCA  YP    VSS   24f
+CBCCB  YN    VSS   24f
 
 .ends servo
