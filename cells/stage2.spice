@@ -1,21 +1,24 @@
 * ============================================================================
-* stage2.spice : stage-two gain of 5 with DC servo
+* stage2.spice : stage-two amplifier pair with DC servo
 * ============================================================================
 * Leaf cells come from the bench's includes.
 
 .subckt stage2 INP INN OUTP OUTN FBP FBN YP YN FYP FYN SFP SFN CMO CMC SU IB VDD VSS
 
 * ----------------------------------------------------------------------------
-* Non-inverting amplifiers, gain 1 + R6/R5 = 5
+* Non-inverting amplifiers, gain 1 + R6/R5 = 3.71
 * ----------------------------------------------------------------------------
 XA2P   INP   MP    OUTP  IB  VDD VSS  opamp
 XA2N   INN   MN    OUTN  IB  VDD VSS  opamp
 
-* R6 20 kohm, R5 5 kohm
-XR6P   FBP   MP    VSS  sky130_fd_pr__res_high_po w=0.35 l=19.13
-XR5P   MP    FYP   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.06
-XR6N   FBN   MN    VSS  sky130_fd_pr__res_high_po w=0.35 l=19.13
-XR5N   MN    FYN   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.06
+* R6 18.26 kohm, R5 6.74 kohm. The 25 % LO adds about 3 dB of mixer gain,
+* which stage two gives back (11.4 dB against 14.0 dB). The sum stays at
+* 25 kohm, the op-amp's signed-off load, and the servo's swing rises by
+* G2/(G2 - 1), from 1.25 to 1.37 times the differential DC.
+XR6P   FBP   MP    VSS  sky130_fd_pr__res_high_po w=0.35 l=17.38
+XR5P   MP    FYP   VSS  sky130_fd_pr__res_high_po w=0.35 l=5.81
+XR6N   FBN   MN    VSS  sky130_fd_pr__res_high_po w=0.35 l=17.38
+XR5N   MN    FYN   VSS  sky130_fd_pr__res_high_po w=0.35 l=5.81
 
 * ----------------------------------------------------------------------------
 * DC servo, own and common-mode loops closed by the level above
