@@ -7,7 +7,7 @@ KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := conversion ac noise stability power
+TYPICAL := conversion iq ac noise stability power
 
 .PHONY: all rtl layout picture typical carrier test unit signoff clean
 

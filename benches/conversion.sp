@@ -1,11 +1,13 @@
-* conversion : whole channel, 900 MHz LO, carrier step and tag tone
+* conversion : quadrature receiver under the carrier and a clear I path
 * ============================================================================
-* conversion.sp : conversion gain, gain drop and settling, two channels
+* conversion.sp : conversion gain, gain drop and settling of both paths
 * ============================================================================
-* Channel 1 takes the -5 dBm carrier at receive start and the tone; channel 2
-* takes the tone alone. Both share the LO, clock and counter.
+* The receiver takes the -5 dBm carrier at receive start, at I's worst
+* phase, and the tone. A second I path (channel 2) on its own pin takes the
+* tone alone. All share the LO, clock and counter, in one transient.
 
 .include cells/bias.spice
+.include cells/rfbias.spice
 .include cells/mixer.spice
 .include cells/opamp_ln.spice
 .include cells/opamp.spice
@@ -14,6 +16,7 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/receiver.spice
 
 * Receive starts on a clock edge and a whole LO period. The tone starts
 * where the window ends (the counter samples RX_EN on the next clock edge),
@@ -28,8 +31,11 @@
 
 .include benches/receive.inc
 
-* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled;
-* receive starts on a whole LO period
+* ----------------------------------------------------------------------------
+* RF
+* ----------------------------------------------------------------------------
+* Carrier peak centred in LOIP's high quarter, 50 ohm, AC-coupled; receive
+* starts on a whole LO period
 VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start})
 VTONE1   rf1_src rf1_car sin(0 {tone} {lo_frequency+500k} {tone_on})
 RRF1     rf1_src rf1_cpl 50
@@ -38,11 +44,16 @@ VTONE2   rf2_src 0 sin(0 {tone} {lo_frequency+500k} {tone_on})
 RRF2     rf2_src rf2_cpl 50
 CRF2     rf2_cpl rf2 1u
 
-* LO, SPEEDUP and IBIAS for each channel
-RLOP1    lop_src lop1 50
-RLON1    lon_src lon1 50
-RLOP2    lop_src lop2 50
-RLON2    lon_src lon2 50
+* ----------------------------------------------------------------------------
+* LO, SPEEDUP and IBIAS
+* ----------------------------------------------------------------------------
+RLOIP1   loip_src loip1 50
+RLOQP1   loqp_src loqp1 50
+RLOIN1   loin_src loin1 50
+RLOQN1   loqn_src loqn1 50
+RLOIP2   loip_src loip2 50
+RLOIN2   loin_src loin2 50
+
 * standard-cell output resistance
 RSU1     speedup_cell speedup1 1k
 RSU2     speedup_cell speedup2 1k
@@ -51,11 +62,21 @@ RIB1     ibias1 0 10meg
 IBIAS2   ibias2 0 10u
 RIB2     ibias2 0 10meg
 
-* channels with the next stage's input as load
-XCH1     rf1 lop1 lon1 outp1 outn1 speedup1 ibias1 vdd 0 channel
-XCH2     rf2 lop2 lon2 outp2 outn2 speedup2 ibias2 vdd 0 channel
+* ----------------------------------------------------------------------------
+* Receiver and clear I path, each loaded by the next stage's input
+* ----------------------------------------------------------------------------
+XRX      rf1 loip1 loin1 loqp1 loqn1 outp1 outn1 qoutp qoutn speedup1 ibias1 vdd 0
++        receiver
 CLP1     outp1 0 1p
 CLN1     outn1 0 1p
+CLQP     qoutp 0 1p
+CLQN     qoutn 0 1p
+
+* the second bias line stays unloaded
+XBIAS2   ibias2 ib2 ibq2 vcm2 vdd 0                        bias
+XRFB2    rf2 vdd 0                                         rfbias
+XDRV2    speedup2 su2 vdd 0                                swdrv
+XCH2     rf2 loip2 loin2 outp2 outn2 su2 ib2 vcm2 vdd 0    channel
 CLP2     outp2 0 1p
 CLN2     outn2 0 1p
 
@@ -63,14 +84,19 @@ CLN2     outn2 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp1) v(outn1) v(outp2) v(outn2)
+save v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn) v(xrx.xi.yp) v(xrx.xi.yn)
 * With a 50 ps step limit the carrier channel's numerical error in the
 * tone's band was only 29 to 32 dB under the tone at ff_hot, and two runs
 * that differed only in the clock's edges disagreed by 0.12 dB on the gain
 * drop. 25 ps puts it 65 dB under (reltol = 1e-4 did as well, for more CPU
 * time; a limit of one twentieth of the LO period did not).
 tran 2n 8.8u 0 25p
-linearize v(outp1) v(outn1) v(outp2) v(outn2)
-wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2)
+
+* servo outputs of the loaded I path over the last tone period
+meas tran servo_yp_v avg v(xrx.xi.yp) from=6.75u to=8.75u
+meas tran servo_yn_v avg v(xrx.xi.yn) from=6.75u to=8.75u
+
+linearize v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn)
+wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn)
 .endc
 .end

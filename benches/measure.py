@@ -404,6 +404,162 @@ def bench_stability(folder, prefix=""):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Quadrature receiver
+# ----------------------------------------------------------------------------
+
+def bench_conversion_q(folder):
+    """The Q path's gain and settling, beside the carrier-loaded I path."""
+    data = read_wrdata(os.path.join(folder, "conversion.txt"))
+    time = column(data, "time")
+    output = differential(data, "v(qoutp)", "v(qoutn)")
+    return {
+        "q_gain_db": gain_db(time, output),
+        "q_settle_mv": settle_mv(time, output),
+    }
+
+
+def bench_conversion_receiver(folder):
+    return {**bench_conversion(folder), **bench_conversion_q(folder)}
+
+
+# The iq bench's tone starts at receive start, 0.75 us, and the run ends
+# 2.8 us later; the fit takes the last whole tone period.
+IQ_END    = 3.5e-6
+IQ_WINDOW = (IQ_END - TONE_PERIOD, IQ_END)
+
+
+def tone_phase_deg(time, output, frequency, start, stop):
+    """Lag of the tone against cos(2 pi f t), in degrees, in (-180, 180].
+
+    The output is fitted as A cos(2 pi f t - phase). A tone above the LO
+    reaches the Q path a quarter LO period later than the I path, where its
+    IF has advanced by 90 degrees, so phase(I) - phase(Q) is +90.
+    """
+    t, v = _window(time, output, start, stop)
+    weight = np.zeros_like(t)
+    weight[1:] += np.diff(t) / 2
+    weight[:-1] += np.diff(t) / 2
+    angle = 2 * math.pi * frequency * t
+    middle = (t - (start + stop) / 2) / (stop - start)
+    basis = np.column_stack([np.ones_like(t), middle, middle ** 2, np.cos(angle), np.sin(angle)])
+    root = np.sqrt(weight)
+    solution, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    if math.hypot(solution[3], solution[4]) <= 0:
+        raise MeasureError("no tone at the output")
+    return wrap_deg(math.degrees(math.atan2(solution[4], solution[3])))
+
+
+def wrap_deg(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    wrapped = math.fmod(angle, 360.0)
+    if wrapped <= -180:
+        wrapped += 360
+    elif wrapped > 180:
+        wrapped -= 360
+    return wrapped
+
+
+def iq_figures(time, in_phase, quadrature, window=IQ_WINDOW):
+    i_amplitude = fourier_amplitude(time, in_phase, TONE_IF, *window)
+    q_amplitude = fourier_amplitude(time, quadrature, TONE_IF, *window)
+    if i_amplitude <= 0 or q_amplitude <= 0:
+        raise MeasureError("no tone at an output")
+    i_gain = 20 * math.log10(i_amplitude / TONE_PEAK)
+    q_gain = 20 * math.log10(q_amplitude / TONE_PEAK)
+    difference = (tone_phase_deg(time, in_phase, TONE_IF, *window)
+                  - tone_phase_deg(time, quadrature, TONE_IF, *window))
+    return {
+        "i_gain_db": i_gain,
+        "q_gain_db": q_gain,
+        "iq_imbalance_db": abs(i_gain - q_gain),
+        "iq_phase_error_deg": abs(wrap_deg(difference - 90)),
+    }
+
+
+def bench_iq(folder):
+    data = read_wrdata(os.path.join(folder, "iq.txt"))
+    time = column(data, "time")
+    return iq_figures(time, differential(data, "v(ioutp)", "v(ioutn)"),
+                      differential(data, "v(qoutp)", "v(qoutn)"))
+
+
+# The overlap bench's last four LO periods, after the hold capacitors have
+# taken the carrier's DC
+LO_PERIOD      = 1 / 900e6
+OVERLAP_WINDOW = (30e-9 - 4 * LO_PERIOD, 30e-9)
+# LO phases in their order, with the IF node that each one's switch drives
+LO_PHASES      = (("loip", "ifip"), ("loqp", "ifqp"), ("loin", "ifin"), ("loqn", "ifqn"))
+
+
+def read_thresholds(path):
+    """Switch thresholds in volts, LOIP, LOQP, LOIN and LOQN in that order."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no thresholds")
+    with open(path) as handle:
+        fields = handle.read().split()
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    if len(values) != len(LO_PHASES) or not all(0 < value < 2 for value in values):
+        raise MeasureError(f"{path}: not four thresholds")
+    return values
+
+
+def conduction_overlap(time, gates, sources, thresholds, window):
+    """Adjacent-phase conduction, worst over the four pairs.
+
+    A switch conducts while its gate stands more than its threshold above
+    its source, the lower of RF and its IF node. Returns the time per LO
+    period in which two adjacent switches both conduct, and the smallest
+    time from one switch's turn-off to the next one's turn-on (negative
+    where they overlap), both in seconds.
+    """
+    start, stop = window
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 100:
+        raise MeasureError("too few samples in the overlap window")
+    t = time[inside]
+    step = np.median(np.diff(t))
+    periods = (stop - start) / LO_PERIOD
+    on = [(gate[inside] - source[inside]) > threshold
+          for gate, source, threshold in zip(gates, sources, thresholds)]
+    if not all(np.any(state) and not np.all(state) for state in on):
+        raise MeasureError("a switch never turns on or never turns off")
+    overlap = 0.0
+    gap = None
+    for k in range(len(on)):
+        first, second = on[k], on[(k + 1) % len(on)]
+        overlap = max(overlap, np.count_nonzero(first & second) * step / periods)
+        falls = t[1:][first[:-1] & ~first[1:]]
+        rises = t[1:][~second[:-1] & second[1:]]
+        for fall in falls:
+            nearest = rises[np.argmin(np.abs(rises - fall))] if len(rises) else None
+            if nearest is None:
+                continue
+            if gap is None or nearest - fall < gap:
+                gap = nearest - fall
+    if gap is None:
+        raise MeasureError("no turn-off followed by a turn-on")
+    return overlap, gap
+
+
+def bench_overlap(folder):
+    data = read_wrdata(os.path.join(folder, "overlap.txt"))
+    thresholds = read_thresholds(os.path.join(folder, "overlap_vth.txt"))
+    time = column(data, "time")
+    figures = {}
+    for pin, case in (("0", "quiet"), ("1", "carrier")):
+        rf = column(data, f"v(rf{pin})")
+        gates = [column(data, f"v({gate}{pin})") for gate, _ in LO_PHASES]
+        sources = [np.minimum(rf, column(data, f"v({node}{pin})")) for _, node in LO_PHASES]
+        overlap, gap = conduction_overlap(time, gates, sources, thresholds, OVERLAP_WINDOW)
+        figures[f"overlap_{case}_ps"] = overlap * 1e12
+        figures[f"gap_{case}_ps"] = gap * 1e12
+    return figures
+
+
 BENCHES = {
     "conversion": bench_conversion,
     "settle": bench_settle,
@@ -412,6 +568,11 @@ BENCHES = {
     "stability": bench_stability,
     # stage one's own loops, from the same runs of the stability deck
     "stage1_loop": lambda folder: bench_stability(folder, prefix="s1_"),
+    "conversion_q": bench_conversion_q,
+    # the receiver's conversion run: the I path's figures and the Q path's
+    "conversion_receiver": bench_conversion_receiver,
+    "iq": bench_iq,
+    "overlap": bench_overlap,
 }
 
 

@@ -1,9 +1,10 @@
-* settle : whole channel, carrier step only, under device mismatch
+* settle : I path with the Q mixer on its pin, carrier step, device mismatch
 * ============================================================================
 * settle.sp : output settling after the carrier step
 * ============================================================================
 
 .include cells/bias.spice
+.include cells/rfbias.spice
 .include cells/mixer.spice
 .include cells/opamp_ln.spice
 .include cells/opamp.spice
@@ -18,22 +19,44 @@
 
 .include benches/receive.inc
 
-* RF: carrier peak centred in LOP's high half-period, 50 ohm, AC-coupled;
+* RF: carrier peak centred in LOIP's high quarter, 50 ohm, AC-coupled;
 * receive starts on a whole LO period
 VCAR     rf_src 0 sin(0 {carrier} {lo_frequency} {rx_start})
 RRF      rf_src rf_cpl 50
 CRF      rf_cpl rf 1u
 
-RLOP     lop_src lop 50
-RLON     lon_src lon 50
+RLOIP    loip_src loip 50
+RLOQP    loqp_src loqp 50
+RLOIN    loin_src loin 50
+RLOQN    loqn_src loqn 50
 * standard-cell output resistance
 RSU      speedup_cell speedup 1k
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+* ----------------------------------------------------------------------------
+* Receiver with the Q baseband left out
+* ----------------------------------------------------------------------------
+XBIAS    ibias ibi ibq vcm vdd 0                        bias
+XRFB     rf vdd 0                                       rfbias
+XDRV     speedup su vdd 0                               swdrv
+XI       rf loip loin outp outn su ibi vcm vdd 0        channel
+XMQ      rf loqp loqn qifp qifn vcm vdd 0               mixer
+CWRF     rf 0 30f
+CWSU     su 0 50f
 CLP      outp 0 1p
 CLN      outn 0 1p
+
+* Stage one loads the Q hold capacitors with a gate alone, so each Q IF
+* node takes a device of stage one's input pair size instead of the whole
+* baseband, which would double the run's CPU time. Its source, drain and
+* body sit on VDD, so the channel is fully inverted and the load is the
+* whole gate area (about 12 pF), more than the pair's own input, whose
+* source follows the gate.
+XGQP     vdd qifp vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=100 mult=100
++        ad=2.9 as=2.9 pd=20.58 ps=20.58
+XGQN     vdd qifn vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=100 mult=100
++        ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

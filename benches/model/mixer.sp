@@ -11,10 +11,11 @@
 VDD      vdd 0 {vdd}
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
-XBIAS    ibias ib vcm vdd 0 bias
+XBIAS    ibias ib ibq vcm vdd 0 bias
 
-RLOP     lop_src lop 50
-RLON     lon_src lon 50
+* I phases of the four-phase LO
+RLOP     loip_src lop 50
+RLON     loin_src lon 50
 
 * window closed, through the switch driver as in the channel
 VSU      speedup_src 0 0
@@ -36,6 +37,9 @@ RRF2     rf2_src rf2_cpl 50
 CRF0     rf0_cpl rf0 1u
 CRF1     rf1_cpl rf1 1u
 CRF2     rf2_cpl rf2 1u
+XRFB0    rf0 vdd 0 rfbias
+XRFB1    rf1 vdd 0 rfbias
+XRFB2    rf2 vdd 0 rfbias
 
 XMIX0    rf0 lop lon ifp0 ifn0 vcm vdd 0 mixer
 XMIX1    rf1 lop lon ifp1 ifn1 vcm vdd 0 mixer

@@ -9,8 +9,9 @@
 * the operating point has S1 and S2 open as in the receive phase.
 
 VDD      vdd 0 {vdd}
-RLOP     lop_src lop 50
-RLON     lon_src lon 50
+* I phases of the four-phase LO
+RLOP     loip_src lop 50
+RLON     loin_src lon 50
 
 * tag tone at 900.5 MHz from t = 0, 50 ohm, AC-coupled
 VTONE    rf_src 0 sin(0 {tone} {lo_frequency+500k} 0)
@@ -22,7 +23,10 @@ RSU      speedup_src speedup 1k
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+XBIAS    ibias ib ibq vcm vdd 0 bias
+XRFB     rf vdd 0 rfbias
+XDRV     speedup su vdd 0 swdrv
+XCH      rf lop lon outp outn su ib vcm vdd 0 channel
 CLP      outp 0 1p
 CLN      outn 0 1p
 

@@ -8,7 +8,7 @@
 VDD      vdd 0 {vdd}
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
-XBIAS    ibias ib vcm vdd 0 bias
+XBIAS    ibias ib ibq vcm vdd 0 bias
 
 * ----------------------------------------------------------------------------
 * Stage one and stage two, as in the channel cell
@@ -58,6 +58,7 @@ VHRF     hrf_src 0 dc 0 ac 1
 RHRF     hrf_src hrf_cpl 50
 CHRF     hrf_cpl hrf 1u
 XHMIX    hrf hlop hlon hifp hifn vcm vdd 0 mixer
+XHRFB    hrf vdd 0 rfbias
 
 .control
 set num_threads=1

@@ -1,0 +1,315 @@
+# ============================================================================
+# test_measure_iq.py : known answers for the quadrature receiver's figures
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.array(columns).T:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def tone(time, gain_db, lead_deg=0.0, offset=0.0):
+    """Differential output of a path with the given gain, leading cos by lead_deg."""
+    amplitude = measure.TONE_PEAK * 10 ** (gain_db / 20)
+    return offset + amplitude * np.cos(2 * math.pi * measure.TONE_IF * time + math.radians(lead_deg))
+
+
+IQ_TIME = np.arange(0, measure.IQ_END + 50e-9, 1e-9)
+CONVERSION_TIME = np.arange(0, measure.SETTLE_AT + 50e-9, 1e-9)
+
+
+def write_iq(folder, in_phase, quadrature):
+    zero = np.zeros_like(IQ_TIME)
+    write_columns(os.path.join(folder, "iq.txt"),
+                  ["time", "v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)"],
+                  [IQ_TIME, in_phase, zero, zero, -quadrature])
+
+
+# ----------------------------------------------------------------------------
+# Phase
+# ----------------------------------------------------------------------------
+
+def test_phase_is_a_lag():
+    assert measure.tone_phase_deg(IQ_TIME, tone(IQ_TIME, 20, lead_deg=30),
+                                  measure.TONE_IF, *measure.IQ_WINDOW) == pytest.approx(-30, abs=0.01)
+
+
+@pytest.mark.parametrize("angle, wrapped", [(190, -170), (-190, 170), (180, 180), (-180, 180),
+                                            (540, 180), (-45, -45), (725, 5)])
+def test_wrap(angle, wrapped):
+    assert measure.wrap_deg(angle) == pytest.approx(wrapped)
+
+
+# ----------------------------------------------------------------------------
+# iq bench
+# ----------------------------------------------------------------------------
+
+def test_ideal_pair(tmp_path):
+    # a tone above the LO: Q leads I by 90 degrees
+    write_iq(str(tmp_path), tone(IQ_TIME, 29), tone(IQ_TIME, 29, lead_deg=90))
+    figures = measure.bench_iq(str(tmp_path))
+    assert figures["i_gain_db"] == pytest.approx(29, abs=0.01)
+    assert figures["q_gain_db"] == pytest.approx(29, abs=0.01)
+    assert figures["iq_imbalance_db"] == pytest.approx(0, abs=0.01)
+    assert figures["iq_phase_error_deg"] == pytest.approx(0, abs=0.02)
+
+
+def test_gain_reads_the_differential_output(tmp_path):
+    # half of the tone on each output pin gives the whole tone differentially
+    in_phase = tone(IQ_TIME, 28)
+    zero = np.zeros_like(IQ_TIME)
+    write_columns(str(tmp_path / "iq.txt"), ["time", "v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)"],
+                  [IQ_TIME, in_phase / 2, -in_phase / 2, tone(IQ_TIME, 28, lead_deg=90), zero])
+    figures = measure.bench_iq(str(tmp_path))
+    assert figures["i_gain_db"] == pytest.approx(28, abs=0.01)
+    assert figures["iq_imbalance_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_doubled_path_reads_6db_in_both_orders(tmp_path):
+    for i_scale, q_scale in ((2, 1), (1, 2)):
+        write_iq(str(tmp_path), i_scale * tone(IQ_TIME, 26), q_scale * tone(IQ_TIME, 26, lead_deg=90))
+        figures = measure.bench_iq(str(tmp_path))
+        assert figures["iq_imbalance_db"] == pytest.approx(6.02, abs=0.02)
+        assert figures["iq_phase_error_deg"] == pytest.approx(0, abs=0.02)
+
+
+def test_unequal_gains_in_both_orders(tmp_path):
+    for i_gain, q_gain in ((29.0, 28.6), (28.6, 29.0)):
+        write_iq(str(tmp_path), tone(IQ_TIME, i_gain), tone(IQ_TIME, q_gain, lead_deg=90))
+        figures = measure.bench_iq(str(tmp_path))
+        assert figures["i_gain_db"] == pytest.approx(i_gain, abs=0.01)
+        assert figures["q_gain_db"] == pytest.approx(q_gain, abs=0.01)
+        assert figures["iq_imbalance_db"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("lead", [87.5, 92.5])
+def test_phase_error_is_a_magnitude(tmp_path, lead):
+    write_iq(str(tmp_path), tone(IQ_TIME, 29), tone(IQ_TIME, 29, lead_deg=lead))
+    assert measure.bench_iq(str(tmp_path))["iq_phase_error_deg"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_swapped_q_sign_reads_180(tmp_path):
+    # Q inverted, as with its LO phases exchanged
+    write_iq(str(tmp_path), tone(IQ_TIME, 29), tone(IQ_TIME, 29, lead_deg=-90))
+    assert measure.bench_iq(str(tmp_path))["iq_phase_error_deg"] == pytest.approx(180, abs=0.02)
+
+
+def test_swapped_paths_read_180(tmp_path):
+    # I and Q exchanged: I leads Q by 90 degrees
+    write_iq(str(tmp_path), tone(IQ_TIME, 29, lead_deg=90), tone(IQ_TIME, 29))
+    assert measure.bench_iq(str(tmp_path))["iq_phase_error_deg"] == pytest.approx(180, abs=0.02)
+
+
+def test_phase_error_wraps_around_zero(tmp_path):
+    # lags of 179 and -271 degrees differ by 450, which wraps to 90
+    write_iq(str(tmp_path), tone(IQ_TIME, 29, lead_deg=-179), tone(IQ_TIME, 29, lead_deg=-89 + 360))
+    assert measure.bench_iq(str(tmp_path))["iq_phase_error_deg"] == pytest.approx(0, abs=0.02)
+
+
+def test_iq_ignores_offset_and_drift(tmp_path):
+    drift = 20e-3 * (IQ_TIME - measure.IQ_WINDOW[0]) / measure.TONE_PERIOD
+    write_iq(str(tmp_path), tone(IQ_TIME, 29, offset=10e-3) + drift,
+             tone(IQ_TIME, 29, lead_deg=91, offset=-10e-3) - drift)
+    figures = measure.bench_iq(str(tmp_path))
+    assert figures["iq_imbalance_db"] == pytest.approx(0, abs=0.02)
+    assert figures["iq_phase_error_deg"] == pytest.approx(1, abs=0.05)
+
+
+def test_iq_without_a_tone_fails(tmp_path):
+    zero = np.zeros_like(IQ_TIME)
+    write_iq(str(tmp_path), tone(IQ_TIME, 29), zero)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_iq(str(tmp_path))
+
+
+def test_iq_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_iq(str(tmp_path))
+
+
+def test_iq_missing_column_fails(tmp_path):
+    write_columns(str(tmp_path / "iq.txt"), ["time", "v(ioutp)", "v(ioutn)"],
+                  [IQ_TIME, tone(IQ_TIME, 29), np.zeros_like(IQ_TIME)])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_iq(str(tmp_path))
+
+
+def test_iq_garbled_file_fails(tmp_path):
+    (tmp_path / "iq.txt").write_text("time v(ioutp) v(ioutn) v(qoutp) v(qoutn)\n0 0 0 0 0\n1e-9 0 nan? 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_iq(str(tmp_path))
+
+
+def test_iq_short_run_fails(tmp_path):
+    time = IQ_TIME[IQ_TIME < measure.IQ_END - 0.5e-6]
+    zero = np.zeros_like(time)
+    write_columns(str(tmp_path / "iq.txt"), ["time", "v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)"],
+                  [time, tone(time, 29), zero, tone(time, 29, lead_deg=90), zero])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_iq(str(tmp_path))
+
+
+def test_iq_command_prints_figures(tmp_path):
+    write_iq(str(tmp_path), tone(IQ_TIME, 29), tone(IQ_TIME, 28, lead_deg=93))
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "measure.py"), "iq"],
+                            cwd=tmp_path, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["iq_imbalance_db"]) == pytest.approx(1.0, abs=0.01)
+    assert float(lines["iq_phase_error_deg"]) == pytest.approx(3.0, abs=0.02)
+
+
+def test_iq_command_fails_on_missing_data(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "measure.py"), "iq"],
+                            cwd=tmp_path, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Q path in the conversion bench
+# ----------------------------------------------------------------------------
+
+def write_conversion(folder, loaded, clear, quadrature):
+    zero = np.zeros_like(CONVERSION_TIME)
+    write_columns(os.path.join(folder, "conversion.txt"),
+                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)", "v(qoutp)", "v(qoutn)"],
+                  [CONVERSION_TIME, loaded, zero, clear, zero, quadrature, zero])
+
+
+def test_q_gain_and_settling(tmp_path):
+    loaded = tone(CONVERSION_TIME, 28.5, offset=3e-3)
+    clear = tone(CONVERSION_TIME, 29)
+    for offset in (-4e-3, 4e-3):
+        write_conversion(str(tmp_path), loaded, clear, tone(CONVERSION_TIME, 27, offset=offset))
+        figures = measure.bench_conversion_q(str(tmp_path))
+        assert figures["q_gain_db"] == pytest.approx(27, abs=0.02)
+        assert figures["q_settle_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_q_gain_halved_reads_6db_less(tmp_path):
+    loaded = tone(CONVERSION_TIME, 28.5)
+    full = tone(CONVERSION_TIME, 29)
+    write_conversion(str(tmp_path), loaded, loaded, full)
+    whole = measure.bench_conversion_q(str(tmp_path))["q_gain_db"]
+    write_conversion(str(tmp_path), loaded, loaded, full / 2)
+    half = measure.bench_conversion_q(str(tmp_path))["q_gain_db"]
+    assert whole - half == pytest.approx(6.02, abs=0.02)
+
+
+def test_receiver_conversion_keeps_the_i_figures(tmp_path):
+    write_conversion(str(tmp_path), tone(CONVERSION_TIME, 28.5, offset=2e-3),
+                     tone(CONVERSION_TIME, 29), tone(CONVERSION_TIME, 27.5, offset=-5e-3))
+    figures = measure.bench_conversion_receiver(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(28.5, abs=0.02)
+    assert figures["gain_drop_db"] == pytest.approx(0.5, abs=0.02)
+    assert figures["settle_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["q_gain_db"] == pytest.approx(27.5, abs=0.02)
+    assert figures["q_settle_mv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_conversion_without_q_columns_fails(tmp_path):
+    zero = np.zeros_like(CONVERSION_TIME)
+    write_columns(str(tmp_path / "conversion.txt"),
+                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"],
+                  [CONVERSION_TIME, tone(CONVERSION_TIME, 29), zero, tone(CONVERSION_TIME, 29), zero])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_conversion_q(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Adjacent-phase conduction
+# ----------------------------------------------------------------------------
+
+OVERLAP_TIME = np.arange(0, 30e-9 + 0.5e-12, 0.5e-12)
+
+
+def square_phases(width, shift=0.0):
+    """Four rail-to-rail phases, each high for width of the LO period."""
+    fraction = (OVERLAP_TIME / measure.LO_PERIOD) % 1
+    gates = []
+    for k in range(4):
+        centre = (0.25 + k * 0.25 + (shift if k == 1 else 0)) % 1
+        distance = np.abs((fraction - centre + 0.5) % 1 - 0.5)
+        gates.append(np.where(distance < width / 2, 1.8, 0.0))
+    return gates
+
+
+def overlap_of(gates, threshold=0.5, source=0.45):
+    sources = [np.full_like(OVERLAP_TIME, source)] * 4
+    return measure.conduction_overlap(OVERLAP_TIME, gates, sources, [threshold] * 4,
+                                      measure.OVERLAP_WINDOW)
+
+
+def test_quarter_phases_leave_known_gaps():
+    # 22 % phases leave 3 % of the period between neighbours
+    overlap, gap = overlap_of(square_phases(0.22))
+    assert overlap == 0
+    assert gap == pytest.approx(0.03 * measure.LO_PERIOD, abs=1.5e-12)
+
+
+def test_overlap_of_wide_phases():
+    # 30 % phases overlap for 5 % of each period
+    overlap, gap = overlap_of(square_phases(0.30))
+    assert overlap == pytest.approx(0.05 * measure.LO_PERIOD, abs=2e-12)
+    assert gap == pytest.approx(-0.05 * measure.LO_PERIOD, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("shift", [0.04, -0.04])
+def test_one_late_or_early_phase_is_found(shift):
+    # LOQP moved 4 % either way overlaps its neighbour on that side by 1 %
+    overlap, gap = overlap_of(square_phases(0.22, shift=shift))
+    assert overlap == pytest.approx(0.01 * measure.LO_PERIOD, abs=2e-12)
+    assert gap == pytest.approx(-0.01 * measure.LO_PERIOD, abs=1.5e-12)
+
+
+def test_gate_under_threshold_never_conducts():
+    with pytest.raises(measure.MeasureError):
+        overlap_of(square_phases(0.22), threshold=1.5)
+
+
+def test_overlap_bench_reads_both_pins(tmp_path):
+    gates = square_phases(0.22)
+    wide = square_phases(0.30)
+    names, columns = ["time"], [OVERLAP_TIME]
+    for pin, phases in (("0", gates), ("1", wide)):
+        for (gate, node), value in zip(measure.LO_PHASES, phases):
+            names += [f"v({gate}{pin})", f"v({node}{pin})"]
+            columns += [value, np.full_like(OVERLAP_TIME, 0.45)]
+        names.append(f"v(rf{pin})")
+        columns.append(np.full_like(OVERLAP_TIME, 0.45))
+    write_columns(str(tmp_path / "overlap.txt"), names, columns)
+    (tmp_path / "overlap_vth.txt").write_text("0.5 0.5 0.5 0.5\n")
+    figures = measure.bench_overlap(str(tmp_path))
+    assert figures["overlap_quiet_ps"] == 0
+    assert figures["overlap_carrier_ps"] == pytest.approx(0.05e12 * measure.LO_PERIOD, abs=2)
+
+
+@pytest.mark.parametrize("text", ["", "0.5 0.5 0.5\n", "0.5 0.5 x 0.5\n", "0.5 0.5 0.5 -0.4\n"])
+def test_bad_thresholds_fail(tmp_path, text):
+    path = tmp_path / "overlap_vth.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_thresholds(str(path))
+
+
+def test_missing_thresholds_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_thresholds(str(tmp_path / "overlap_vth.txt"))
