@@ -15,21 +15,22 @@
 .param lo_frequency = 900meg
 .param lo_sharpness = 3.9
 .param lo_window    = 0.2189
-.param lo_half      = {pi * lo_window}
+.param lo_circle    = 6.283185307179586
+.param lo_half      = {lo_circle / 2 * lo_window}
 .param lo_edge      = {tanh(lo_sharpness * sin(lo_half))}
 .param lo_peak      = {0.25 * (1 + lo_edge) * (1 + lo_edge)}
 
 * LOIP is centred where sin(2 pi f t) peaks, so a sine source that starts
 * on a whole LO period puts its peak in LOIP's high quarter.
 BLOIP    loip_src 0 v = {vdd / lo_peak / 4}
-+        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {pi / 2 - lo_half})))
-+        * (1 + tanh({lo_sharpness} * sin({pi / 2 + lo_half} - 2 * pi * {lo_frequency} * time)))
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - ({lo_circle / 4 - lo_half}))))
++        * (1 + tanh({lo_sharpness} * sin({lo_circle / 4 + lo_half} - 2 * pi * {lo_frequency} * time)))
 BLOQP    loqp_src 0 v = {vdd / lo_peak / 4}
-+        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {pi - lo_half})))
-+        * (1 + tanh({lo_sharpness} * sin({pi + lo_half} - 2 * pi * {lo_frequency} * time)))
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - ({lo_circle / 2 - lo_half}))))
++        * (1 + tanh({lo_sharpness} * sin({lo_circle / 2 + lo_half} - 2 * pi * {lo_frequency} * time)))
 BLOIN    loin_src 0 v = {vdd / lo_peak / 4}
-+        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {3 * pi / 2 - lo_half})))
-+        * (1 + tanh({lo_sharpness} * sin({3 * pi / 2 + lo_half} - 2 * pi * {lo_frequency} * time)))
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - ({lo_circle * 3 / 4 - lo_half}))))
++        * (1 + tanh({lo_sharpness} * sin({lo_circle * 3 / 4 + lo_half} - 2 * pi * {lo_frequency} * time)))
 BLOQN    loqn_src 0 v = {vdd / lo_peak / 4}
-+        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - {2 * pi - lo_half})))
-+        * (1 + tanh({lo_sharpness} * sin({2 * pi + lo_half} - 2 * pi * {lo_frequency} * time)))
++        * (1 + tanh({lo_sharpness} * sin(2 * pi * {lo_frequency} * time - ({lo_circle - lo_half}))))
++        * (1 + tanh({lo_sharpness} * sin({lo_circle + lo_half} - 2 * pi * {lo_frequency} * time)))

@@ -62,10 +62,14 @@ XGQN     vdd qifn vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=100 mult=100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(xi.yp) v(xi.yn)
 * The conversion bench's 25 ps step limit. At 50 ps the output carried 1 to
 * 2.5 mV rms of numerical noise at tt and 15 mV at ff_hot.
 tran 2n 8.8u 0 25p
+
+* servo outputs over the last tone period of the conversion bench
+meas tran servo_yp_v avg v(xi.yp) from=6.75u to=8.75u
+meas tran servo_yn_v avg v(xi.yn) from=6.75u to=8.75u
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc
