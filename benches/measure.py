@@ -423,8 +423,8 @@ def bench_conversion_receiver(folder):
     return {**bench_conversion(folder), **bench_conversion_q(folder)}
 
 
-# The iq bench's tone starts at receive start, 0.75 us, and the run ends
-# 2.8 us later; the fit takes the last whole tone period.
+# The iq bench's tone starts at receive start, 0.75 us, and the fit takes
+# the tone period that ends 2.75 us later.
 IQ_END    = 3.5e-6
 IQ_WINDOW = (IQ_END - TONE_PERIOD, IQ_END)
 
