@@ -2,7 +2,6 @@
 * ============================================================================
 * overlap.sp : time in which an I switch and an adjacent Q switch both conduct
 * ============================================================================
-* Run with --schematic, because the switches' thresholds are read by name.
 
 .include cells/bias.spice
 .include cells/rfbias.spice
