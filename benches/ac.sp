@@ -1,9 +1,10 @@
-* ac : whole channel, P switch held on, passband
+* ac : receiver, I path's P switch held on, passband
 * ============================================================================
 * ac.sp : passband flatness through the mixer's on-resistance
 * ============================================================================
 
 .include cells/bias.spice
+.include cells/rfbias.spice
 .include cells/mixer.spice
 .include cells/opamp_ln.spice
 .include cells/opamp.spice
@@ -12,14 +13,17 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/receiver.spice
 
 VDD      vdd 0 {vdd}
 
-* P switch held on, N switch held off, 50 ohm drive
-VLOP     lop_src 0 {vdd}
-VLON     lon_src 0 0
-RLOP     lop_src lop 50
-RLON     lon_src lon 50
+* LOIP held high, the other phases low, 50 ohm drive
+VLOIP    loip_hold 0 {vdd}
+VLOOFF   lo_off 0 0
+RLOIP    loip_hold loip 50
+RLOIN    lo_off loin 50
+RLOQP    lo_off loqp 50
+RLOQN    lo_off loqn 50
 
 * window closed
 VSU      speedup_cell 0 0
@@ -33,9 +37,11 @@ CRF      rf_cpl rf 1u
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup ibias vdd 0 channel
+XRX      rf loip loin loqp loqn outp outn qoutp qoutn speedup ibias vdd 0 receiver
 CLP      outp 0 1p
 CLN      outn 0 1p
+CLQP     qoutp 0 1p
+CLQN     qoutn 0 1p
 
 .control
 set num_threads=1
@@ -47,11 +53,11 @@ set wr_vecnames
 * settle the IF nodes, so it gets one of 3 ms, as in the noise bench
 optran 1 1 1 1u 3m 0
 op
-let ifp_v  = v(xch.ifp)
-let ifn_v  = v(xch.ifn)
-let vcm_v  = v(xch.vcm)
-let out1p_v = v(xch.out1p)
-let out1n_v = v(xch.out1n)
+let ifp_v  = v(xrx.xi.ifp)
+let ifn_v  = v(xrx.xi.ifn)
+let vcm_v  = v(xrx.vcm)
+let out1p_v = v(xrx.xi.out1p)
+let out1n_v = v(xrx.xi.out1n)
 let outp_v = v(outp)
 let outn_v = v(outn)
 print ifp_v ifn_v vcm_v out1p_v out1n_v outp_v outn_v

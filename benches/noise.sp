@@ -8,6 +8,7 @@
 * reach RF, IFN and VCM.
 
 .include cells/bias.spice
+.include cells/rfbias.spice
 .include cells/mixer.spice
 .include cells/opamp_ln.spice
 .include cells/opamp.spice
@@ -15,6 +16,7 @@
 .include cells/swdrv.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
+.include cells/channel.spice
 
 VDD      vdd 0 {vdd}
 
@@ -23,6 +25,10 @@ VLOP     lop_hold 0 {vdd}
 VLON     lon_hold 0 0
 RLOP     lop_hold lop 50
 RLON     lon_hold lon 50
+* Q path's phases held low, so its switches stay open
+VLOQ     loq_hold 0 0
+RLOQP    loq_hold loqp 50
+RLOQN    loq_hold loqn 50
 
 * window closed
 VSU      speedup_cell 0 0
@@ -40,7 +46,8 @@ RIB      ibias 0 10meg
 * ----------------------------------------------------------------------------
 * Channel
 * ----------------------------------------------------------------------------
-XBIAS    ibias ib vcm vdd 0 bias
+XBIAS    ibias ib ibq vcm vdd 0 bias
+XRFB     rf vdd 0 rfbias
 XMIX     rf lop lon ifp ifn vcm vdd 0 mixer
 XS1      ifp ifn out1p out1n out1p out1n su ib vdd 0 stage1
 XS2      out1p out1n outp outn outp outn yp yn yp yn yp yn cmfb cmfb su ib vdd 0
@@ -48,6 +55,12 @@ XS2      out1p out1n outp outn outp outn yp yn yp yn yp yn cmfb cmfb su ib vdd 0
 XDRV     speedup su vdd 0 swdrv
 CLP      outp 0 1p
 CLN      outn 0 1p
+
+* Q path, idle, as in the receiver
+XQ       rf loqp loqn qoutp qoutn su ibq vcm vdd 0 channel
+CLQP     qoutp 0 1p
+CLQN     qoutn 0 1p
+CWRF     rf 0 30f
 
 * wire load estimate, as in the channel cell
 CW1P     out1p 0 20f
@@ -58,7 +71,8 @@ CWSU     su    0 50f
 * Carrier's IF DC
 * ----------------------------------------------------------------------------
 * A mixer of its own, loaded by a stage one, takes the -5 dBm carrier with
-* its peak centred in LOP's high half-period, as the conversion bench does.
+* its peak centred in LOIP's high quarter, as the conversion bench does, and
+* the Q path's mixer and stage one share its pin, as in the receiver.
 * Its IF DC over the last 40 ns of a 100 ns transient sets the carrier
 * case's pins.
 .param carrier = 178m
@@ -66,16 +80,21 @@ CWSU     su    0 50f
 VCAR     car_src 0 sin(0 {carrier} {lo_frequency})
 RCAR     car_src car_cpl 50
 CCAR     car_cpl car_rf 1u
-RCLOP    lop_src car_lop 50
-RCLON    lon_src car_lon 50
+RCLOP    loip_src car_lop 50
+RCLON    loin_src car_lon 50
+RCLQP    loqp_src car_lqp 50
+RCLQN    loqn_src car_lqn 50
 ICIB     car_ibias 0 10u
 RCIB     car_ibias 0 10meg
 VCSU     car_speedup_src 0 0
 RCSU     car_speedup_src car_speedup 1k
-XCBIAS   car_ibias car_ib car_vcm vdd 0 bias
+XCBIAS   car_ibias car_ib car_ibq car_vcm vdd 0 bias
+XCRFB    car_rf vdd 0 rfbias
 XCMIX    car_rf car_lop car_lon car_ifp car_ifn car_vcm vdd 0 mixer
 XCS1     car_ifp car_ifn car_o1p car_o1n car_o1p car_o1n car_su car_ib vdd 0 stage1
 XCDRV    car_speedup car_su vdd 0 swdrv
+XCMIXQ   car_rf car_lqp car_lqn car_qifp car_qifn car_vcm vdd 0 mixer
+XCS1Q    car_qifp car_qifn car_q1p car_q1n car_q1p car_q1n car_su car_ibq vdd 0 stage1
 CCW1P    car_o1p 0 20f
 CCW1N    car_o1n 0 20f
 CCWSU    car_su 0 50f

@@ -1,9 +1,10 @@
-* power : whole channel from a supply ramp, counter held in reset
+* power : quadrature receiver from a supply ramp, counter held in reset
 * ============================================================================
 * power.sp : power-up time and supply power after power-up
 * ============================================================================
 
 .include cells/bias.spice
+.include cells/rfbias.spice
 .include cells/mixer.spice
 .include cells/opamp_ln.spice
 .include cells/opamp.spice
@@ -12,6 +13,7 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/receiver.spice
 
 .param lo_frequency = 900meg
 .param lo_start     = 150u
@@ -20,6 +22,8 @@
 .param slow_frequency = 90meg
 .param slow_start     = 2u
 .param slow_periods   = 13319
+* each phase 22 % of its period wide at half swing, as in lo.inc
+.param lo_width       = 0.22
 
 * supply ramp, 1 us
 VDD      vdd 0 pwl(0 0 1u {vdd})
@@ -33,13 +37,20 @@ VDD      vdd 0 pwl(0 0 1u {vdd})
 * whole power-up would need 150 us of steps of a few picoseconds. Pulse
 * sources are used here, not lo.inc, because their breakpoints keep the
 * 10 ns step limit from skipping LO edges. Each phase is the sum of its
-* slow and fast parts.
-VLOPS    lop_slow 0 pulse(0 {vdd} {slow_start} 100p 100p {0.5/slow_frequency-100p} {1/slow_frequency} {slow_periods})
-VLONS    lon_slow 0 pulse(0 {vdd} {slow_start+0.5/slow_frequency} 100p 100p {0.5/slow_frequency-100p} {1/slow_frequency} {slow_periods})
-VLOP     lop_src lop_slow pulse(0 {vdd} {lo_start} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
-VLON     lon_src lon_slow pulse(0 {vdd} {lo_start+0.5/lo_frequency} 100p 100p {0.5/lo_frequency-100p} {1/lo_frequency})
-RLOP     lop_src lop 50
-RLON     lon_src lon 50
+* slow and fast parts, and the phases follow one another by a quarter period
+* (LOIP, LOQP, LOIN, LOQN).
+VLOIPS   loip_slow 0 pulse(0 {vdd} {slow_start} 100p 100p {lo_width/slow_frequency-100p} {1/slow_frequency} {slow_periods})
+VLOQPS   loqp_slow 0 pulse(0 {vdd} {slow_start+0.25/slow_frequency} 100p 100p {lo_width/slow_frequency-100p} {1/slow_frequency} {slow_periods})
+VLOINS   loin_slow 0 pulse(0 {vdd} {slow_start+0.5/slow_frequency} 100p 100p {lo_width/slow_frequency-100p} {1/slow_frequency} {slow_periods})
+VLOQNS   loqn_slow 0 pulse(0 {vdd} {slow_start+0.75/slow_frequency} 100p 100p {lo_width/slow_frequency-100p} {1/slow_frequency} {slow_periods})
+VLOIP    loip_src loip_slow pulse(0 {vdd} {lo_start} 100p 100p {lo_width/lo_frequency-100p} {1/lo_frequency})
+VLOQP    loqp_src loqp_slow pulse(0 {vdd} {lo_start+0.25/lo_frequency} 100p 100p {lo_width/lo_frequency-100p} {1/lo_frequency})
+VLOIN    loin_src loin_slow pulse(0 {vdd} {lo_start+0.5/lo_frequency} 100p 100p {lo_width/lo_frequency-100p} {1/lo_frequency})
+VLOQN    loqn_src loqn_slow pulse(0 {vdd} {lo_start+0.75/lo_frequency} 100p 100p {lo_width/lo_frequency-100p} {1/lo_frequency})
+RLOIP    loip_src loip 50
+RLOQP    loqp_src loqp 50
+RLOIN    loin_src loin 50
+RLOQN    loqn_src loqn 50
 
 * counter held in reset through the whole run, clock stopped, so SPEEDUP
 * stays at its reset state
@@ -62,26 +73,29 @@ CRF      rf_cpl rf 82p
 IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
-XCH      rf lop lon outp outn speedup_cell ibias vdd 0 channel
-CLP      outp 0 1p
-CLN      outn 0 1p
+XRX      rf loip loin loqp loqn ioutp ioutn qoutp qoutn speedup_cell ibias vdd 0
++        receiver
+CLIP     ioutp 0 1p
+CLIN     ioutn 0 1p
+CLQP     qoutp 0 1p
+CLQN     qoutn 0 1p
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(outp) v(outn) v(xch.vcm)
+save i(vdd) v(vdd) v(ioutp) v(ioutn) v(xrx.vcm)
 tran 10n 151.2u 0 10n uic
 
 * final values at the end of the power-up, and the same with the LO running
-let output_cm = (v(outp) + v(outn)) / 2
+let output_cm = (v(ioutp) + v(ioutn)) / 2
 let supply_power = -v(vdd) * i(vdd)
-meas tran vcm_v avg v(xch.vcm) from=148u to=150u
+meas tran vcm_v avg v(xrx.vcm) from=148u to=150u
 meas tran output_cm_v avg output_cm from=148u to=150u
-meas tran vcm_lo_v avg v(xch.vcm) from=150.2u to=151.2u
+meas tran vcm_lo_v avg v(xrx.vcm) from=150.2u to=151.2u
 meas tran output_cm_lo_v avg output_cm from=150.2u to=151.2u
 
 * power-up time: the last instant at which VCM or the output common mode is
 * more than 1 mV from its final value
-let off_vcm = abs(v(xch.vcm) - vcm_v) gt 1m
+let off_vcm = abs(v(xrx.vcm) - vcm_v) gt 1m
 let off_cm = abs(output_cm - output_cm_v) gt 1m
 let off = (off_vcm + off_cm) gt 0
 let before_lo = time lt 150u
@@ -90,12 +104,14 @@ let power_up_us = power_up * 1e6
 let vcm_up_us = vecmax(time * off_vcm * before_lo) * 1e6
 print power_up_us vcm_up_us
 
-* supply power over the last 900 LO periods; a channel still moving 20 us
-* before the LO starts gives no power figure
+* supply power over the last 900 LO periods; a receiver still moving 20 us
+* before the LO starts gives no power figure. The paths are equal and share
+* the bias, so each carries half of the receiver's power.
 meas tran supply_w avg supply_power from=150.2u to=151.2u
 if power_up < 130e-6
-  let power_mw = supply_w * 1e3
-  print power_mw
+  let receiver_power_mw = supply_w * 1e3
+  let power_mw = receiver_power_mw / 2
+  print power_mw receiver_power_mw
 else
   echo "power: not within 1 mV of the final values by 130 us"
 end

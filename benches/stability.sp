@@ -9,6 +9,7 @@
 * again at the carrier's operating point.
 
 .include cells/bias.spice
+.include cells/rfbias.spice
 .include cells/mixer.spice
 .include cells/opamp_ln.spice
 .include cells/opamp.spice
@@ -16,6 +17,7 @@
 .include cells/swdrv.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
+.include cells/channel.spice
 
 VDD      vdd 0 {vdd}
 
@@ -24,6 +26,10 @@ VLOP     lop_hold 0 {vdd}
 VLON     lon_hold 0 0
 RLOP     lop_hold lop 50
 RLON     lon_hold lon 50
+* Q path's phases held low, so its switches stay open
+VLOQ     loq_hold 0 0
+RLOQP    loq_hold loqp 50
+RLOQN    loq_hold loqn 50
 * RF source, 50 ohm, DC-coupled so that it sets RF's DC. It starts at VDD/4,
 * where the RF divider sits, because with RF left to the divider alone
 * Newton's method and its fallback both fail at the fast corners.
@@ -39,7 +45,8 @@ IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
 * channel blocks, as in the channel cell but with every loop open
-XBIAS    ibias ib vcm vdd 0 bias
+XBIAS    ibias ib ibq vcm vdd 0 bias
+XRFB     rf vdd 0 rfbias
 XMIX     rf lop lon ifp ifn vcm vdd 0 mixer
 XDRV     speedup su vdd 0 swdrv
 XS1      ifp ifn s1_ap s1_an s1_bp s1_bn su ib vdd 0 stage1
@@ -47,6 +54,12 @@ XS2      s1_ap s1_an a2_ap a2_an a2_bp a2_bn dc_ap dc_an dc_bp dc_bn
 +        sv_bp sv_bn cm_a cm_b su ib vdd 0 stage2
 CLP      a2_ap 0 1p
 CLN      a2_an 0 1p
+
+* Q path, idle, as in the receiver
+XQ       rf loqp loqn qoutp qoutn su ibq vcm vdd 0 channel
+CLQP     qoutp 0 1p
+CLQN     qoutn 0 1p
+CWRF     rf 0 30f
 
 * wire load estimate
 CW1P     s1_ap 0 20f
@@ -100,7 +113,8 @@ VBSCP    scp_y cm_b 0
 * Carrier's IF DC
 * ----------------------------------------------------------------------------
 * A mixer of its own, loaded by a stage one, takes the -5 dBm carrier with
-* its peak centred in LOP's high half-period, as the conversion bench does.
+* its peak centred in LOIP's high quarter, as the conversion bench does, and
+* the Q path's mixer and stage one share its pin, as in the receiver.
 * Its IF DC over the last 40 ns of a 100 ns transient sets the carrier
 * case's pins.
 .param carrier = 178m
@@ -108,16 +122,21 @@ VBSCP    scp_y cm_b 0
 VCAR     car_src 0 sin(0 {carrier} {lo_frequency})
 RCAR     car_src car_cpl 50
 CCAR     car_cpl car_rf 1u
-RCLOP    lop_src car_lop 50
-RCLON    lon_src car_lon 50
+RCLOP    loip_src car_lop 50
+RCLON    loin_src car_lon 50
+RCLQP    loqp_src car_lqp 50
+RCLQN    loqn_src car_lqn 50
 ICIB     car_ibias 0 10u
 RCIB     car_ibias 0 10meg
 VCSU     car_speedup_src 0 0
 RCSU     car_speedup_src car_speedup 1k
-XCBIAS   car_ibias car_ib car_vcm vdd 0 bias
+XCBIAS   car_ibias car_ib car_ibq car_vcm vdd 0 bias
+XCRFB    car_rf vdd 0 rfbias
 XCMIX    car_rf car_lop car_lon car_ifp car_ifn car_vcm vdd 0 mixer
 XCS1     car_ifp car_ifn car_o1p car_o1n car_o1p car_o1n car_su car_ib vdd 0 stage1
 XCDRV    car_speedup car_su vdd 0 swdrv
+XCMIXQ   car_rf car_lqp car_lqn car_qifp car_qifn car_vcm vdd 0 mixer
+XCS1Q    car_qifp car_qifn car_q1p car_q1n car_q1p car_q1n car_su car_ibq vdd 0 stage1
 CCW1P    car_o1p 0 20f
 CCW1N    car_o1n 0 20f
 CCWSU    car_su 0 50f

@@ -153,9 +153,10 @@ def test_window_outside_run_fails():
 
 def write_conversion(folder, loaded, clear, time, stimulus=STIMULUS):
     zero = np.zeros_like(time)
+    # the Q path carries the clear path's tone
     write_columns(str(folder / "conversion.txt"),
-                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"],
-                  [time, loaded, zero, clear, zero])
+                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)", "v(qoutp)", "v(qoutn)"],
+                  [time, loaded, zero, clear, zero, clear, zero])
     (folder / "stimulus.txt").write_text(stimulus)
 
 
