@@ -25,27 +25,13 @@ XSV    FBP   FBN   YP    YN    SFP   SFN   CMO   CMC   CMREF SU IB VDD VSS  serv
 * ----------------------------------------------------------------------------
 * Common-mode reference, 2 x 2 Mohm from the inputs
 * ----------------------------------------------------------------------------
-XRFP1  INP   RFP1  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP2  RFP1  RFP2  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP3  RFP2  RFP3  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP4  RFP3  RFP4  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP5  RFP4  RFP5  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP6  RFP5  RFP6  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP7  RFP6  RFP7  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP8  RFP7  RFP8  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP9  RFP8  RFP9  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFP10 RFP9  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+* Two sections a side, since the reference carries only the slow common
+* mode and every inner node costs the 900 MHz transients time.
+XRFP1  INP   RFP1  VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
+XRFP2  RFP1  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
 
-XRFN1  INN   RFN1  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN2  RFN1  RFN2  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN3  RFN2  RFN3  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN4  RFN3  RFN4  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN5  RFN4  RFN5  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN6  RFN5  RFN6  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN7  RFN6  RFN7  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN8  RFN7  RFN8  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN9  RFN8  RFN9  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
-XRFN10 RFN9  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=200
+XRFN1  INN   RFN1  VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
+XRFN2  RFN1  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * 10 pF puts the reference pole near 16 kHz
 XCF    CMREF VSS   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
