@@ -12,34 +12,20 @@
 * by 1/sqrt(l w mult) and m leaves mult at 1.
 
 * ----------------------------------------------------------------------------
-* Input resistors R2, 12 x 560 kohm each
+* Input resistors R2, 4 x 1.68 Mohm each
 * ----------------------------------------------------------------------------
-* 6.7 Mohm with C2 keeps (R6/R5)/(2 pi R2 C2) under 5 kHz at ff_hot
-XR2A1  INP   R2A1  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A2  R2A1  R2A2  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A3  R2A2  R2A3  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A4  R2A3  R2A4  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A5  R2A4  R2A5  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A6  R2A5  R2A6  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A7  R2A6  R2A7  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A8  R2A7  R2A8  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A9  R2A8  R2A9  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A10 R2A9  R2A10 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A11 R2A10 R2A11 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2A12 R2A11 VGA   VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+* 6.7 Mohm with C2 keeps (R6/R5)/(2 pi R2 C2) under 5 kHz at ff_hot. Four
+* sections a side keep R2's body capacitance spread for the settling
+* transient with few inner nodes.
+XR2A1  INP   R2A1  VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
+XR2A2  R2A1  R2A2  VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
+XR2A3  R2A2  R2A3  VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
+XR2A4  R2A3  VGA   VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
 
-XR2B1  INN   R2B1  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B2  R2B1  R2B2  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B3  R2B2  R2B3  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B4  R2B3  R2B4  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B5  R2B4  R2B5  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B6  R2B5  R2B6  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B7  R2B6  R2B7  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B8  R2B7  R2B8  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B9  R2B8  R2B9  VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B10 R2B9  R2B10 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B11 R2B10 R2B11 VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
-XR2B12 R2B11 VGB   VSS  sky130_fd_pr__res_high_po w=0.35 l=562.0
+XR2B1  INN   R2B1  VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
+XR2B2  R2B1  R2B2  VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
+XR2B3  R2B2  R2B3  VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
+XR2B4  R2B3  VGB   VSS  sky130_fd_pr__res_high_po w=0.35 l=1686.0
 
 * ----------------------------------------------------------------------------
 * Speed-up path, 47 kohm with S2 at the virtual-ground end
