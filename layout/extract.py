@@ -16,11 +16,12 @@ LABEL_DATATYPES = (5, 16)
 # netlist takes the generic model at the same width, as the schematic does.
 RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 
-# Series strips of one resistor are simulated four to a section, as the
-# schematic's R1 is (12 sections). Each strip is its own instance of the
-# kit's model with an inner node, and 96 of them in the core made the
-# conversion transient 1.45 times as slow as the schematic.
-STRIPS_PER_SECTION = 4
+# Series strips of one resistor are simulated twelve to a section, four
+# sections for each R1. Each strip is its own instance of the kit's model
+# with an inner node, and 96 of them in the core made the conversion
+# transient 1.45 times as slow as the schematic. Four sections keep R1's body
+# capacitance spread for the settling figure.
+STRIPS_PER_SECTION = 12
 
 MAGIC_SCRIPT = """crashbackups stop
 drc off
