@@ -138,11 +138,13 @@ def check_log(path):
 # Reading the block runs
 # ----------------------------------------------------------------------------
 
-def read_mixer(work):
-    """Differential IF DC of the three mixers: no tone, in phase, quadrature."""
+def read_mixer(work, path=""):
+    """Differential IF DC of one path's three mixers: no tone, in phase,
+    quadrature. path is "" for I and "q" for Q."""
     data = measure.read_wrdata(os.path.join(work, "mixer_if.txt"))
     time = measure.column(data, "time")
-    return [measure.window_mean(time, measure.differential(data, f"v(ifp{k})", f"v(ifn{k})"),
+    return [measure.window_mean(time, measure.differential(data, f"v({path}ifp{k})",
+                                                           f"v({path}ifn{k})"),
                                 *MIXER_WINDOW)
             for k in range(3)]
 
@@ -171,6 +173,7 @@ def read_spectrum(work, name, column="inoise_spectrum"):
 
 def read_blocks(work):
     no_tone, in_phase, quadrature = read_mixer(work)
+    q_no_tone, q_in_phase, q_quadrature = read_mixer(work, "q")
 
     gains = {}
     for point in ("quiet", "carrier"):
@@ -210,6 +213,7 @@ def read_blocks(work):
         chain_noise_carrier=spectra["stages_carrier_noise"][1],
         servo_residual=read_op(os.path.join(work, "stages_quiet_op.txt"), "quiet"),
         opening_step=step,
+        q_if_no_tone=q_no_tone, q_if_in_phase=q_in_phase, q_if_quadrature=q_quadrature,
     )
 
 

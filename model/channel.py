@@ -240,6 +240,9 @@ class Blocks:
     chain_noise_carrier: np.ndarray
     servo_residual: float        # output DC, quiescent, S1 and S2 open
     opening_step: float          # output step as S1 and S2 open
+    q_if_no_tone: float = None   # the Q mixer's differential IF DC on the
+    q_if_in_phase: float = None  # same pins, where the receiver has one
+    q_if_quadrature: float = None
 
 
 def evaluate(blocks, carrier=None):
@@ -269,7 +272,7 @@ def evaluate(blocks, carrier=None):
     def spot(values):
         return at_frequency(frequency, values, NOISE_SPOT) * 1e9
 
-    return {
+    figures = {
         "gain_db": 20 * math.log10(gain),
         "gain_carrier_db": 20 * math.log10(gain_carrier),
         "gain_drop_db": abs(20 * math.log10(gain_carrier / gain)),
@@ -288,3 +291,15 @@ def evaluate(blocks, carrier=None):
         "sensitivity_dbm": sensitivity_dbm(frequency, total),
         "sensitivity_clean_dbm": sensitivity_dbm(frequency, density_carrier),
     }
+
+    # Q path: its own mixer on the same pin, the same stages
+    if blocks.q_if_no_tone is not None:
+        gmix_q = mixer_gain(blocks.q_if_in_phase - blocks.q_if_no_tone,
+                            blocks.q_if_quadrature - blocks.q_if_no_tone, blocks.tone)
+        q_gain = abs(at_frequency(blocks.ac_frequency,
+                                  channel_gain(gmix_q, blocks.stage1_quiet, blocks.stage2_quiet),
+                                  GAIN_SPOT))
+        figures["q_mixer_gain_db"] = 20 * math.log10(gmix_q)
+        figures["q_gain_db"] = 20 * math.log10(q_gain)
+        figures["iq_imbalance_db"] = abs(figures["gain_db"] - figures["q_gain_db"])
+    return figures

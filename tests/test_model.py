@@ -137,7 +137,7 @@ def test_offset_adds_with_signs_in_both_orders():
 # Whole channel
 # ----------------------------------------------------------------------------
 
-def blocks(stage1_scale=1.0, servo_residual=2e-3, opening_step=-0.5e-3):
+def blocks(stage1_scale=1.0, servo_residual=2e-3, opening_step=-0.5e-3, q_scale=None):
     """A channel of known parts: mixer 4/pi, stage one 4 above 1 kHz, stage
     two 5 above 300 Hz."""
     ac = np.logspace(2, 8, 121)
@@ -157,7 +157,11 @@ def blocks(stage1_scale=1.0, servo_residual=2e-3, opening_step=-0.5e-3):
         chain_noise_quiet=np.full_like(noise, 8e-9),
         stage1_noise_carrier=np.full_like(noise, 6e-9),
         chain_noise_carrier=np.full_like(noise, 8e-9),
-        servo_residual=servo_residual, opening_step=opening_step)
+        servo_residual=servo_residual, opening_step=opening_step,
+        # the Q mixer converts the tone that is in quadrature with the I LO
+        **({} if q_scale is None else
+           {"q_if_no_tone": -2e-4, "q_if_in_phase": -2e-4,
+            "q_if_quadrature": -2e-4 - q_scale * gmix * tone}))
 
 
 def test_whole_channel_known_gain():
@@ -184,3 +188,16 @@ def test_whole_channel_noise_and_offset():
     assert figures["offset_mv"] == pytest.approx(1.5, rel=1e-6)
     swapped = channel.evaluate(blocks(servo_residual=-0.5e-3, opening_step=2e-3))
     assert swapped["offset_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_q_path_gain_and_imbalance_in_both_orders():
+    for q_scale, imbalance in ((1.0, 0.0), (0.5, 6.02), (1.4, 2.92)):
+        figures = channel.evaluate(blocks(q_scale=q_scale))
+        i_gain = 20 * math.log10(4 / math.pi * 20)
+        assert figures["gain_db"] == pytest.approx(i_gain, abs=0.01)
+        assert figures["q_gain_db"] == pytest.approx(i_gain + 20 * math.log10(q_scale), abs=0.01)
+        assert figures["iq_imbalance_db"] == pytest.approx(imbalance, abs=0.01)
+
+
+def test_channel_without_q_mixer_prints_no_q_figures():
+    assert "q_gain_db" not in channel.evaluate(blocks())

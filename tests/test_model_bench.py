@@ -53,13 +53,19 @@ def test_mixer_dc_of_each_case(tmp_path):
     time = np.linspace(0, 100e-9, 4001)
     ripple = 1e-3 * np.sin(2 * math.pi * 900e6 * time)
     zero = np.zeros_like(time)
-    columns = [time, ripple, zero, 4e-3 + ripple, zero, zero, 3e-3 + ripple]
-    names = ["time", "v(ifp0)", "v(ifn0)", "v(ifp1)", "v(ifn1)", "v(ifp2)", "v(ifn2)"]
+    columns = [time, ripple, zero, 4e-3 + ripple, zero, zero, 3e-3 + ripple,
+               zero, ripple, zero, -5e-3 + ripple, 2e-3 + ripple, zero]
+    names = ["time", "v(ifp0)", "v(ifn0)", "v(ifp1)", "v(ifn1)", "v(ifp2)", "v(ifn2)",
+             "v(qifp0)", "v(qifn0)", "v(qifp1)", "v(qifn1)", "v(qifp2)", "v(qifn2)"]
     write_columns(str(tmp_path / "mixer_if.txt"), names, columns)
     no_tone, in_phase, quadrature = bench.read_mixer(str(tmp_path))
     assert no_tone == pytest.approx(0, abs=2e-5)
     assert in_phase == pytest.approx(4e-3, abs=2e-5)
     assert quadrature == pytest.approx(-3e-3, abs=2e-5)
+    q_no_tone, q_in_phase, q_quadrature = bench.read_mixer(str(tmp_path), "q")
+    assert q_no_tone == pytest.approx(0, abs=2e-5)
+    assert q_in_phase == pytest.approx(5e-3, abs=2e-5)
+    assert q_quadrature == pytest.approx(2e-3, abs=2e-5)
 
 
 def test_reference_gain_of_a_known_tone(tmp_path):
