@@ -18,12 +18,18 @@
 .include cells/channel.spice
 .include cells/receiver.spice
 
-* Receive starts on a clock edge and a whole LO period. The tone starts
-* where the window ends (the counter samples RX_EN on the next clock edge),
-* because a tone present while S1 and S2 open would be frozen as DC.
-.param rx_start  = 0.75u
-.param su_len    = 40
-.param tone_on   = {rx_start + 5.125u}
+* Receive starts on a clock edge and a whole LO period, 0.5 us (4 clock and
+* 450 LO periods), two clock edges after the reset's release, so S1 and S2
+* are open when the carrier arrives. The tone starts where the window ends
+* (the counter samples RX_EN on the next clock edge), because a tone present
+* while S1 and S2 open would be frozen as DC. The run ends 50 ns after the
+* settling instant.
+.param rx_start   = 0.5u
+.param su_len     = 40
+.param tone_on    = {rx_start + 5.125u}
+.param run_end    = {rx_start + 8.05u}
+.param servo_from = {rx_start + 7.5u}
+.param servo_to   = {rx_start + 8u}
 .param carrier   = 178m
 * -40 dBm keeps every stage linear (about 90 mV peak differential at the
 * output) and lifts the tone 20 dB further above the transient's numerical
@@ -84,6 +90,9 @@ CLN2     outn2 0 1p
 .csparam stimulus_tone_offset = {tone_offset}
 .csparam stimulus_rx_start = {rx_start}
 .csparam stimulus_tone_on = {tone_on}
+.csparam run_end = {run_end}
+.csparam servo_from = {servo_from}
+.csparam servo_to = {servo_to}
 
 .control
 set num_threads=1
@@ -99,11 +108,11 @@ save v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn) v(xrx.xi.yp) v(xrx.xi
 * that differed only in the clock's edges disagreed by 0.12 dB on the gain
 * drop. 25 ps puts it 65 dB under (reltol = 1e-4 did as well, for more CPU
 * time; a limit of one twentieth of the LO period did not).
-tran 2n 8.8u 0 25p
+tran 2n $&run_end 0 25p
 
-* servo outputs of the loaded I path over the last tone period
-meas tran servo_yp_v avg v(xrx.xi.yp) from=6.75u to=8.75u
-meas tran servo_yn_v avg v(xrx.xi.yn) from=6.75u to=8.75u
+* servo outputs of the loaded I path over the last 0.5 us
+meas tran servo_yp_v avg v(xrx.xi.yp) from=$&servo_from to=$&servo_to
+meas tran servo_yn_v avg v(xrx.xi.yn) from=$&servo_from to=$&servo_to
 
 linearize v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn)
 wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn)

@@ -17,10 +17,10 @@
 
 * With no carrier there is nothing to settle, so SU_LEN stays zero: the
 * window is the counter's reset state and ends on the first clock edge
-* after reset (0.625 us). Receive starts, and the tone with it, on the next
+* after reset (0.375 us). Receive starts, and the tone with it, on the next
 * clock edge and a whole LO period. The fit takes the tone period that ends
 * 2.75 us later.
-.param rx_start    = 0.75u
+.param rx_start    = 0.5u
 .param su_len      = 0
 .param tone_on     = {rx_start}
 .param tone        = 3.162m

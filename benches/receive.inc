@@ -7,10 +7,10 @@ VDD      vdd 0 {vdd}
 
 .include benches/lo.inc
 
-* bench clock, 8 MHz with 200 ps edges; reset released at 0.51 us
+* bench clock, 8 MHz with 200 ps edges; reset released at 0.26 us
 * RX_EN changes 10 ns after a rising clock edge so that it is synchronous
 VCLK     clk 0 pulse(0 {vdd} 0 200p 200p {62.5n-200p} 125n)
-VRST     rst_n 0 pwl(0 0 0.51u 0 {0.51u+200p} {vdd})
+VRST     rst_n 0 pwl(0 0 0.26u 0 {0.26u+200p} {vdd})
 VRX      rx_en 0 pwl(0 0 {rx_start+10n} 0 {rx_start+10n+200p} {vdd})
 
 * SU_LEN, MSB first, as a reader writes it: 0 when reset is released, so the

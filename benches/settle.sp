@@ -14,7 +14,8 @@
 .include cells/stage2.spice
 .include cells/channel.spice
 
-.param rx_start  = 0.75u
+.param rx_start  = 0.5u
+.param run_end   = {rx_start + 8.05u}
 .param su_len    = 40
 .param carrier   = 178m
 
@@ -59,6 +60,7 @@ XGQN     vdd qifn vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 m=100 mult=100
 
 * stimulus for the measurement
 .csparam stimulus_rx_start = {rx_start}
+.csparam run_end = {run_end}
 
 .control
 set num_threads=1
@@ -69,7 +71,7 @@ save v(outp) v(outn)
 * The conversion bench's 25 ps step limit. At 50 ps the output carried 1 to
 * 2.5 mV rms of numerical noise at tt and 15 mV at ff_hot. The 0.25 ns
 * output step puts 40 samples in the 10 ns mean at the settling instant.
-tran 0.25n 8.8u 0 25p
+tran 0.25n $&run_end 0 25p
 linearize v(outp) v(outn)
 wrdata settle.txt v(outp) v(outn)
 .endc

@@ -44,12 +44,14 @@ XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 4 kohm nulling resistor, 1.85 pF Miller capacitor
-XRZ   D2   CZ   VSS      sky130_fd_pr__res_high_po   w=0.35 l=3
-XCC   CZ   OUT           sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+* 8 kohm nulling resistor, 2.6 pF Miller capacitor. Stage two's feedback
+* factor of 0.27 (gain 3.7) and the carrier's 170 mV of input common mode
+* left 47.6 degrees at ff_hot with 4 kohm and 1.85 pF; these give 63.
+XRZ   D2   CZ   VSS      sky130_fd_pr__res_high_po   w=0.35 l=6
+XCC   CZ   OUT           sky130_fd_pr__cap_mim_m3_1  w=36 l=36
 
 * Miller capacitor's bottom plate, 12.4 aF/um2 of met3, which the kit's
 * MIM model leaves out
-CBCC  OUT  VSS  11f
+CBCC  OUT  VSS  16f
 
 .ends opamp

@@ -115,6 +115,9 @@ def tidy(text, name, ports):
             # with 417.6 um2). It is dropped, as the LVS drops it.
             if re.search(r"__[np]fet_", model) and place == 5 and len(set(words[1:4])) == 1:
                 continue
+            # So does a dummy strip with both ends and its body on one net.
+            if model.startswith("sky130_fd_pr__res_") and len(set(words[1:place])) == 1:
+                continue
             resistor = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+p\d+)", model)
             if resistor:
                 if resistor.group(1) not in RESISTOR_WIDTHS:
@@ -136,7 +139,7 @@ def tidy(text, name, ports):
             raise ExtractError(f"unexpected line in Magic's netlist: '{line}'")
     if devices == 0:
         raise ExtractError("Magic's netlist holds no device")
-    lines = merge_strips(lines, ports, STRIPS_PER_SECTION)
+    lines = merge_capacitors(merge_strips(lines, ports, STRIPS_PER_SECTION))
     missing = [port for port in ports if port not in nodes]
     if missing:
         raise ExtractError(f"ports with no net in the layout: {' '.join(missing)}")
@@ -227,6 +230,32 @@ def merge_strips(lines, ports, group):
             line = " ".join([words[0], a, b] + words[3:])
         merged.append(line)
     return sections + merged
+
+
+CAPACITANCE_UNITS = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def merge_capacitors(lines):
+    """Parallel wiring capacitors joined into one, zero ones left out, in a fixed order.
+
+    Magic writes the capacitors in a different order on every run, and the
+    900 MHz transients move with the order of the matrix.
+    """
+    total = {}
+    others = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "Cc":
+            others.append(line)
+            continue
+        value = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpn]?)", words[3])
+        if value is None:
+            raise ExtractError(f"unreadable capacitance in '{line}'")
+        pair = tuple(sorted(words[1:3]))
+        total[pair] = total.get(pair, 0.0) + float(value.group(1)) * CAPACITANCE_UNITS[value.group(2)]
+    merged = [f"C{index} {a} {b} {farads * 1e15:.6g}f"
+              for index, ((a, b), farads) in enumerate(sorted(total.items())) if farads > 0]
+    return others + merged
 
 
 # ----------------------------------------------------------------------------

@@ -53,7 +53,21 @@ def test_shorted_dummy_capacitor_dropped():
 
 def test_capacitors_kept():
     netlist = extract.tidy(magic_text(), "cell", PORTS)
-    assert "C0 OUT VSS 12.5f" in netlist and "C1 IN a_10_20# 0.3f" in netlist
+    assert "C0 IN a_10_20# 0.3f" in netlist and "C1 OUT VSS 12.5f" in netlist
+
+
+def test_parallel_capacitors_merged_in_a_fixed_order():
+    lines = ["X0 a b VSS sky130_fd_pr__res_high_po w=0.35 l=10",
+             "C7 b a 2f", "C3 OUT VSS 0.5p", "C9 a b 1.5f", "C4 VSS OUT 0f"]
+    merged = extract.merge_capacitors(lines)
+    assert merged == ["X0 a b VSS sky130_fd_pr__res_high_po w=0.35 l=10",
+                      "C0 OUT VSS 500f", "C1 a b 3.5f"]
+    assert extract.merge_capacitors(lines[:1] + lines[:0:-1]) == merged
+
+
+def test_unreadable_capacitance_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.merge_capacitors(["C0 a b 2x"])
 
 
 def test_missing_port_fails():
