@@ -82,18 +82,36 @@ crossed: rtl layout
 # ----------------------------------------------------------------------------
 # Carrier tolerance, outside CI
 # ----------------------------------------------------------------------------
-# The conversion bench with the carrier at -5, -2, 0 and +1 dBm at the pin
-# (peak volts into 50 ohm), at tt and ss_cold. The figures are kept in
-# build/carrier/carrier.log, failures too.
+# The conversion bench with the carrier at -2, 0 and +1 dBm at the pin (peak
+# volts into 50 ohm) and at three phases (I's worst, 45 degrees, Q's worst),
+# at every corner. The figures are kept in build/carrier/carrier.log,
+# failures too.
 
-CARRIER_LEVELS := 178m,251m,316m,355m
+CARRIER_LEVELS := 251m,316m,355m
+CARRIER_PHASES := 0,-45,-90
 CARRIER_JOBS   ?= 8
 
 carrier: rtl layout
 	mkdir -p build/carrier
-	signoff sim signoff/isar.toml conversion --corner tt,ss_cold --at carrier=$(CARRIER_LEVELS) \
+	signoff sim signoff/isar.toml conversion --corner tt,ss_cold,ff_hot \
+	    --at carrier=$(CARRIER_LEVELS) --at carrier_phase=$(CARRIER_PHASES) \
 	    --out build/carrier/runs -j $(CARRIER_JOBS) > build/carrier/carrier.log 2>&1; \
 	status=$$?; cat build/carrier/carrier.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Quadrature balance under mismatch, outside CI
+# ----------------------------------------------------------------------------
+# The iq bench over 16 fixed-seed mismatch samples at tt. A samples row runs
+# only at tt, so sweeps/iq.toml adds the receiver's rows with samples.
+
+IQ_JOBS ?= 8
+
+.PHONY: iq
+
+iq: rtl layout
+	mkdir -p build/iq
+	signoff sim sweeps/iq.toml iq --corner tt --samples 16 --out build/iq/runs -j $(IQ_JOBS) \
+	    > build/iq/iq.log 2>&1; status=$$?; cat build/iq/iq.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Model records and datasheet curves, outside CI

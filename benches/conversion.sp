@@ -31,6 +31,9 @@
 .param servo_from = {rx_start + 7.5u}
 .param servo_to   = {rx_start + 8u}
 .param carrier   = 178m
+* carrier phase in degrees: 0 centres its peak in LOIP's high quarter (I's
+* worst), -90 in LOQP's (Q's worst)
+.param carrier_phase = 0
 * -40 dBm keeps every stage linear (about 90 mV peak differential at the
 * output) and lifts the tone 20 dB further above the transient's numerical
 * error than -60 dBm
@@ -44,7 +47,7 @@
 * ----------------------------------------------------------------------------
 * Carrier peak centred in LOIP's high quarter, 50 ohm, AC-coupled; receive
 * starts on a whole LO period
-VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start})
+VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start} 0 {carrier_phase})
 VTONE1   rf1_src rf1_car sin(0 {tone} {lo_frequency+tone_offset} {tone_on})
 RRF1     rf1_src rf1_cpl 50
 CRF1     rf1_cpl rf1 1u

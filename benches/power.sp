@@ -31,7 +31,7 @@ VDD      vdd 0 pwl(0 0 1u {vdd})
 * LO
 * All phases stay low, the LO's idle state, until the supply is up. The LO
 * then runs at 90 MHz for 10 us, idles again, and runs at 900 MHz from
-* lo_start for the last 1.2 us, where the supply power is read. Only a
+* lo_start for the last 0.3 us, where the supply power is read. Only a
 * running LO ties the IF nodes to RF's divider: with every phase low they
 * charge through 11 Mohm (213 us) and the power-up took 145 us. Once they
 * sit at RF's DC, which is VCM, they stay there with the LO idle. A 900 MHz
@@ -85,15 +85,15 @@ CLQN     qoutn 0 1p
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(ioutp) v(ioutn) v(xrx.vcm)
-tran 10n 151.2u 0 10n uic
+tran 10n 150.3u 0 10n uic
 
 * final values at the end of the power-up, and the same with the LO running
 let output_cm = (v(ioutp) + v(ioutn)) / 2
 let supply_power = -v(vdd) * i(vdd)
 meas tran vcm_v avg v(xrx.vcm) from=148u to=150u
 meas tran output_cm_v avg output_cm from=148u to=150u
-meas tran vcm_lo_v avg v(xrx.vcm) from=150.2u to=151.2u
-meas tran output_cm_lo_v avg output_cm from=150.2u to=151.2u
+meas tran vcm_lo_v avg v(xrx.vcm) from=150.1u to=150.3u
+meas tran output_cm_lo_v avg output_cm from=150.1u to=150.3u
 
 * power-up time: the last instant at which VCM or the output common mode is
 * more than 1 mV from its final value
@@ -106,10 +106,10 @@ let power_up_us = power_up * 1e6
 let vcm_up_us = vecmax(time * off_vcm * before_lo) * 1e6
 print power_up_us vcm_up_us
 
-* supply power over the last 900 LO periods; a receiver still moving 20 us
+* supply power over the last 180 LO periods; a receiver still moving 20 us
 * before the LO starts gives no power figure. The paths are equal and share
 * the bias, so each carries half of the receiver's power.
-meas tran supply_w avg supply_power from=150.2u to=151.2u
+meas tran supply_w avg supply_power from=150.1u to=150.3u
 if power_up < 130e-6
   let receiver_power_mw = supply_w * 1e3
   let power_mw = receiver_power_mw / 2
