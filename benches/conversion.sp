@@ -30,6 +30,8 @@
 .param run_end    = {rx_start + 8.05u}
 .param servo_from = {rx_start + 7.5u}
 .param servo_to   = {rx_start + 8u}
+.param pin_from   = {rx_start + 1u}
+.param pin_to     = {rx_start + 1.1u}
 .param carrier   = 178m
 * carrier phase in degrees: 0 centres its peak in LOIP's high quarter (I's
 * worst), -90 in LOQP's (Q's worst)
@@ -96,6 +98,9 @@ CLN2     outn2 0 1p
 .csparam run_end = {run_end}
 .csparam servo_from = {servo_from}
 .csparam servo_to = {servo_to}
+.csparam pin_from = {pin_from}
+.csparam pin_to = {pin_to}
+.csparam carrier_source = {carrier}
 
 .control
 set num_threads=1
@@ -105,7 +110,7 @@ echo tone $&stimulus_tone > stimulus.txt
 echo tone_offset $&stimulus_tone_offset >> stimulus.txt
 echo rx_start $&stimulus_rx_start >> stimulus.txt
 echo tone_on $&stimulus_tone_on >> stimulus.txt
-save v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn) v(xrx.xi.yp) v(xrx.xi.yn)
+save v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn) v(xrx.xi.yp) v(xrx.xi.yn) v(rf1)
 * With a 50 ps step limit the carrier channel's numerical error in the
 * tone's band was only 29 to 32 dB under the tone at ff_hot, and two runs
 * that differed only in the clock's edges disagreed by 0.12 dB on the gain
@@ -116,6 +121,13 @@ tran 2n $&run_end 0 25p
 * servo outputs of the loaded I path over the last 0.5 us
 meas tran servo_yp_v avg v(xrx.xi.yp) from=$&servo_from to=$&servo_to
 meas tran servo_yn_v avg v(xrx.xi.yn) from=$&servo_from to=$&servo_to
+
+* carrier at the pin before the tone starts, against the source's
+* open-circuit amplitude
+meas tran pin_high max v(rf1) from=$&pin_from to=$&pin_to
+meas tran pin_low min v(rf1) from=$&pin_from to=$&pin_to
+let carrier_pin_ratio = (pin_high - pin_low) / 2 / carrier_source
+print carrier_pin_ratio
 
 linearize v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn)
 wrdata conversion.txt v(outp1) v(outn1) v(outp2) v(outn2) v(qoutp) v(qoutn)

@@ -54,4 +54,10 @@ XCC   CZ   OUT           sky130_fd_pr__cap_mim_m3_1  w=36 l=36
 * MIM model leaves out
 CBCC  OUT  VSS  16f
 
+* wire load estimate
+CWD1  D1   VSS  5f
+CWD2  D2   VSS  5f
+CWT   TAIL VSS  5f
+CWO   OUT  VSS  10f
+
 .ends opamp

@@ -108,4 +108,12 @@ CBC2B  FBP   VSS   150f
 CBCCA  YP    VSS   24f
 CBCCB  YN    VSS   24f
 
+* wire load estimate, the outputs run to R5 of both stage-two amplifiers
+CWD1   D1    VSS   5f
+CWD2   D2    VSS   5f
+CWT    TAIL  VSS   5f
+CWYP   YP    VSS   20f
+CWYN   YN    VSS   20f
+CWCS   CMS   VSS   5f
+
 .ends servo

@@ -251,6 +251,58 @@ repository. The channel-level figures come from the benches in benches/.
      - A command bench's figures are printed without the bench's name,
        which the sign-off adds (logic.failures is printed as failures).
      - The logic, flow and model benches print bare names.
+   * - Each shorted dummy transistor of the extracted core carried its
+       net's whole junction area, multiplied again by M: 4,579 um2 on each
+       stage-one tail drawn with 417.6 um2, 725 to 731 um2 on the diode
+       loads' source nets drawn with 156.6 um2
+     - Magic writes a transistor whose drain, gate and source are one net
+       with the node's whole diffusion in ``as``.
+     - layout/extract.py drops such transistors, as the LVS does, and fails
+       when any net carries more junction area than Magic's .ext records
+       draw on it. The tails now carry 374.1 um2. The settling figure moved
+       from 0.70 to 3.8 mV at tt with the tails' capacitance gone (section 11).
+   * - Two extractions of the same GDS moved the conversion bench's
+       settling by 0.09 mV and its gain drop by 0.005 dB
+     - Magic writes the wiring capacitors in a different order on each
+       run, and the 900 MHz transients follow the matrix order.
+     - The extraction merges parallel capacitors (392 to 169 lines) and
+       writes them sorted by node pair; two extractions are byte-identical.
+   * - With the behavioural SPEEDUP hold removed, the channel's operating
+       point had S1 and S2 open
+     - d_cosim writes no output at the operating point, and its bridge
+       sits low even with out_undef at VDD.
+     - SPEEDUP comes from the kit's sky130_fd_sc_hd__or2b_2 with B_N on
+       RST_N, which holds it high while reset is asserted, as the counter
+       flop's asynchronous set does, and passes the counter's output with
+       one gate delay once reset is released.
+   * - The first transient with a transistor cell on the counter's bridge
+       stopped at 0.627 us with "Timestep too small"
+     - With the counter's 1 ns output delay and the input bridge's 1 ns,
+       every output edge fell exactly 80 steps of 25 ps after the clock's
+       threshold crossing, within 1e-22 s of the bridge's breakpoint.
+     - The counter's d_cosim delay is 1.0125 ns, half a step off the grid.
+   * - The power bench with every LO phase low through the power-up read
+       145 us of power-up time and gave no power figure
+     - With its switches open each IF node charges only through its 11 Mohm
+       bias element (213 us with 19.4 pF).
+     - The bench runs the four phases at 90 MHz for 10 us after the supply
+       ramp, which ties the IF nodes to RF's divider, then idles the LO
+       until the 900 MHz LO starts for the supply power. Running the slow
+       LO through the whole power-up cost 450 CPU s.
+   * - Stage two's loops fell to 47.6 degrees at ff_hot (a2_cm_closed under
+       the carrier) after the gain was re-centred
+     - R6/R5 of 18.26/6.74 kohm raise the feedback factor from 0.2 to
+       0.27, and the 25 % LO's 170 mV of carrier DC moves the input pair's
+       operating point.
+     - The op-amp's Miller capacitor went from 1.85 to 2.6 pF and its
+       nulling resistor from 4 to 8 kohm: 63.1 degrees at ff_hot in a
+       scratch run (1.85 pF with 8 kohm was not tried; 2.6 pF with 4 kohm
+       gave 60.3, 3.5 pF with 4 kohm 63.0).
+   * - The LO phases' offsets were read wrongly in the first four-phase
+       deck
+     - ngspice's numparam substitutes a parameter expression inside a B
+       source without parentheses, so ``x - {a - b}`` became ``x - a - b``.
+     - Every offset in benches/lo.inc is bracketed.
 
 2. Simulation time
 ==================
