@@ -1,43 +1,64 @@
 =======================================================
-isar-carrier: 900 MHz RFID receive channel, datasheet
+isar-carrier: 900 MHz RFID quadrature receiver, datasheet
 =======================================================
 
 1. Description
 ==============
 
-isar-carrier is one channel (I) of the direct-conversion receive baseband of
-a 900 MHz UHF RFID reader on SKY130 (sky130A, 1.8 V devices only). A
-single-balanced passive mixer in voltage mode feeds a two-stage
-series-feedback DC-cancellation amplifier. Stage one is a pair of
+isar-carrier is the direct-conversion quadrature receive baseband of a
+900 MHz UHF RFID reader on SKY130 (sky130A, 1.8 V devices only). One RF pin
+feeds two identical paths, I and Q, driven by a non-overlapping four-phase
+LO, so the two paths' hold capacitors never share charge through the pin.
+Each path is a single-balanced passive mixer in voltage mode and a
+two-stage series-feedback DC-cancellation amplifier. Stage one is a pair of
 non-inverting amplifiers with a capacitive gain of 4 (Cf from each output to
 its inverting input, one Cg between the two inputs), so it buffers the
 mixer and passes the reader's own carrier leakage, which converts to DC, at
-unity gain. Stage two has a resistive gain of 5, and a fully differential
+unity gain. Stage two has a resistive gain of 3.7, and a fully differential
 Miller-integrator servo returns to its R5 resistors and cancels the DC.
 Speed-up switches S1 and S2 put smaller resistors across the large ones for
 5 us at the start of the receive phase, timed by a small SystemVerilog
 counter, so the carrier's DC step settles before a tag answers.
 
-The channel converts a tag tone at 500 kHz offset with 28.7 to 29.0 dB of
-gain, keeps its input-referred noise at 200 kHz (a .noise estimate) at or
-under 10.1 nV/rtHz at every corner with or without a -5 dBm carrier at DC,
-and draws 2.1 mW at 1.8 V. The op-amps are
-plain two-stage Miller OTAs (opamp_ln for stage one, opamp for stage two)
-and the servo is a fully differential two-stage Miller OTA with
-continuous-time common-mode feedback.
+The op-amps are plain two-stage Miller OTAs (opamp_ln for stage one, opamp
+for stage two) and the servo is a fully differential two-stage Miller OTA
+with continuous-time common-mode feedback. Each 25 % mixer converts about
+3 dB more than the 50 % single-balanced mixer of the first channel, so stage
+two's gain came down from 5 to 3.7 to keep the chain near 29 dB. Stage
+one's capacitor ratio, which is drawn, was left as it was: lowering it would
+raise the noise at ff_hot from 10.1 to about 11.2 nV/rtHz against 12,
+while stage two's lower gain costs 27 mV of the servo's swing at ss_cold
+(YN at 0.163 V under the -5 dBm carrier).
 
-The block diagram below shows one channel. Names in capitals are pins of
-the top cell ``channel``.
+The block diagram below shows the receiver. Names in capitals are pins of
+the top cell ``receiver``; each path is the cell ``channel``.
 
 .. code-block:: text
 
-                  LOP       LON            SPEEDUP -> swdrv -> SU (gates of S1 and S2)
+                 LOIP  LOIN
+                   |     |
+    RF --+------ mixer I --- stage one --- stage two --- IOUTP, IOUTN
+         |                   (gain 4)    (gain 3.7, servo)
+       rfbias
+       (VDD/4)
+         +------ mixer Q --- stage one --- stage two --- QOUTP, QOUTN
+                   |     |
+                 LOQP  LOQN
+
+    IBIAS -> bias: VCM, one filtered IB line per path
+    SPEEDUP -> swdrv -> SU (gates of S1 and S2 of both paths)
+
+The block diagram of one path is below.
+
+.. code-block:: text
+
+                  LOP       LON
                    |         |
-    RF ---+------ M1 ---+    |
-          |        |    +-- M2
-          Rb      IFP        IFN           each IF node: Cif to VSS, 11 Mohm to VCM
-          |        |          |
-        VDD/4   (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
+    RF ----+----- M1 ---+    |
+           |       |    +-- M2
+                  IFP        IFN           each IF node: Cif to VSS, 11 Mohm to VCM
+                   |          |
+                (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
                    |          |            output to its (-) input, Cg between the two
                  OUTP1      OUTN1          (-) inputs
                    |          |
@@ -51,8 +72,8 @@ the top cell ``channel``.
 2. Pins
 =======
 
-The channel's pins are listed in the table below. The LO, the clock and the
-10 uA bias reference come from outside the IP.
+The receiver's pins are listed in the table below. The LO, the clock and
+the 10 uA bias reference come from outside the IP.
 
 .. list-table::
    :header-rows: 1
@@ -64,16 +85,21 @@ The channel's pins are listed in the table below. The LO, the clock and the
    * - RF
      - in
      - RF input, AC-coupled off chip, 50 ohm source; biased at VDD/4
-       inside by its own divider (20 kohm)
-   * - LOP, LON
+       inside by its own divider (20 kohm, cell ``rfbias``)
+   * - LOIP, LOQP, LOIN, LOQN
      - in
-     - 900 MHz complementary LO, rail to rail, 50 % duty
-   * - OUTP, OUTN
+     - 900 MHz four-phase LO, rail to rail, each phase high for a quarter
+       period in that order (section 3)
+   * - IOUTP, IOUTN
      - out
-     - differential baseband output, DC cancelled
+     - I path's differential baseband output, DC cancelled
+   * - QOUTP, QOUTN
+     - out
+     - Q path's differential baseband output, DC cancelled
    * - SPEEDUP
      - in
-     - speed-up window from the counter; high closes S1 and S2
+     - speed-up window from the counter; high closes S1 and S2 of both
+       paths
    * - IBIAS
      - in
      - 10 uA drawn out of the pin sets every bias current
@@ -112,12 +138,17 @@ The counter's ports are listed in the next table.
 
 A rising RX_EN inside a window starts a new window of SU_LEN cycles, and
 SU_LEN = 0 gives no window. SPEEDUP rises on the first clock edge that sees
-RX_EN high, so up to one clock period (125 ns) after RX_EN.
+RX_EN high, so up to one clock period (125 ns) after RX_EN. In the benches
+SPEEDUP reaches the receiver through the kit's sky130_fd_sc_hd__or2b_2 with
+B_N on RST_N, which holds it high while reset is asserted, as the counter's
+output flop does. A reader writes SU_LEN = 0 before it releases reset and
+40 before RX_EN, so the receive phase starts from idle with S1 and S2 open
+when the carrier arrives.
 
 3. Operating conditions
 =======================
 
-The channel works from one supply over the conditions in the table below.
+The receiver works from one supply over the conditions in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +161,10 @@ The channel works from one supply over the conditions in the table below.
    * - temperature
      - -40 to 85 C
    * - LO
-     - 900 MHz, complementary rail-to-rail pair, 50 % duty, 100 ps edges,
-       50 ohm source
+     - 900 MHz, four phases LOIP, LOQP, LOIN, LOQN through 50 ohm each,
+       rail to rail, 98 ps from 10 to 90 %, each 244 ps (22.0 % of the
+       1111 ps period) wide at half swing, 33 ps between adjacent phases'
+       half-swing crossings
    * - clock CLK
      - 8 MHz, 200 ps edges
    * - SU_LEN
@@ -142,18 +175,50 @@ The channel works from one supply over the conditions in the table below.
    * - RF coupling
      - 82 pF on the board (2.2 ohm at 900 MHz)
    * - power-up
-     - VCM settles within 1 mV in 3.8 us and the output common mode in
-       76 us at tt (power bench of the sign-off run; up to 108 us at the
-       crossed corners), because of stage two's common-mode reference
-       filter
+     - VCM settles within 1 mV in 5.8 us and the output common mode in
+       107 us at tt (power bench, scratch run of the final benches),
+       because of stage two's common-mode reference filter
 
-Levels are referred to 50 ohm at the RF pin and assume a matched input. A
-level is the voltage that a matched 50 ohm port puts on the pin, which is
-the source's open-circuit voltage at the high-impedance pin, so -5 dBm is
-178 mV peak and -70 dBm is 100 uV peak. An unterminated 50 ohm source would
-put twice the voltage on the pin. The conversion bench's tag tone is
--40 dBm (3.16 mV peak), where the gain equals its small-signal value within
-0.02 dB (scratch conversion runs at -40 and -50 dBm, tt, schematic core).
+The width is set a few percent under 25 % so that adjacent phases never
+conduct together. The overlap bench (``signoff sim signoff/isar.toml overlap``)
+puts both mixers with their stage-one loads on one pin, quiet and under
+the -5 dBm carrier, and counts a switch as conducting while its gate stands
+more than its threshold above the lower of RF and its IF node. The table
+below gives the shortest gap between one switch's turn-off and the next
+phase's turn-on (scratch runs of the overlap bench with the schematic
+stage one at each corner; at tt the extracted core gave the same figures).
+No two switches conducted together at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - switch threshold (V)
+     - gap, quiet pin (ps)
+     - gap, under the carrier (ps)
+   * - tt
+     - 0.785
+     - 67
+     - 53
+   * - ss_cold
+     - 0.856
+     - 88
+     - 71
+   * - ff_hot
+     - 0.726
+     - 53
+     - 41
+
+A level is the open-circuit voltage of the bench's 50 ohm source, which a
+matched 50 ohm port would put on the pin: -5 dBm is 178 mV peak and
+-70 dBm is 100 uV peak. The model and every bench use this one convention.
+The switched hold capacitors load the pin, and the conversion bench prints
+the carrier's amplitude that reaches it (carrier_pin_ratio: @PINRATIO@ of
+the source's amplitude at tt, @PINRANGE@ over the corners). The tag tone of
+the conversion and iq benches is -40 dBm (3.16 mV peak). With the 25 % LO a
+-5 dBm carrier at the worst phase puts 166 to 171 mV of DC on each IF node
+of the I path and almost none on the Q path.
 
 4. Results
 ==========

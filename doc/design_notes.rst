@@ -627,3 +627,115 @@ model leaves out.
   0.61, 0.75, 0.80, 1.34, 1.52, 1.53, 1.86, 2.24 and 3.02 mV, against the
   6 mV (3 sigma) that the settling budget allows the servo. Without
   mismatch it reads under 2 uV.
+
+11. The quadrature receiver
+===========================
+
+11.1 Repairs of the signed-off channel
+--------------------------------------
+
+The repairs of the review of the signed-off channel (design review, R21 to
+R34) were made on the channel before the Q path joined it. The table gives
+each figure that moved, before (the clean CI run of commit 439bec0 on this
+machine, 2026-12-20) and after the repair, from scratch runs of the
+repaired benches at the named corner, one repair on top of the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - figure
+     - corner
+     - before
+     - after
+     - repair
+   * - junction area on each stage-one tail
+     - layout
+     - 4,579 um2
+     - 374.1 um2
+     - R34 (417.6 um2 drawn)
+   * - stage1_loop pm_min_deg
+     - tt
+     - 73.08
+     - 73.15
+     - R34
+   * - stability pm_min_deg
+     - tt
+     - 69.01
+     - 67.05
+     - R21, the N half of a2_cm_closed_carrier
+   * - carrier DC on IFP and IFN (was 113 mV)
+     - tt, ss_cold, ff_hot
+     - 113 mV
+     - 126.6/122.8, 131.3/126.0, 123.8/121.0 mV
+     - R22, the 50 % LO's mixer
+   * - stability pm_min_deg
+     - tt, ss_cold, ff_hot
+     - 69.01, 77.59, 58.81
+     - 66.77, 74.53, 58.45
+     - R21 and R22
+   * - conversion settle_mv, the CI run's waveforms read again
+     - tt, ss_cold, ff_hot
+     - 0.602, 0.343, 0.621 (mean)
+     - 0.894, 0.404, 0.972 (at the instant)
+     - R23
+   * - conversion settle_mv, receive from idle
+     - tt, ff_hot, ss_cold
+     - 0.89, 0.97, 0.40
+     - 5.20, 4.81, 2.66
+     - R30 on R34 and R23
+   * - settle settle_mv, no mismatch, receive from idle
+     - tt, ff_hot
+     - not run in CI
+     - 5.88, 7.98
+     - R30
+   * - ac flatness_db
+     - tt, ss_cold, ff_hot
+     - 0.501, 0.527, 0.434
+     - 0.495, 0.520, 0.429
+     - R34
+   * - power power_mw, power_up_us
+     - tt
+     - 2.097, 76.4
+     - 2.097, 76.1
+     - R30, with a running LO in the power-up
+
+Dropping the dummies removes several picofarads from each tail and each
+diode load's source node, and starting the receive phase from idle lets
+the carrier's step arrive with S1 and S2 open for two clock periods. The
+settling figure rose from under 1 mV to 2.7 to 8 mV with the two together.
+Two runs at tt that differ only in the step limit (25 and 20 ps) read 5.88
+and 5.31 mV on the settle bench, so that figure was known to about 0.6 mV.
+It fell again once the Q path, the 25 % LO, the re-centred gain, the
+merged extraction and the earlier receive start were in place (section
+11.3).
+
+11.2 Gain re-centred on stage two
+---------------------------------
+
+The 25 % LO converts 5.5 to 5.6 dB (model, mixer_gain_db) where the 50 %
+LO converted 2.9 to 3.2 dB, so the chain rose by about 2.5 dB. Stage two's
+R6/R5 went from 20/5 to 18.26/6.74 kohm (gain 3.71, R5 + R6 kept at
+25 kohm), which puts the receiver at 28.9 dB at every corner. Stage one's
+ratio was the alternative. It would leave the servo's swing as it was but
+raise the noise row at ff_hot from 10.1 to about 11.2 nV/rtHz against 12,
+and it would mean redrawing and re-extracting the signed-off core. Stage
+two's lower gain raises the servo's output swing by G2/(G2 - 1), from 1.25
+to 1.37 times the differential DC: under the -5 dBm carrier YP and YN sit
+at 0.632 and 0.163 V at ss_cold (VCM 0.405 V), 27 mV lower for YN than with
+a gain of 5 (scratch conversion runs). It also raised stage two's feedback
+factor from 0.2 to 0.27, which cost the phase margin of section 1 and was
+paid back in the op-amp's compensation.
+
+11.3 Receiver figures from scratch runs
+---------------------------------------
+
+The figures below come from scratch runs of the final benches at the named
+corner, before the sign-off run of section 2.
+
+@RXTABLE@
+
+11.4 CPU time
+-------------
+
+@CPU@

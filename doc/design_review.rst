@@ -217,3 +217,231 @@ otherwise, the figure comes from the sign-off run of the final commit
      - stability at every corner and at the crossings
      - run: 58.8 degrees at worst, stage two's common-mode loop under the
        carrier at ff_hot (met)
+
+2. Findings on the signed-off channel and the receiver's plan
+==============================================================
+
+The signed-off channel was reviewed again as a whole (cells, benches,
+measurements, model, layout scripts, extraction, counter, flow, faults and
+documents), and the plan for the quadrature receiver and the filter was
+reviewed before either was built. R21 to R40 come from the first review,
+R41 to R45 from the second. The table keeps each finding, its fix and the
+test or run that covers it, and states whether that has run on the
+receiver as it stands. Unless a row names another run, a figure comes from
+the sign-off run of the final commit (design notes, section 2). R24, R25,
+R31, R33 and R35 to R39 belong to later work (the filter, the second drawn
+core and the counter's repairs) and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - run yet
+   * - R21
+     - The stability bench wrote only the P half of every loop pair, and a
+       loop that never reached a loop gain of one dropped out of pm_min.
+     - medium
+     - both halves written and the worse taken in each mode; a fixed list
+       of loops in benches/measure.py must cross unity, and a listed loop
+       that does not fails the bench
+     - stability and stage1_loop at every corner; measurement tests with
+       N worse than P in both orders and a listed loop that never crosses
+     - run: @R21@
+   * - R22
+     - The noise and stability benches set 113 mV of carrier DC on each IF
+       node, where the transistor mixer gives more.
+     - medium
+     - each deck runs its own mixer (I and Q mixers on one pin, stage-one
+       loads, four-phase LO) for 100 ns under the -5 dBm carrier, prints
+       the IF DC of each side and pins the operating point to it; the
+       point check compares against the measured figure
+     - noise and stability at every corner; measurement tests with another
+       offset and a points file without it
+     - run: @R22@
+   * - R23
+     - The settling figure was a 2 us mean, not the output 8 us after
+       receive start.
+     - medium
+     - the conversion bench takes the output at the instant from the tone
+       fit's offset, slope and curvature; the settle bench averages 10 ns
+       (nine LO periods) centred on the instant
+     - conversion and settle; measurement tests with a 0 to 30 mV ramp
+       and a 25 mV ring at 250 kHz
+     - run: unit tests pass; figures in every conversion and settle run
+   * - R24
+     - The measurement tests would pass seven of ten one-line slips.
+     - medium
+     - tests with unequal channels, sloped densities and an end-to-end
+       sensitivity check
+     - unit tests
+     - open, later work with the filter's measurements
+   * - R25
+     - The sensitivity estimate hangs on an unstated 2 ns leakage delay.
+     - medium
+     - the leakage model and a table of sensitivity against delay in the
+       datasheet
+     - model record
+     - open, later work with the filter's model
+   * - R26
+     - The ac bench and the model's stage runs could take a fallback
+       operating point unseen.
+     - low
+     - the ac bench writes its IF node voltages and the measurement checks
+       them; the model bench fails on "Transient op" in its own logs
+     - ac and model at every corner
+     - run: @R26@
+   * - R27
+     - Stimulus constants were copied between the decks and measure.py.
+     - low
+     - the conversion, settle and iq decks write their stimulus (tone
+       level, tone offset, receive start, tone start, fit end) to
+       stimulus.txt, which the measurement reads; a missing or garbled file
+       fails
+     - unit tests with another tone level (conversion and iq)
+     - run: unit tests pass
+   * - R28
+     - The level convention's basis contradicted itself.
+     - low
+     - levels are the open-circuit voltage of the bench's 50 ohm source;
+       the conversion bench prints the carrier's amplitude at the pin
+       against it (carrier_pin_ratio)
+     - datasheet, section 3; conversion
+     - run: @R28@
+   * - R29
+     - A Q path with the 50 % LO would lose 3.5 to 9.4 dB through the
+       shared hold capacitors.
+     - high
+     - four-phase LO, each phase 22.0 % of the period (244 ps) at half
+       swing; gain re-centred on stage two
+     - overlap bench at every corner; the receiver's conversion and iq
+       benches
+     - run: no adjacent switches conduct together at tt, ss_cold or ff_hot
+       (gap 41 to 88 ps, overlap bench, scratch runs); iq gain of each
+       path @R29@
+   * - R30
+     - A behavioural max() stood between the counter and the channel, the
+       power bench held SPEEDUP and both LO phases high from t = 0, and
+       every receive window started inside the window after reset.
+     - medium
+     - SPEEDUP comes from the kit's or2b cell with B_N on RST_N (the
+       reset state at the operating point comes from the cell); the power
+       bench holds RST_N low through the supply ramp with every LO phase
+       low, then a legal four-phase LO; SU_LEN reads 0 at reset release
+       and 40 before RX_EN, so S1 and S2 are open when the carrier arrives
+     - conversion and settle from idle at every corner; power
+     - run: @R30@
+   * - R31
+     - Stage two cannot drive a filter, and its bench load is an ideal
+       1 pF.
+     - medium
+     - the filter's input network as stage two's load; stage two's output
+       stage sized for it
+     - conversion with a -30 dBm tag; stability with the filter's load
+     - open, later work with the filter
+   * - R32
+     - The schematics missed bottom-plate and wire capacitance.
+     - medium
+     - bottom-plate estimates (12.4 aF/um2 of met3) on the servo's C2 and
+       Miller capacitors, the stage-two op-amp's Miller capacitor and the
+       IB filters; wire loads in the op-amp, the servo, the receiver and
+       the bias block
+     - stability at every corner
+     - run: @R32@
+   * - R33
+     - Stage two's common mode has a gain of 5 above 16 kHz, and its
+       power-up takes 76 to 108 us.
+     - medium
+     - a faster common-mode reference kept out of the loops
+     - power-up time; a supply-step record
+     - open, later work with stage two's drive (power-up now @R33@)
+   * - R34
+     - The extraction gave each shorted dummy transistor its node's whole
+       junction area (4,579 um2 on a tail drawn with 417.6 um2).
+     - high
+     - such transistors dropped; the extraction fails where a net carries
+       more junction area than Magic's .ext records draw on it
+     - extraction tests (the tail's 417.6 um2 as the known answer, a
+       merged test netlist with a shorted dummy); every bench on the
+       extracted core
+     - run: the tails carry 374.1 um2 against 417.6 um2 drawn; every
+       figure of this table is on the corrected netlist
+   * - R35
+     - The counter's reset state can lock the window on.
+     - medium
+     - load also when SPEEDUP is high with nothing left to count; SU_LEN
+       held to 48
+     - logic bench with the partial release; a reset test
+     - open, later work
+   * - R36
+     - The counter's routed GDS never sees the kit's DRC.
+     - medium
+     - the kit's KLayout deck on the final GDS
+     - flow bench
+     - open, later work
+   * - R37
+     - The op-amps' Miller capacitors extract 4 % high under a met4 sheet.
+     - low
+     - bars over the Miller capacitors
+     - stage1_loop
+     - open, later work
+   * - R38
+     - The merged R1 sections lump their capacitance unevenly between P
+       and N.
+     - low
+     - walk every chain from the same end
+     - an extraction test with mirrored chains
+     - open, later work
+   * - R39
+     - opamp_ln's degeneration resistors are drawn apart.
+     - low
+     - halves in common centroid with end dummies
+     - stage1 DRC and LVS; settle under mismatch
+     - open, later work
+   * - R40
+     - CI's CPU time was under-stated.
+     - medium
+     - the budget is a ratio to the landed channel's CI on the same
+       machine, both on clean clones with nothing else running
+     - the CI run's time, recorded
+     - run: @R40@
+   * - R41
+     - The receiver's CPU budget did not close.
+     - high
+     - resistor sections cut where no figure moves, shorted dummies and
+       dummy strips dropped, parallel wiring capacitors merged, receive at
+       0.5 us after an earlier reset release, the power bench's slow LO cut
+       to 10 us; the filters stay out of the 900 MHz transients
+     - the CI run's time; the timed runs in the design notes
+     - run: @R41@
+   * - R42
+     - A second transient in the conversion deck returns no vectors.
+     - high
+     - the clear I path stays in the carrier transient; imbalance, phase
+       error and the receiver's main function come from the iq deck
+     - conversion and iq at every corner
+     - run: @R42@
+   * - R43
+     - 0.3 mW per path cannot meet the filter's drive, noise and group
+       delay.
+     - high
+     - about 0.8 mW per path with class-AB outputs
+     - filter benches
+     - open, later work with the filter
+   * - R44
+     - The filter's untrimmed cut-off spread broke the response row.
+     - medium
+     - nominal cut-off near 2.85 MHz
+     - filter ac at every corner
+     - open, later work with the filter
+   * - R45
+     - The 3 dB carrier margin fails at ss_cold as first planned.
+     - medium
+     - the margin stated as 240 mV per side; input range of their own in
+       stage one's and stage two's pairs
+     - ``make carrier`` with the phase sweep at every corner, recorded
+     - run: @R45@

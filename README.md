@@ -1,46 +1,55 @@
 # isar-carrier
 
-isar-carrier is one channel (I) of the 900 MHz direct-conversion receive
-baseband of a UHF RFID reader, on SKY130 (sky130A, 1.8 V devices only). A
-single-balanced passive mixer in voltage mode feeds a two-stage
-series-feedback DC-cancellation amplifier. Stage one buffers the mixer with
-a capacitive gain of 4 and passes the carrier leakage's DC at unity gain.
-Stage two, with a gain of 5, subtracts that DC through a Miller-integrator
-servo. Speed-up switches, timed by a small SystemVerilog counter, bypass the
-large resistors for 5 us at the start of the receive phase. The channel's
-main figure is its input-referred noise at 200 kHz (12 nV/rtHz at most)
-while a -5 dBm carrier sits at DC.
+isar-carrier is the 900 MHz direct-conversion quadrature receive baseband
+of a UHF RFID reader, on SKY130 (sky130A, 1.8 V devices only). One RF pin
+feeds two identical paths, I and Q, driven by a non-overlapping four-phase
+LO. Each path is a single-balanced passive mixer in voltage mode and a
+two-stage series-feedback DC-cancellation amplifier. Stage one buffers the
+mixer with a capacitive gain of 4 and passes the carrier leakage's DC at
+unity gain. Stage two, with a gain of 3.7, subtracts that DC through a
+Miller-integrator servo. Speed-up switches, timed by a small SystemVerilog
+counter, bypass the large resistors for 5 us at the start of the receive
+phase. The main figure of each path is its input-referred noise at 200 kHz
+(12 nV/rtHz at most) while a -5 dBm carrier sits at DC.
 
 ## 1 Block diagram and pins
 
 ```
-               LOP       LON            SPEEDUP -> swdrv -> SU (gates of S1 and S2)
-                |         |
- RF ---+------ M1 ---+    |
-       |        |    +-- M2
-       Rb      IFP        IFN           each IF node: Cif to VSS, 11 Mohm to VCM
-       |        |          |
-     VDD/4   (+)A1P     (+)A1N          stage one: Cf and R1 || (R1s + S1) from each
-                |          |            output to its (-) input, Cg between the two
-              OUTP1      OUTN1          (-) inputs
-                |          |
-             (+)A2P     (+)A2N          stage two: R6 from each output to its (-)
-                |          |            input, R5 from (-) to YP or YN
-              OUTP       OUTN
-                |          |
-                +-- servo -+            R2 || (R2s + S2) in, C2 feedback,
-                   YP   YN              outputs crossed so that the loop is negative
+                 LOIP  LOIN                      LOQP  LOQN
+                   |     |                         |     |
+ RF --+--------- mixer I --- stage one --- stage two --- IOUTP, IOUTN
+      |                        (gain 4)    (gain 3.7, servo)
+    rfbias
+   (VDD/4)
+      +--------- mixer Q --- stage one --- stage two --- QOUTP, QOUTN
+                   |     |
+                 LOQP  LOQN
+
+ IBIAS -> bias (VCM, one IB line per path)      SPEEDUP -> swdrv -> SU (S1, S2 of both paths)
+
+ LO phases, each high for 22 % of the 1.11 ns period at half swing:
+   LOIP  _|~|______________
+   LOQP  _____|~|__________
+   LOIN  _________|~|______
+   LOQN  _____________|~|__
 ```
 
-The channel's pins and the counter's ports are listed below. The LO, the
-clock and the 10 uA bias reference come from outside the IP.
+Each path is the cell `channel`: the mixer (two nfet switches, 19.4 pF
+hold capacitors, 11 Mohm bias elements to VCM), stage one (two opamp_ln
+with Cf, Cg, R1 and the speed-up path R1s with S1, drawn and extracted),
+and stage two (two opamp with R6 and R5, and the servo with R2, C2 and the
+speed-up path R2s with S2). The top cell `receiver` holds both paths, the
+shared bias block, the RF pin's divider and the switch driver. Its pins and
+the counter's ports are listed below. The LO, the clock and the 10 uA bias
+reference come from outside the IP.
 
 | pin | direction | function |
 |---|---|---|
 | RF | in | RF input, AC-coupled off chip, 50 ohm source; biased to VDD/4 inside by its own divider (20 kohm) |
-| LOP, LON | in | 900 MHz complementary LO, rail to rail, 50 % duty |
-| OUTP, OUTN | out | differential baseband output, DC cancelled |
-| SPEEDUP | in | speed-up window from the counter (high closes S1 and S2) |
+| LOIP, LOQP, LOIN, LOQN | in | 900 MHz four-phase LO, rail to rail, each high for a quarter period in that order (22 % at half swing) |
+| IOUTP, IOUTN | out | I path's differential baseband output, DC cancelled |
+| QOUTP, QOUTN | out | Q path's differential baseband output, DC cancelled |
+| SPEEDUP | in | speed-up window from the counter (high closes S1 and S2 of both paths) |
 | IBIAS | in | 10 uA drawn out of the pin sets every bias current |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -54,28 +63,28 @@ clock and the 10 uA bias reference come from outside the IP.
 
 ## 2 Operating conditions
 
-The channel works from one supply and takes its LO, clock and bias
+The receiver works from one supply and takes its LO, clock and bias
 reference from outside, as the table below gives them.
 
 | item | value |
 |---|---|
 | supply VDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
-| LO | 900 MHz, complementary rail-to-rail pair, 50 % duty, 100 ps edges |
+| LO | 900 MHz, four phases through 50 ohm, 98 ps from 10 to 90 %, each 244 ps (22.0 %) wide at half swing, 33 ps between adjacent phases' half-swing crossings |
 | clock CLK | 8 MHz; SU_LEN = 40 gives the 5 us window, 48 at most |
 | bias reference | 10 uA drawn out of IBIAS |
 | RF coupling | 82 pF on the board (2.2 ohm at 900 MHz); RF is biased at VDD/4 inside by its own divider |
-| power-up | VCM settles within 1 mV in 4 us and the output common mode in about 80 us (76 us at tt) |
+| power-up | VCM settles within 1 mV in 6 us and the output common mode in about 107 us at tt (power bench) |
 
-Power levels are referred to 50 ohm at the RF pin and assume a matched
-input: a level is the voltage that a matched 50 ohm port puts on the pin,
-which is the source's open-circuit voltage at the high-impedance pin. A
--5 dBm carrier is then 178 mV peak, and at the worst LO phase each mixer
-output carries (2/pi)(178 mV) = 113 mV of DC. An unterminated 50 ohm source
-would put twice that voltage on the pin. The tag tone of the conversion
-bench is -40 dBm (3.16 mV peak), where the gain still equals its
-small-signal value within 0.02 dB (scratch conversion runs at -40 and
--50 dBm, tt, schematic core).
+A level is the open-circuit voltage of the bench's 50 ohm source, which a
+matched 50 ohm port would put on the pin: -5 dBm is 178 mV peak and
+-70 dBm is 100 uV peak. The conversion bench prints what actually reaches
+the pin (carrier_pin_ratio, @PINRATIO@ of the source's amplitude at
+tt), because the switched hold capacitors load it. With the 25 % LO each
+IF node averages the RF over its quarter period, so at the worst phase a
+-5 dBm carrier puts 166 to 171 mV of DC on each IF node (noise and
+stability benches at tt). The tag tone of the conversion and iq benches is
+-40 dBm (3.16 mV peak).
 
 ## 3 Results
 
@@ -148,11 +157,12 @@ build/records, failures too.
 | command | what it does |
 |---|---|
 | `make test` | the CI command: unit tests, `signoff run` on every configuration in `signoff/`, and the open items |
-| `make typical` | runs the channel's benches (conversion, ac, noise, stability, power) at the typical corner and prints every figure |
+| `make typical` | runs the receiver's benches (conversion, iq, ac, noise, stability, power) at the typical corner and prints every figure |
 | `make layout` | draws the stage-one core (build/gds/stage1.gds) and extracts it with its parallel fingers merged (build/extracted/stage1.spice) |
 | `make picture` | renders the core to doc/stage1_layout.png |
 | `make crossed` | runs ac, noise, stability and power at eight crossed corners and settle at two, outside CI |
-| `make carrier` | runs the conversion bench with the carrier at -5, -2, 0 and +1 dBm at tt and ss_cold, outside CI |
+| `make carrier` | runs the conversion bench with the carrier at -2, 0 and +1 dBm and at three phases (I's worst, 45 degrees, Q's worst) at every corner, outside CI |
+| `make iq` | runs the iq bench over 16 fixed-seed mismatch samples at tt and records the imbalance and phase error, outside CI |
 | `make curves` | record: the model's gain and noise from 1 kHz to 10 MHz at the three corners |
 | `make sensitivity` | record: the model's sensitivity with the carrier from -20 to +1 dBm at the three corners |
 | `make offsets` | record: the model's output offset over 16 mismatch samples at tt |
@@ -165,13 +175,13 @@ The repository is laid out by the usual design-flow folders.
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit for each block: mixer, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, channel |
+| `cells/` | one hand-written SPICE subcircuit for each block: mixer, rfbias, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, and the levels channel (one path) and receiver (top) |
 | `layout/` | the klayout.db script of the stage-one core (`stage1.py` with its op-amp and network parts), its extraction (`extract.py`) and its picture |
 | `rtl/` | `speedup_counter.sv`, the speed-up window counter |
 | `flow/` | the counter's settings, constraints and final checks for the stock OpenROAD flow |
 | `model/` | `channel.py`, the model of gain, noise, offset and sensitivity |
 | `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures; `model.py` with its decks in `model/`; `logic.py` with the counter's testbenches in `logic/`; `flow.py`, which runs the flow and reads its reports |
-| `signoff/` | `isar.toml` (channel), `stage1.toml` (drawn core), their locked limits and the open items `pending` |
-| `sweeps/` | `crossed.toml`, the crossed corners, and `model.toml`, the model's block runs for the records, which CI does not run |
+| `signoff/` | `isar.toml` (receiver), `stage1.toml` (drawn core), their locked limits and the open items `pending` |
+| `sweeps/` | `crossed.toml`, the crossed corners, `model.toml`, the model's block runs for the records, and `iq.toml`, the iq bench's rows under mismatch, which CI does not run |
 | `tests/` | unit tests of the measurements, the model, the extraction and the counter's and flow's report readers; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
 | `doc/` | `datasheet.rst`, `design_review.rst` (review findings and their coverage), `design_notes.rst` (design failures, run times, records), the curves and their generator `plots.py`, and the layout picture |
