@@ -223,167 +223,51 @@ of the I path and almost none on the Q path.
 4. Results
 ==========
 
-The table below gives every row of the specification at its worst corner.
-Unless a row says otherwise, the figure comes from the sign-off run of
-``.ci/run`` on a clean clone of the final commit at tt, ss_cold and ff_hot
-(section 2 of the design notes names it), with 16 fixed-seed mismatch
-samples at tt for the settling row. In the last column, *extracted* means
-the whole channel on transistors with the drawn stage-one core as its
-extraction and the other blocks as schematics with estimated wire loads,
-*model* a figure of the Python model, and *logic* the counter's RTL or its
-routed layout.
+The table below gives every row at its worst corner: the specification's
+rows, held on the I path under the carrier at I's worst phase, and the
+receiver's own rows for the Q path and the pair. Unless a row says
+otherwise, the figure comes from the sign-off run of ``.ci/run`` on a clean
+clone of the final commit at tt, ss_cold and ff_hot (section 2 of the
+design notes names it), with 16 fixed-seed mismatch samples at tt for the
+settling row. In the last column, *extracted* means the whole receiver on
+transistors with the drawn stage-one core of each path as its extraction
+and the other blocks as schematics with estimated wire loads, *model* a
+figure of the Python model, and *logic* the counter's RTL or its routed
+layout.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 13 12 10 12 13
+@RESULTS@
 
-   * - row
-     - limit
-     - worst
-     - unit
-     - where
-     - from
-   * - conversion gain at 500 kHz, -5 dBm carrier
-     - 25 to 33
-     - 28.72 (most 29.01)
-     - dB
-     - ff_hot
-     - extracted
-   * - main function at tt (conversion gain)
-     - 25 to 33
-     - 28.83
-     - dB
-     - tt
-     - extracted
-   * - small-signal gain drop under the -5 dBm carrier
-     - at most 1
-     - 0.043
-     - dB
-     - ss_cold
-     - extracted
-   * - differential output 8 us after receive start
-     - at most 20
-     - 0.62
-     - mV
-     - ff_hot
-     - extracted
-   * - the same under device mismatch
-     - at most 20
-     - 3.05
-     - mV
-     - tt sample 10
-     - extracted
-   * - passband flatness, 20 kHz to 2 MHz
-     - at most 3
-     - 0.53
-     - dB
-     - ss_cold
-     - extracted
-   * - input-referred noise at 200 kHz (.noise estimate)
-     - at most 12
-     - 10.06
-     - nV/rtHz
-     - ff_hot
-     - extracted
-   * - smallest phase margin of every op-amp loop
-     - at least 55
-     - 58.8
-     - deg
-     - ff_hot
-     - extracted
-   * - supply power
-     - at most 4
-     - 2.10
-     - mW
-     - tt
-     - extracted
-   * - stage one's own loops (signoff/stage1.toml)
-     - at least 55
-     - 62.0
-     - deg
-     - ff_hot
-     - extracted
-   * - model against transistors, gain at 500 kHz
-     - at most 1
-     - 0.027
-     - dB
-     - ss_cold
-     - model
-   * - model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch)
-     - at most -70
-     - -78.7
-     - dBm
-     - ff_hot
-     - model
-   * - model gain at 500 kHz (the project's own row)
-     - 25 to 33
-     - 28.84
-     - dB
-     - tt
-     - model
-   * - counter bench, failed checks
-     - 0
-     - 0
-     -
-     -
-     - logic
-   * - counter reset test, unknown outputs
-     - 0
-     - 0
-     -
-     -
-     - logic
-   * - counter flow, violations left
-     - 0
-     - 0
-     -
-     -
-     - logic
-   * - counter setup and hold slack, slow corner
-     - at least 0
-     - 72.2 and 0.477
-     - ns
-     - slow
-     - logic
-   * - counter setup and hold slack, fast corner
-     - at least 0
-     - 74.0 and 0.313
-     - ns
-     - fast
-     - logic
-   * - stage-one core DRC (KLayout and Magic) and LVS (netgen)
-     - clean
-     - clean
-     -
-     -
-     - layout
+Every transient figure rests on a 25 ps step limit. Two runs at tt that
+differ only in the clock's edges (200 and 150 ps) agree within 0.001 dB on
+the gains, 0.0012 dB on the gain drop, 0.01 mV on the I path's settling,
+0.08 mV on the Q path's and 0.02 mV on two settle samples (scratch runs of
+the final benches; design notes, section 11.3). The noise row is a .noise
+estimate with the I path's P switch held on, because ngspice has no
+periodic noise analysis. Every loop is analysed at the quiescent point and
+at the carrier's operating point, both halves of every pair. The five
+planted faults (a missing via on a Cf unit, a Miller capacitor of the wrong
+size, stage two's R5 and R6 exchanged, the Q path's LO phases exchanged and
+a window one cycle short) are each caught by their row in the same run.
 
-Every transient figure rests on a 25 ps step limit, and two runs that
-differ only in the clock's edges agree within 0.001 dB on the gain and the
-gain drop (design notes, section 5). The noise row is a .noise estimate
-with the P switch held on, because ngspice has no periodic noise analysis.
-Every loop is analysed at the quiescent point and at the carrier's
-operating point. The four planted faults (a missing via on a Cf unit, a
-Miller capacitor of the wrong size, stage two's R5 and R6 exchanged and a
-window one cycle short) are each caught by their row in the same run.
-
-The settling transient at ff_hot, the corner with the largest settling
-figure, is shown below. It was made by ``make settling`` and ``make plots``
-on the final commit.
+The settling curve below (``make settling`` and ``make plots``) is a record
+of the signed-off single channel with its 50 % LO, made on 2026-12-20
+before the receiver was built. It has not been made again for the
+receiver.
 
 .. image:: settling.png
 
 5. Model
 ========
 
-The model (model/channel.py) computes the channel from its blocks in pin
+The model (model/channel.py) computes each path from its blocks in pin
 voltages, in the level convention of section 3. Its benches run every
 block at the same corner as the transistor run that it is compared with.
 
-* The mixer's conversion factor Gmix comes from a 100 ns transient of the
-  mixer with a stage one as its load, with a tone at exactly the LO
-  frequency in phase and in quadrature with the LO. The IF DC of the two
-  gives the conversion factor of a tone at any small offset.
+* The mixers' conversion factors Gmix come from a 100 ns transient of an I
+  and a Q mixer on one pin, each with a stage one as its load and driven
+  by the four-phase LO, with a tone at exactly the LO frequency in phase
+  and in quadrature with LOIP. The IF DC of the two gives each path's
+  conversion factor of a tone at any small offset.
 * The switches' effective duty D follows from Gmix = 2 sin(pi D) / (pi D),
   since each IF node holds the average of RF over its switch's on-time.
 * The mixer's noise is the .noise of the source and the held-on switch,
@@ -409,65 +293,28 @@ block at the same corner as the transistor run that it is compared with.
   Section 4: -80 dBc/Hz inside 60 kHz, -110 dBc/Hz at 1 MHz and
   -132 dBc/Hz at 10 MHz.
 
-The model's figures at the three corners of the sign-off run are listed
-below. The transistor gain is the whole channel's in a 2.55 us transient
-without the carrier, with the conversion bench's tone and step limit.
+The Q path has the I path's stages and its own mixer's Gmix, so the model
+prints its gain (q_gain_db) and the imbalance of the two. The model's
+figures at the three corners of the sign-off run are listed below. The
+transistor gain is the I path's in a 2.55 us transient without the
+carrier, with the conversion bench's tone and step limit; the Q path's
+model gain is compared with the iq bench's gain of the same run.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - gain at 500 kHz, model (dB)
-     - 28.84
-     - 29.08
-     - 28.73
-   * - gain at 500 kHz, transistors (dB)
-     - 28.82
-     - 29.05
-     - 28.72
-   * - mixer conversion factor (dB) and duty
-     - 2.94, 0.448
-     - 3.22, 0.428
-     - 2.77, 0.459
-   * - high-pass corner (kHz)
-     - 4.77
-     - 3.97
-     - 5.93
-   * - noise at 200 kHz under the carrier, pin-referred (nV/rtHz)
-     - 5.97
-     - 4.73
-     - 7.09
-   * - of which folded mixer noise (nV/rtHz)
-     - 1.65
-     - 1.49
-     - 1.83
-   * - carrier's residual phase noise (nV/rtHz)
-     - 14.4
-     - 14.4
-     - 14.4
-   * - sensitivity with the -5 dBm carrier (dBm)
-     - -78.9
-     - -79.2
-     - -78.7
-   * - sensitivity without phase noise (dBm)
-     - -87.3
-     - -89.3
-     - -85.8
+@MODELTABLE@
 
 The model's pin-referred noise is lower than the noise row's .noise
-estimate (6.0 against 8.5 nV/rtHz at tt), because the switching channel
-converts the tone with Gmix (about 1.4) while the held-on bench passes it
-at unity, and because the held-off IF node's 11 Mohm bias element, which
-the bench sees, is shunted by the switches in operation. The carrier's
-residual phase noise sets the sensitivity.
+estimate (@MODELNOISE@ against @BENCHNOISE@ nV/rtHz at tt), because the switching path
+converts the tone with Gmix (about 1.9 with the 25 % LO) while the held-on
+bench passes it at unity, and because the held-off IF node's 11 Mohm bias
+element, which the bench sees, is shunted by the switches in operation.
+The carrier's residual phase noise sets the sensitivity.
 
 The curves below show the model's gain (without the carrier) and its
 pin-referred noise (under the -5 dBm carrier) from 1 kHz to 10 MHz, from
-``make curves``.
+``make curves``. This curve, the sensitivity sweep and the offset record
+below are records of the signed-off single channel with its 50 % LO, made
+on 2026-12-20 before the receiver was built, and have not been made again
+for the receiver.
 
 .. image:: gain_noise.png
 
@@ -519,68 +366,36 @@ The untrimmed output offset over the 16 mismatch samples at tt
 of 0.88 mV. Without mismatch it is under 2 uV at every corner.
 
 The model's gain change under the carrier covers the carrier's DC at the
-stages only. It reads 0.01 to 0.07 dB at +1 dBm, where the conversion
-bench on transistors reads 0.085 dB at tt and 1.43 dB at ss_cold (section
-6), so above -5 dBm the model does not stand in for the transistors.
+stages only, not the carrier's modulation of the switches, so above -5 dBm
+the model does not stand in for the transistors (section 6).
 
-6. Carrier tolerance and crossed corners
-========================================
+6. Carrier tolerance, quadrature balance and crossed corners
+============================================================
 
 ``make carrier`` steps the carrier above the specification's -5 dBm on the
-whole channel at tt and ss_cold. The table below is from its run on the
-final commit.
+whole receiver at every corner, at three phases: 0 degrees centres the
+carrier's peak in LOIP's high quarter (I's worst), -90 degrees in LOQP's
+(Q's worst), and -45 degrees lies between. The design aims at 3 dB of
+carrier margin, the gain drop under 1 dB and the settling met at -2 dBm,
+where a 25 % window at ss_cold puts about 240 mV of DC on each IF node. The
+table below is from its run on 2026-12-20 (build/carrier/carrier.log).
+The I path's drop is its gain against the clear I path's; the Q path's
+drop is its gain against the same clear I path, which holds the two paths'
+imbalance of under 0.001 dB as well.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+@CARRIER@
 
-   * - carrier
-     - gain, tt (dB)
-     - drop, tt (dB)
-     - settling, tt (mV)
-     - gain, ss_cold (dB)
-     - drop, ss_cold (dB)
-     - settling, ss_cold (mV)
-   * - -5 dBm, 178 mV
-     - 28.83
-     - 0.002
-     - 0.60
-     - 29.01
-     - 0.043
-     - 0.34
-   * - -2 dBm, 251 mV
-     - 28.82
-     - 0.009
-     - 1.09
-     - 28.82
-     - 0.23
-     - 0.60
-   * - 0 dBm, 316 mV
-     - 28.78
-     - 0.045
-     - 1.46
-     - 28.26
-     - 0.79
-     - 0.84
-   * - +1 dBm, 355 mV
-     - 28.74
-     - 0.085
-     - 1.68
-     - 27.62
-     - 1.43
-     - 0.92
+``make iq`` runs the iq bench over 16 fixed-seed mismatch samples at tt,
+with both paths in every sample. The table below is from its run on
+2026-12-20 (build/iq/iq.log).
 
-The gain stays within 1 dB of its small-signal value up to 0 dBm at both
-corners. At +1 dBm and ss_cold it drops 1.43 dB, which is above the
-specification's level and is recorded as a failure there, so ``make
-carrier`` exits with an error.
+@IQMISMATCH@
 
-``make crossed`` runs the ac, noise, stability and power benches at eight
-corners that the sign-off corners do not cover, and settle at the two
-where the input pairs have the least headroom. Every crossing meets every
-row. The worst figures are 10.18 nV/rtHz and 55.9 degrees at ff, 85 C and
-1.62 V with low passives, and 1.13 mV of settling at fs. The full table is in section 7 of
-the design notes.
+``make crossed`` ran the ac, noise, stability and power benches of the
+signed-off single channel at eight corners that the sign-off corners do not
+cover, and settle at the two where the input pairs have the least
+headroom, and every crossing met every row (design notes, section 7). It
+has not been run on the receiver.
 
 7. Counter
 ==========

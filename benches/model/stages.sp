@@ -64,11 +64,6 @@ XHRFB    hrf vdd 0 rfbias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* At ff_hot Newton's method, gmin stepping and the default source stepping
-* all fail at this deck's operating points; with 500 iterations a step
-* the source stepping completes, where the bench would otherwise fail on
-* the fallback transient.
-option itl1=500
 optran 1 1 1 1u 3m 0
 
 foreach point carrier quiet
