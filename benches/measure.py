@@ -94,15 +94,9 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(v, t) / (stop - start)
 
 
-def _tone_fit(time, value, frequency, start, stop, at=None):
-    """Least-squares fit of offset, slope, curvature and the tone.
-
-    Returns the tone's peak amplitude, the uniform time grid of the window
-    and the residual on it, and the polynomial's value at the instant at
-    (None without one). The polynomial takes up the slow settling drift
-    under the tone, so it does not leak into the amplitude. The window
-    should hold a whole number of periods.
-    """
+def _least_squares(time, value, frequency, start, stop):
+    """Samples of the window, the basis (offset, slope, curvature, cos and
+    sin of the tone) and the weighted least-squares solution."""
     t, v = _window(time, value, start, stop)
     # trapezoid weights, so uneven samples count by the time they cover
     weight = np.zeros_like(t)
@@ -113,6 +107,19 @@ def _tone_fit(time, value, frequency, start, stop, at=None):
     basis = np.column_stack([np.ones_like(t), middle, middle ** 2, np.cos(phase), np.sin(phase)])
     root = np.sqrt(weight)
     solution, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    return t, v, basis, solution
+
+
+def _tone_fit(time, value, frequency, start, stop, at=None):
+    """Least-squares fit of offset, slope, curvature and the tone.
+
+    Returns the tone's peak amplitude, the uniform time grid of the window
+    and the residual on it, and the polynomial's value at the instant at
+    (None without one). The polynomial takes up the slow settling drift
+    under the tone, so it does not leak into the amplitude. The window
+    should hold a whole number of periods.
+    """
+    t, v, basis, solution = _least_squares(time, value, frequency, start, stop)
     step = np.median(np.diff(t))
     grid = np.arange(start, stop, step)
     residual = np.interp(grid, t, v - basis @ solution)
@@ -516,15 +523,7 @@ def tone_phase_deg(time, output, frequency, start, stop):
     reaches the Q path a quarter LO period later than the I path, where its
     IF has advanced by 90 degrees, so phase(I) - phase(Q) is +90.
     """
-    t, v = _window(time, output, start, stop)
-    weight = np.zeros_like(t)
-    weight[1:] += np.diff(t) / 2
-    weight[:-1] += np.diff(t) / 2
-    angle = 2 * math.pi * frequency * t
-    middle = (t - (start + stop) / 2) / (stop - start)
-    basis = np.column_stack([np.ones_like(t), middle, middle ** 2, np.cos(angle), np.sin(angle)])
-    root = np.sqrt(weight)
-    solution, *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    solution = _least_squares(time, output, frequency, start, stop)[3]
     if math.hypot(solution[3], solution[4]) <= 0:
         raise MeasureError("no tone at the output")
     return wrap_deg(math.degrees(math.atan2(solution[4], solution[3])))
