@@ -34,7 +34,10 @@
 .param pin_to     = {rx_start + 1.1u}
 .param carrier   = 178m
 * carrier phase in degrees: 0 centres its peak in LOIP's high quarter (I's
-* worst), -90 in LOQP's (Q's worst)
+* worst), -90 in LOQP's (Q's worst). It is applied as a later start, because
+* a sine source holds its starting value through the operating point, and
+* a phase other than 0 would leave that value on the coupling capacitor as
+* a DC shift of the pin.
 .param carrier_phase = 0
 * -40 dBm keeps every stage linear (about 90 mV peak differential at the
 * output) and lifts the tone 20 dB further above the transient's numerical
@@ -49,7 +52,7 @@
 * ----------------------------------------------------------------------------
 * Carrier peak centred in LOIP's high quarter, 50 ohm, AC-coupled; receive
 * starts on a whole LO period
-VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start} 0 {carrier_phase})
+VCAR1    rf1_car 0 sin(0 {carrier} {lo_frequency} {rx_start - carrier_phase / 360 / lo_frequency})
 VTONE1   rf1_src rf1_car sin(0 {tone} {lo_frequency+tone_offset} {tone_on})
 RRF1     rf1_src rf1_cpl 50
 CRF1     rf1_cpl rf1 1u

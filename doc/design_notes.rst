@@ -298,6 +298,15 @@ repository. The channel-level figures come from the benches in benches/.
        nulling resistor from 4 to 8 kohm: 63.1 degrees at ff_hot in a
        scratch run (1.85 pF with 8 kohm was not tried; 2.6 pF with 4 kohm
        gave 60.3, 3.5 pF with 4 kohm 63.0).
+   * - The first carrier record read 92 mV of settling on the Q path at
+       -2 dBm and Q's worst phase, and a 5.7 dB drop on the I path at 0 dBm
+     - The carrier's phase was set with the sine source's phase argument.
+       The source holds its starting value, -A sin 90 degrees, through the
+       operating point, so the coupling capacitor charged to it and the pin
+       sat A above its divider's DC for the whole run, beyond the input
+       pairs' range.
+     - The phase is applied as a later start of the carrier (a quarter LO
+       period for -90 degrees), so the source starts from zero.
    * - The LO phases' offsets were read wrongly in the first four-phase
        deck
      - ngspice's numparam substitutes a parameter expression inside a B
@@ -390,11 +399,12 @@ of every transient. The kit gives each res_high_po section of 0.35 um by
 1004 um about 139 fF of body capacitance (area and sidewall), 1.67 pF for
 the 12 Mohm of one R1, which puts R1's slowest internal mode near 2.6 us at
 ss_cold, inside the 5 us window. The drawn R1 is 48 strips of 250 um for
-each side, simulated four strips to a section. The settling row reads 0.60,
-0.34 and 0.62 mV at tt, ss_cold and ff_hot and 3.05 mV in the worst of the
-16 mismatch samples (sign-off run of section 2), which covers the carrier
-step's residue, the body's charging, the switch charge, the SU coupling of
-the drawn core and the offsets together.
+each side, simulated twelve strips to a section (four sections a side) in
+the receiver, where the signed-off channel took four to a section; the cut
+moved no settling figure by more than 0.003 mV at tt (section 11.4). The
+settling row covers the carrier step's residue, the body's charging, the
+switch charge, the SU coupling of the drawn core and the offsets together;
+its figures are in the datasheet, section 4.
 
 5. Numerical floor of the transients
 ====================================
@@ -460,10 +470,12 @@ the fit window, with its floor 37 dB under the tone.
 
 Every transient bench that holds the counter starts from the operating
 point with SPEEDUP asserted, as reset gives it, so S1 and S2 are closed and
-every high-impedance node has a DC path. This was shown by the 16 settle
-samples and the three conversion runs of the sign-off run of section 2:
-none of their logs contains "Transient op", which ngspice prints when it
-falls back to a transient for the operating point.
+every high-impedance node has a DC path. The reset state comes from the
+kit's sky130_fd_sc_hd__or2b_2 between the counter's bridge and the
+receiver, with B_N on RST_N, since the co-simulated counter writes no
+output at the operating point. The kit's standard-cell netlist gives its
+transistors no junction areas, so the cell's own edges are a little fast;
+SPEEDUP's load is the switch driver's input alone. @OPCHECK@
 
 7. Crossed corners
 ==================
@@ -607,11 +619,12 @@ model leaves out.
 * The IF nodes hold the average of RF over each switch's on-time only when
   the hold capacitor's time constant is long against that time. Here it is
   about 1.5 ns with the source and switch against an on-time of about
-  0.5 ns. The duty read from the conversion factor (0.43 to 0.46) carries
-  the rest of that effect into the folded noise.
-* The stages' carrier point puts Gmix x 178 mV / 2 on each IF node (125 mV
-  at tt). The noise and stability benches use 113 mV, the (2/pi) figure of
-  ideal 50 % switches.
+  0.25 ns with the 25 % LO. The duty read from the conversion factor (0.17
+  to 0.18 for the receiver) carries the rest of that effect into the folded
+  noise.
+* The stages' carrier point puts Gmix x 178 mV / 2 on each IF node (169 mV
+  at tt with the 25 % LO). The noise and stability benches take the
+  carrier's DC from a mixer transient of their own (166 to 171 mV at tt).
 * The gain change under the carrier covers the carrier's DC at the stages
   only, not the carrier's modulation of the switches. It reads at most
   0.07 dB at +1 dBm, where the conversion bench reads 1.43 dB at ss_cold

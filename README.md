@@ -90,42 +90,27 @@ stability benches at tt). The tag tone of the conversion and iq benches is
 
 The table below is taken from the sign-off run of `.ci/run` on a clean
 clone of the final commit, at tt, ss_cold and ff_hot, with 16 fixed-seed
-mismatch samples at tt for the settling row. Stage one is simulated as the
-extraction of its drawn layout (build/extracted/stage1.spice); the mixer,
-stage two, the servo, the bias and the switch driver are schematics with
-estimated wire loads. Model figures come from the Python model in
-`model/`, whose parameters come from block runs at the same corner. Both
-configurations ended in SIGNOFF PASS, and `signoff/pending` is empty. The
-datasheet, doc/datasheet.rst, gives the same run in full.
+mismatch samples at tt for the settling row. The specification's rows are
+held on the I path under the carrier at I's worst phase; the receiver's own
+rows hold the Q path beside it and the pair without the carrier (iq
+bench). In the last column, *extracted* means the whole receiver on
+transistors with each path's drawn stage-one core as its extraction and
+the mixer, stage two, the servo, the bias, the RF divider and the switch
+driver as schematics with estimated wire loads and bottom-plate estimates;
+*model* means the Python model in `model/`, whose parameters come from
+block runs at the same corner. The datasheet, doc/datasheet.rst, gives the
+same run in full.
 
-| row | limit | worst | unit | where | from |
-|---|---|---|---|---|---|
-| conversion gain at 500 kHz, under the -5 dBm carrier | 25 to 33 | 28.72 (most 29.01) | dB | ff_hot | extracted core |
-| main function at tt (conversion gain) | 25 to 33 | 28.83 | dB | tt | extracted core |
-| small-signal gain drop under the -5 dBm carrier | at most 1 | 0.043 | dB | ss_cold | extracted core |
-| differential output 8 us after receive start | at most 20 | 0.62 | mV | ff_hot | extracted core |
-| the same under device mismatch (16 samples) | at most 20 | 3.05 | mV | tt sample 10 | extracted core |
-| passband flatness, 20 kHz to 2 MHz | at most 3 | 0.53 | dB | ss_cold | extracted core |
-| input-referred noise at 200 kHz (.noise estimate) | at most 12 | 10.06 | nV/rtHz | ff_hot | extracted core |
-| smallest phase margin of every op-amp loop | at least 55 | 58.8 | deg | ff_hot | extracted core |
-| supply power | at most 4 | 2.10 | mW | tt | extracted core |
-| stage one's own loops (signoff/stage1.toml) | at least 55 | 62.0 | deg | ff_hot | extracted core |
-| model against transistors, gain at 500 kHz | at most 1 | 0.027 | dB | ss_cold | model |
-| sensitivity at 10 dB SNR in 250 kHz, -5 dBm carrier (stretch) | at most -70 | -78.7 | dBm | ff_hot | model |
-| counter bench failures, reset test unknown outputs | 0 | 0, 0 | | | RTL |
-| counter flow violations | 0 | 0 | | | routed counter |
-| counter setup and hold slack, slow and fast corners | at least 0 | 72.2, 0.477, 74.0, 0.313 | ns | | routed counter |
-| stage-one core DRC (KLayout and Magic), LVS (netgen) | clean | clean | | | layout |
+@RESULTS_MD@
 
-The noise figure is a .noise estimate with the P switch held on, because
-ngspice has no periodic noise analysis. Every loop is analysed at the
-quiescent point and at the carrier's operating point. The transient
-figures rest on a 25 ps step limit, and two runs that differ only in the
-clock's edges agree within 0.001 dB on the gain (doc/design_notes.rst,
-section 5). The same benches also meet every row at eight crossed corners
-(`make crossed`, section 7 of the design notes). The model's sensitivity is
-set by the carrier's residual LO phase noise; without it the model reads
--85.8 to -89.3 dBm.
+The noise figure is a .noise estimate with the I path's P switch held on,
+because ngspice has no periodic noise analysis. Every loop is analysed at
+the quiescent point and at the carrier's operating point, both halves of
+every pair. The transient figures rest on a 25 ps step limit, and two runs
+that differ only in the clock's edges agree within 0.0012 dB on the gain
+drop (doc/design_notes.rst, section 11.3). The model's sensitivity is set
+by the carrier's residual LO phase noise. The open item in
+`signoff/pending` is the Bessel filter, which is not built yet.
 
 The drawn stage-one core measures 177.0 by 639.3 um (0.113 mm2). Its two
 op-amps mirror about the core's axis over the feedback network. The
