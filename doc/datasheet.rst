@@ -249,10 +249,11 @@ planted faults (a missing via on a Cf unit, a Miller capacitor of the wrong
 size, stage two's R5 and R6 exchanged, the Q path's LO phases exchanged and
 a window one cycle short) are each caught by their row in the same run.
 
-The settling curve below (``make settling`` and ``make plots``) is a record
-of the signed-off single channel with its 50 % LO, made on 2026-12-20
-before the receiver was built. It has not been made again for the
-receiver.
+The settling transient of the I path at ff_hot (settle bench without
+mismatch, 0.35 mV at the instant) is shown below. It was made by ``make
+settling`` and doc/plots.py on 2026-12-20 on the receiver. The carrier
+arrives at receive start with S1 and S2 open, and the window closes them
+one clock edge later.
 
 .. image:: settling.png
 
@@ -311,16 +312,16 @@ The carrier's residual phase noise sets the sensitivity.
 
 The curves below show the model's gain (without the carrier) and its
 pin-referred noise (under the -5 dBm carrier) from 1 kHz to 10 MHz, from
-``make curves``. This curve, the sensitivity sweep and the offset record
-below are records of the signed-off single channel with its 50 % LO, made
-on 2026-12-20 before the receiver was built, and have not been made again
-for the receiver.
+``make curves`` and doc/plots.py (run of 2026-12-20 on the receiver).
 
 .. image:: gain_noise.png
 
-Sensitivity against the carrier's level from ``make sensitivity`` is given
-in the table and the plot below. The stretch row asks for -70 dBm at
--5 dBm.
+Sensitivity against the carrier's level from ``make sensitivity`` (run of
+2026-12-20 on the receiver, build/records/sensitivity.log) is given in the
+table below. The stretch row asks for -70 dBm at -5 dBm. At ff_hot and
+-15 dBm the model's stage runs found their operating point only by
+ngspice's fallback transient, which the model bench refuses, so that point
+has no value and the target ended with an error.
 
 .. list-table::
    :header-rows: 1
@@ -331,39 +332,44 @@ in the table and the plot below. The stretch row asks for -70 dBm at
      - ss_cold (dBm)
      - ff_hot (dBm)
    * - -20
-     - -86.5
-     - -88.2
-     - -85.2
+     - -88.3
+     - -89.5
+     - -87.2
    * - -15
-     - -85.3
-     - -86.4
-     - -84.3
+     - -86.5
+     - -87.3
+     - no value
    * - -10
-     - -82.7
-     - -83.3
-     - -82.1
+     - -83.4
+     - -83.7
+     - -83.0
    * - -5
-     - -78.9
      - -79.2
-     - -78.7
+     - -79.3
+     - -79.0
    * - -2
-     - -76.3
      - -76.4
-     - -76.1
+     - -76.5
+     - -76.3
    * - 0
+     - -74.1
+     - -72.6
      - -74.4
-     - -74.5
-     - -74.3
    * - +1
-     - -73.4
-     - -73.5
-     - -73.3
+     - -71.6
+     - -72.0
+     - -71.5
+
+The plot below is the same sweep for the signed-off single channel with its
+50 % LO (2026-12-20), which the plot generator could not make again for the
+receiver because of the missing point.
 
 .. image:: sensitivity.png
 
 The untrimmed output offset over the 16 mismatch samples at tt
-(``make offsets``) ranges from 0.07 to 3.02 mV, with a standard deviation
-of 0.88 mV. Without mismatch it is under 2 uV at every corner.
+(``make offsets``, run of 2026-12-20 on the receiver's I path) ranges from
+0.01 to 3.67 mV, with a standard deviation of 0.95 mV. Without mismatch it
+is under 2 uV at every corner.
 
 The model's gain change under the carrier covers the carrier's DC at the
 stages only, not the carrier's modulation of the switches, so above -5 dBm

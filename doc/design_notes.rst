@@ -635,11 +635,11 @@ model leaves out.
   channel's own noise, so the sensitivity follows the carrier's level
   (datasheet, section 5, from ``make sensitivity`` on 2026-12-20). The
   leakage delay scales that term in proportion.
-* The output offset of the 16 mismatch samples at tt (``make offsets`` on
-  2026-12-20) reads, in order, 0.07, 0.08, 0.09, 0.15, 0.24, 0.45, 0.59,
-  0.61, 0.75, 0.80, 1.34, 1.52, 1.53, 1.86, 2.24 and 3.02 mV, against the
-  6 mV (3 sigma) that the settling budget allows the servo. Without
-  mismatch it reads under 2 uV.
+* The output offset of the 16 mismatch samples at tt (``make offsets``)
+  read 0.07 to 3.02 mV on the signed-off channel and 0.01 to 3.67 mV
+  (sigma 0.95 mV) on the receiver's I path (2026-12-20), against the 6 mV
+  (3 sigma) that the settling budget allows the servo. Without mismatch it
+  reads under 2 uV.
 
 11. The quadrature receiver
 ===========================
@@ -740,15 +740,100 @@ a gain of 5 (scratch conversion runs). It also raised stage two's feedback
 factor from 0.2 to 0.27, which cost the phase margin of section 1 and was
 paid back in the op-amp's compensation.
 
-11.3 Receiver figures from scratch runs
----------------------------------------
+11.3 Numerical checks of the receiver's transients
+--------------------------------------------------
 
-The figures below come from scratch runs of the final benches at the named
-corner, before the sign-off run of section 2.
+The receiver's transient figures were checked as R19 asks, with two runs
+that differ only numerically: the bench clock's edges at 200 and 150 ps,
+at tt, on the final benches (scratch runs, 2026-12-20). The table gives
+both.
 
-@RXTABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - figure
+     - 200 ps edges
+     - 150 ps edges
+   * - conversion gain_db (I, loaded)
+     - 28.906
+     - 28.906
+   * - conversion gain_drop_db
+     - 0.0035
+     - 0.0023
+   * - conversion settle_mv (I)
+     - 0.299
+     - 0.307
+   * - conversion q_gain_db
+     - 28.857
+     - 28.856
+   * - conversion q_settle_mv
+     - 1.325
+     - 1.250
+   * - settle settle_mv, samples 1 and 2
+     - 1.701, 0.713
+     - 1.717, 0.696
+
+The iq bench's figures at a 20 ps step limit agreed with those at 25 ps
+within 0.002 dB and 0.002 degrees at tt (scratch runs before the stage-two
+compensation changed). At 50 ps they did not agree (section 11.4), so the
+iq bench keeps 25 ps.
 
 11.4 CPU time
 -------------
 
-@CPU@
+The budget is a ratio: the receiver's whole ``.ci/run`` may cost at most
+1.10 times the signed-off channel's (commit 439bec0), both timed with
+``time`` (user plus sys) on clean clones with an empty HOME on the same
+machine, with nothing else running. @CIBUDGET@
+
+One 2 us run of the signed-off settle deck at tt spends 61 % of its CPU
+time evaluating devices, 13 % factoring and 4 % solving the matrix, and
+every one of its 80,215 time points is set by the 25 ps step limit, with
+3.04 Newton iterations a point and no rejected step. The levers are
+therefore the cost of a time point and the length of the run. The table
+gives each lever tried, with the CPU time of paired 2 us settle runs made
+side by side (first deck, then second, order swapped in the second pair)
+and whether any figure moved (scratch runs at tt, 25 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - lever
+     - CPU s, paired runs
+     - figures
+   * - IF bias elements 10 to 2 sections a side, stage two's common-mode
+       reference 10 to 2, the servo's R2 12 to 4, R1 in the extraction 12
+       to 4 sections
+     - 73.6 to 68.3 and 60.7 to 53.2 (0.90)
+     - settle_mv 0.7078 to 0.7049 mV on a full run; noise 8.521 to
+       8.473 nV/rtHz, ac gain +0.009 dB, flatness -0.014 dB. The common-mode
+       reference went back to five sections a side (section 1).
+   * - shorted dummy transistors dropped (R34)
+     - 70.5 to 66.6 and 60.7 to 57.0 (0.94)
+     - changes the circuit: settle_mv 0.705 to 3.76 mV at tt
+   * - dummy resistor strips dropped, parallel capacitors merged
+     - 62.3 to 60.4 and 52.3 to 49.9 (0.96)
+     - none moved (0.704874 mV with and without)
+   * - receive at 0.5 us instead of 0.75 us, reset released at 0.26 us
+     - 2.8 % fewer time points
+     - none moved at 0.5 us with the reset at 0.51 us (settle_mv 0.7049 mV)
+   * - ``.option bypass=1``
+     - about -15 % of device evaluation
+     - rejected: settle_mv 0.705 to 0.093 mV
+   * - reltol 2e-3, abstol 1e-10, gear, trtol, interp, no d_cosim
+     - under 4 % fewer iterations, or none
+     - not pursued
+   * - iq bench at a 50 ps step limit
+     - about half the run
+     - rejected: imbalance 0.14 dB and phase error 0.76 to 1.32 degrees
+       against 0.0002 dB and 0.01 to 0.015 degrees at 25 ps (tt and ff_hot)
+
+The receiver's benches were timed once each at tt before the others moved
+(``/usr/bin/time`` around ``signoff sim``, user plus sys, with other runs
+sharing the machine): the conversion bench with the receiver and the clear
+I path 1151 s (8.8 us, before the levers above), the iq bench 274 s
+(3.55 us). On the final benches, with three to eight runs side by side, a
+conversion run took 751 to 787 s of wall time, an iq run 156 to 204 s, a
+settle sample 259 to 260 s and the power bench 136 s.
