@@ -214,8 +214,8 @@ A level is the open-circuit voltage of the bench's 50 ohm source, which a
 matched 50 ohm port would put on the pin: -5 dBm is 178 mV peak and
 -70 dBm is 100 uV peak. The model and every bench use this one convention.
 The switched hold capacitors load the pin, and the conversion bench prints
-the carrier's amplitude that reaches it (carrier_pin_ratio: @PINRATIO@ of
-the source's amplitude at tt, @PINRANGE@ over the corners). The tag tone of
+the carrier's amplitude that reaches it (carrier_pin_ratio: 0.965 of
+the source's amplitude at tt, 0.965 to 0.972 over the corners). The tag tone of
 the conversion and iq benches is -40 dBm (3.16 mV peak). With the 25 % LO a
 -5 dBm carrier at the worst phase puts 166 to 171 mV of DC on each IF node
 of the I path and almost none on the Q path.
@@ -227,15 +227,15 @@ The table below gives every row at its worst corner: the specification's
 rows, held on the I path under the carrier at I's worst phase, and the
 receiver's own rows for the Q path and the pair. Unless a row says
 otherwise, the figure comes from the sign-off run of ``.ci/run`` on a clean
-clone of the final commit at tt, ss_cold and ff_hot (section 2 of the
-design notes names it), with 16 fixed-seed mismatch samples at tt for the
+clone of commit 33cc988 at tt, ss_cold and ff_hot (section 11.4 of the
+design notes), with 16 fixed-seed mismatch samples at tt for the
 settling row. In the last column, *extracted* means the whole receiver on
 transistors with the drawn stage-one core of each path as its extraction
 and the other blocks as schematics with estimated wire loads, *model* a
 figure of the Python model, and *logic* the counter's RTL or its routed
 layout.
 
-@RESULTS@
+
 
 Every transient figure rests on a 25 ps step limit. Two runs at tt that
 differ only in the clock's edges (200 and 150 ps) agree within 0.001 dB on
@@ -301,10 +301,61 @@ transistor gain is the I path's in a 2.55 us transient without the
 carrier, with the conversion bench's tone and step limit; the Q path's
 model gain is compared with the iq bench's gain of the same run.
 
-@MODELTABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at 500 kHz, model, I path (dB)
+     - 28.90
+     - 28.90
+     - 28.92
+   * - gain at 500 kHz, transistors, I path (dB)
+     - 28.90
+     - 28.93
+     - 28.92
+   * - gain at 500 kHz, model, Q path (dB)
+     - 28.90
+     - 28.90
+     - 28.92
+   * - mixer conversion factor (dB) and duty
+     - 5.56, 0.179
+     - 5.61, 0.168
+     - 5.51, 0.188
+   * - high-pass corner (kHz)
+     - 3.83
+     - 3.18
+     - 4.76
+   * - noise at 200 kHz under the carrier, pin-referred (nV/rtHz)
+     - 4.68
+     - 3.89
+     - 5.43
+   * - of which folded mixer noise (nV/rtHz)
+     - 1.93
+     - 1.80
+     - 2.09
+   * - carrier's residual phase noise (nV/rtHz)
+     - 14.4
+     - 14.4
+     - 14.4
+   * - sensitivity with the -5 dBm carrier (dBm)
+     - -79.2
+     - -79.3
+     - -79.0
+   * - sensitivity without phase noise (dBm)
+     - -89.4
+     - -91.0
+     - -88.1
+   * - Q path's gain, iq bench (dB)
+     - 28.89
+     - 28.91
+     - 28.90
 
 The model's pin-referred noise is lower than the noise row's .noise
-estimate (@MODELNOISE@ against @BENCHNOISE@ nV/rtHz at tt), because the switching path
+estimate (4.7 against 8.5 nV/rtHz at tt), because the switching path
 converts the tone with Gmix (about 1.9 with the 25 % LO) while the held-on
 bench passes it at unity, and because the held-off IF node's 11 Mohm bias
 element, which the bench sees, is shunted by the switches in operation.
@@ -395,7 +446,99 @@ imbalance of under 0.001 dB as well.
 with both paths in every sample. The table below is from its run on
 2026-12-20 (build/iq/iq.log).
 
-@IQMISMATCH@
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - sample
+     - I gain (dB)
+     - Q gain (dB)
+     - imbalance (dB)
+     - phase error (deg)
+   * - 1
+     - 29.084
+     - 28.870
+     - 0.214
+     - 0.175
+   * - 2
+     - 28.886
+     - 28.921
+     - 0.035
+     - 0.061
+   * - 3
+     - 28.854
+     - 28.946
+     - 0.092
+     - 0.220
+   * - 4
+     - 28.893
+     - 28.803
+     - 0.090
+     - 0.052
+   * - 5
+     - 28.835
+     - 28.994
+     - 0.159
+     - 0.069
+   * - 6
+     - 28.804
+     - 28.842
+     - 0.038
+     - 0.023
+   * - 7
+     - 28.883
+     - 28.802
+     - 0.081
+     - 0.132
+   * - 8
+     - 28.981
+     - 28.949
+     - 0.033
+     - 0.036
+   * - 9
+     - 28.980
+     - 28.949
+     - 0.031
+     - 0.023
+   * - 10
+     - 28.964
+     - 28.881
+     - 0.084
+     - 0.039
+   * - 11
+     - 29.011
+     - 28.975
+     - 0.036
+     - 0.051
+   * - 12
+     - 28.941
+     - 28.991
+     - 0.050
+     - 0.001
+   * - 13
+     - 28.849
+     - 28.942
+     - 0.093
+     - 0.156
+   * - 14
+     - 28.995
+     - 28.734
+     - 0.261
+     - 0.165
+   * - 15
+     - 28.991
+     - 28.896
+     - 0.094
+     - 0.100
+   * - 16
+     - 29.023
+     - 29.052
+     - 0.028
+     - 0.098
+
+The imbalance stays at or under 0.26 dB and the phase error at or under
+0.22 degrees in every sample, against 0.5 dB and 3 degrees for the
+receiver's own rows without mismatch.
 
 ``make crossed`` ran the ac, noise, stability and power benches of the
 signed-off single channel at eight corners that the sign-off corners do not
@@ -422,7 +565,8 @@ fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate.
 =========
 
 The stage-one core (both opamp_ln, Cf, Cg, R1, R1s and S1) is drawn by
-layout/stage1.py with klayout.db and measures 177.0 x 639.3 um
+layout/stage1.py with klayout.db, used once in each path, and measures
+177.0 x 639.3 um
 (0.113 mm2). The op-amps mirror about the core's axis over the feedback
 network. Each input pair and mirror is a common-centroid row with dummy
 fingers. Cf and Cg form one common-centroid array of 0.625 pF MIM units
@@ -436,8 +580,11 @@ under a metal-3 roof. The picture is made by ``make picture``.
 ================
 
 The plan and the first cut of the channel were reviewed by working
-concrete cases through them. The table below sums up each finding and the
-run that covers it. doc/design_review.rst gives the failing cases in full.
+concrete cases through them. The table below sums up each finding on the
+single channel (R1 to R20) and the run that covers it. The findings on the
+signed-off channel and on the receiver's plan (R21 to R45), with their
+coverage on the receiver, are in doc/design_review.rst, section 2, which
+also gives the failing cases in full.
 
 .. list-table::
    :header-rows: 1

@@ -316,6 +316,9 @@ repository. The channel-level figures come from the benches in benches/.
 2. Simulation time
 ==================
 
+The receiver's whole ``.ci/run`` and its budget are in section 11.4. The
+table below is the signed-off single channel's, kept for comparison.
+
 The 900 MHz transients set the CI time. The table gives the CPU time of
 each run on the machine that runs CI (8 cores). The conversion, settle and
 model figures come from single runs at tt on the final benches, timed with
@@ -475,7 +478,9 @@ kit's sky130_fd_sc_hd__or2b_2 between the counter's bridge and the
 receiver, with B_N on RST_N, since the co-simulated counter writes no
 output at the operating point. The kit's standard-cell netlist gives its
 transistors no junction areas, so the cell's own edges are a little fast;
-SPEEDUP's load is the switch driver's input alone. @OPCHECK@
+SPEEDUP's load is the switch driver's input alone. None of the logs of the receiver's sign-off run
+(section 2) contains "Transient op", which ngspice prints when it falls
+back to a transient for the operating point.
 
 7. Crossed corners
 ==================
@@ -785,7 +790,26 @@ iq bench keeps 25 ps.
 The budget is a ratio: the receiver's whole ``.ci/run`` may cost at most
 1.10 times the signed-off channel's (commit 439bec0), both timed with
 ``time`` (user plus sys) on clean clones with an empty HOME on the same
-machine, with nothing else running. @CIBUDGET@
+machine, with nothing else running. On this machine (8 cores) the
+signed-off channel's ``.ci/run`` (commit 439bec0) took 5976 s user and
+206 s sys, 6182 CPU s in all (15 min 34 s wall), so the budget is 6800 CPU
+s. The receiver's ``.ci/run`` on commit 33cc988 took 9438 s user and 256 s
+sys, 9694 CPU s in all (26 min 0 s wall), 1.57 times the channel's. It
+stays under 30 minutes on 8 cores, but it misses the budget by 2900 CPU s,
+and on a 2-core machine it would take about 81 minutes. The run's own
+times, read from its run folders (wall time of each run with eight side by
+side), were about 4800 s for the 16 settle samples, 2500 s for the three
+conversion runs, 730 s for the three iq runs, 300 s for the stability
+bench, 230 s for the model, 190 s for the power bench and 200 s for the
+planted Q-path and stage-two faults.
+
+The receiver adds a third path to the conversion bench, the iq bench and
+its fault, the Q mixer and its hold capacitors to every settle sample, and
+the four-phase LO's sources, and every lever that held its figures has been
+taken. The levers left are a coarser step limit on the conversion and
+settle benches, which needs two runs that differ only numerically to agree
+on the gain drop and on every settle sample (at 50 ps the iq bench did not),
+and a shorter iq run. The budget stays an open item in signoff/pending.
 
 One 2 us run of the signed-off settle deck at tt spends 61 % of its CPU
 time evaluating devices, 13 % factoring and 4 % solving the matrix, and

@@ -10,10 +10,10 @@ cases through it: headroom, range, stability and start-up at the worst
 corner, the counter's sequences and the CPU time of the longest run. The
 table below keeps each fault that was shown, its fix and the test or run
 that covers it. R12 to R20 come from the same kind of review of the first
-cut of the whole channel. The last column states whether that test has run
-on the design as it stands, and with what result; unless it says
-otherwise, the figure comes from the sign-off run of the final commit
-(design notes, section 2).
+cut of the whole channel. The last column states whether that test had run
+on the signed-off single channel, and with what result; unless it says
+otherwise, the figure comes from that channel's sign-off run (commit
+439bec0; design notes, section 2). Section 2 gives the receiver's coverage.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,8 @@ reviewed before either was built. R21 to R40 come from the first review,
 R41 to R45 from the second. The table keeps each finding, its fix and the
 test or run that covers it, and states whether that has run on the
 receiver as it stands. Unless a row names another run, a figure comes from
-the sign-off run of the final commit (design notes, section 2). R24, R25,
+the sign-off run of ``.ci/run`` on a clean clone of commit 33cc988 (design
+notes, section 11.4). R24, R25,
 R31, R33 and R35 to R39 belong to later work (the filter, the second drawn
 core and the counter's repairs) and are open.
 
@@ -251,7 +252,7 @@ core and the counter's repairs) and are open.
        that does not fails the bench
      - stability and stage1_loop at every corner; measurement tests with
        N worse than P in both orders and a listed loop that never crosses
-     - run: @R21@
+     - run: both halves at tt, ss_cold and ff_hot; worst 63.0 degrees at ff_hot; every listed loop crossed unity (met)
    * - R22
      - The noise and stability benches set 113 mV of carrier DC on each IF
        node, where the transistor mixer gives more.
@@ -262,7 +263,7 @@ core and the counter's repairs) and are open.
        point check compares against the measured figure
      - noise and stability at every corner; measurement tests with another
        offset and a points file without it
-     - run: @R22@
+     - run: carrier DC on IFP/IFN 171/167 mV at tt, 168/168 mV at ss_cold, 170/166 mV at ff_hot (25 % LO); every point check passed
    * - R23
      - The settling figure was a 2 us mean, not the output 8 us after
        receive start.
@@ -294,7 +295,7 @@ core and the counter's repairs) and are open.
      - the ac bench writes its IF node voltages and the measurement checks
        them; the model bench fails on "Transient op" in its own logs
      - ac and model at every corner
-     - run: @R26@
+     - run: ac points checked at every corner; no model log holds "Transient op" (met)
    * - R27
      - Stimulus constants were copied between the decks and measure.py.
      - low
@@ -311,7 +312,7 @@ core and the counter's repairs) and are open.
        the conversion bench prints the carrier's amplitude at the pin
        against it (carrier_pin_ratio)
      - datasheet, section 3; conversion
-     - run: @R28@
+     - run: carrier_pin_ratio 0.965 to 0.972 at the three corners
    * - R29
      - A Q path with the 50 % LO would lose 3.5 to 9.4 dB through the
        shared hold capacitors.
@@ -322,7 +323,7 @@ core and the counter's repairs) and are open.
        benches
      - run: no adjacent switches conduct together at tt, ss_cold or ff_hot
        (gap 41 to 88 ps, overlap bench, scratch runs); iq gain of each
-       path @R29@
+       path 28.89/28.89 dB at tt, 28.91/28.91 dB at ss_cold, 28.90/28.90 dB at ff_hot
    * - R30
      - A behavioural max() stood between the counter and the channel, the
        power bench held SPEEDUP and both LO phases high from t = 0, and
@@ -334,7 +335,7 @@ core and the counter's repairs) and are open.
        low, then a legal four-phase LO; SU_LEN reads 0 at reset release
        and 40 before RX_EN, so S1 and S2 are open when the carrier arrives
      - conversion and settle from idle at every corner; power
-     - run: @R30@
+     - run: conversion from idle at every corner, settling 0.30, 0.09, 0.51 mV at tt, ss_cold, ff_hot; power 2.06 mW per path, power-up 107 us
    * - R31
      - Stage two cannot drive a filter, and its bench load is an ideal
        1 pF.
@@ -351,14 +352,14 @@ core and the counter's repairs) and are open.
        IB filters; wire loads in the op-amp, the servo, the receiver and
        the bias block
      - stability at every corner
-     - run: @R32@
+     - run: stability at every corner, worst 63.0 degrees (met)
    * - R33
      - Stage two's common mode has a gain of 5 above 16 kHz, and its
        power-up takes 76 to 108 us.
      - medium
      - a faster common-mode reference kept out of the loops
      - power-up time; a supply-step record
-     - open, later work with stage two's drive (power-up now @R33@)
+     - open, later work with stage two's drive (power-up now 107 us at tt)
    * - R34
      - The extraction gave each shorted dummy transistor its node's whole
        junction area (4,579 um2 on a tail drawn with 417.6 um2).
@@ -408,7 +409,7 @@ core and the counter's repairs) and are open.
      - the budget is a ratio to the landed channel's CI on the same
        machine, both on clean clones with nothing else running
      - the CI run's time, recorded
-     - run: @R40@
+     - run: the signed-off channel's ``.ci/run`` took 6182 CPU s and the receiver's 9694 CPU s on the same machine, 1.57 times against 1.10 (missed, open)
    * - R41
      - The receiver's CPU budget did not close.
      - high
@@ -417,14 +418,14 @@ core and the counter's repairs) and are open.
        0.5 us after an earlier reset release, the power bench's slow LO cut
        to 10 us; the filters stay out of the 900 MHz transients
      - the CI run's time; the timed runs in the design notes
-     - run: @R41@
+     - run: every lever that held its figures taken (design notes, section 11.4); the whole run still 1.57 times the channel's, 26 min on 8 cores (missed, open)
    * - R42
      - A second transient in the conversion deck returns no vectors.
      - high
      - the clear I path stays in the carrier transient; imbalance, phase
        error and the receiver's main function come from the iq deck
      - conversion and iq at every corner
-     - run: @R42@
+     - run: conversion prints I's loaded and clear gains and Q's gain and settling in one transient; iq prints both paths, imbalance at most 0.0005 dB and phase error at most 0.014 degrees (met)
    * - R43
      - 0.3 mW per path cannot meet the filter's drive, noise and group
        delay.

@@ -143,7 +143,7 @@ def test_port_join_is_kept():
 # ----------------------------------------------------------------------------
 
 def nodes_text():
-    with open(os.path.join(HERE, "cases", "magic_nodes.ext")) as handle:
+    with open(os.path.join(HERE, "cases", "magic_nodes_ext.txt")) as handle:
         return handle.read()
 
 

@@ -79,7 +79,7 @@ reference from outside, as the table below gives them.
 A level is the open-circuit voltage of the bench's 50 ohm source, which a
 matched 50 ohm port would put on the pin: -5 dBm is 178 mV peak and
 -70 dBm is 100 uV peak. The conversion bench prints what actually reaches
-the pin (carrier_pin_ratio, @PINRATIO@ of the source's amplitude at
+the pin (carrier_pin_ratio, 0.965 of the source's amplitude at
 tt), because the switched hold capacitors load it. With the 25 % LO each
 IF node averages the RF over its quarter period, so at the worst phase a
 -5 dBm carrier puts 166 to 171 mV of DC on each IF node (noise and
@@ -89,7 +89,7 @@ stability benches at tt). The tag tone of the conversion and iq benches is
 ## 3 Results
 
 The table below is taken from the sign-off run of `.ci/run` on a clean
-clone of the final commit, at tt, ss_cold and ff_hot, with 16 fixed-seed
+clone of commit 33cc988, at tt, ss_cold and ff_hot, with 16 fixed-seed
 mismatch samples at tt for the settling row. The specification's rows are
 held on the I path under the carrier at I's worst phase; the receiver's own
 rows hold the Q path beside it and the pair without the carrier (iq
@@ -101,7 +101,7 @@ driver as schematics with estimated wire loads and bottom-plate estimates;
 block runs at the same corner. The datasheet, doc/datasheet.rst, gives the
 same run in full.
 
-@RESULTS_MD@
+
 
 The noise figure is a .noise estimate with the I path's P switch held on,
 because ngspice has no periodic noise analysis. Every loop is analysed at
@@ -109,8 +109,10 @@ the quiescent point and at the carrier's operating point, both halves of
 every pair. The transient figures rest on a 25 ps step limit, and two runs
 that differ only in the clock's edges agree within 0.0012 dB on the gain
 drop (doc/design_notes.rst, section 11.3). The model's sensitivity is set
-by the carrier's residual LO phase noise. The open item in
-`signoff/pending` is the Bessel filter, which is not built yet.
+by the carrier's residual LO phase noise. The open items in
+`signoff/pending` are the Bessel filter, which is not built yet, and the
+CI's CPU time, which is 1.57 times the signed-off channel's against the
+1.10 allowed (doc/design_notes.rst, section 11.4).
 
 The drawn stage-one core measures 177.0 by 639.3 um (0.113 mm2). Its two
 op-amps mirror about the core's axis over the feedback network. The
