@@ -440,7 +440,305 @@ The I path's drop is its gain against the clear I path's; the Q path's
 drop is its gain against the same clear I path, which holds the two paths'
 imbalance of under 0.001 dB as well.
 
-@CARRIER@
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 8 10 10 10 10 10 10 13
+
+   * - corner
+     - carrier (dBm)
+     - phase (deg)
+     - I gain (dB)
+     - I drop (dB)
+     - I settling (mV)
+     - Q drop (dB)
+     - Q settling (mV)
+     - YN (V)
+     - met
+   * - tt
+     - -2
+     - 0
+     - 28.94
+     - 0.037
+     - 0.65
+     - 0.075
+     - 1.43
+     - 0.115
+     - yes
+   * - tt
+     - -2
+     - -45
+     - 28.84
+     - 0.057
+     - 0.29
+     - 0.014
+     - 1.11
+     - 0.212
+     - yes
+   * - tt
+     - -2
+     - -90
+     - 28.83
+     - 0.076
+     - 0.07
+     - 0.042
+     - 0.27
+     - 0.442
+     - yes
+   * - tt
+     - 0
+     - 0
+     - 28.94
+     - 0.037
+     - 5.68
+     - 0.108
+     - 1.17
+     - 0.032
+     - yes
+   * - tt
+     - 0
+     - -45
+     - 28.81
+     - 0.091
+     - 0.50
+     - 0.017
+     - 0.54
+     - 0.153
+     - yes
+   * - tt
+     - 0
+     - -90
+     - 28.79
+     - 0.108
+     - 0.07
+     - 0.051
+     - 4.50
+     - 0.441
+     - yes
+   * - tt
+     - +1
+     - 0
+     - 28.78
+     - 0.119
+     - 185.68
+     - 0.129
+     - 1.13
+     - 0.016
+     - no
+   * - tt
+     - +1
+     - -45
+     - 28.79
+     - 0.113
+     - 0.74
+     - 0.018
+     - 0.24
+     - 0.118
+     - yes
+   * - tt
+     - +1
+     - -90
+     - 28.77
+     - 0.131
+     - 0.08
+     - 0.123
+     - 185.31
+     - 0.440
+     - no
+   * - ss_cold
+     - -2
+     - 0
+     - 28.91
+     - 0.018
+     - 0.29
+     - 0.149
+     - 0.96
+     - 0.069
+     - yes
+   * - ss_cold
+     - -2
+     - -45
+     - 28.77
+     - 0.158
+     - 0.04
+     - 0.071
+     - 0.74
+     - 0.168
+     - yes
+   * - ss_cold
+     - -2
+     - -90
+     - 28.78
+     - 0.148
+     - 0.03
+     - 0.060
+     - 0.65
+     - 0.399
+     - yes
+   * - ss_cold
+     - 0
+     - 0
+     - 28.30
+     - 0.626
+     - 116.43
+     - 0.218
+     - 0.92
+     - 0.011
+     - no
+   * - ss_cold
+     - 0
+     - -45
+     - 28.63
+     - 0.295
+     - 0.16
+     - 0.154
+     - 0.23
+     - 0.111
+     - yes
+   * - ss_cold
+     - 0
+     - -90
+     - 28.71
+     - 0.218
+     - 0.01
+     - 0.738
+     - 118.14
+     - 0.398
+     - no
+   * - ss_cold
+     - +1
+     - 0
+     - 26.87
+     - 2.054
+     - 334.08
+     - 0.267
+     - 0.99
+     - 0.009
+     - no
+   * - ss_cold
+     - +1
+     - -45
+     - 28.52
+     - 0.410
+     - 0.42
+     - 0.235
+     - 0.45
+     - 0.077
+     - yes
+   * - ss_cold
+     - +1
+     - -90
+     - 28.66
+     - 0.266
+     - 0.01
+     - 2.121
+     - 334.00
+     - 0.398
+     - no
+   * - ff_hot
+     - -2
+     - 0
+     - 28.98
+     - 0.060
+     - 0.88
+     - 0.047
+     - 2.00
+     - 0.158
+     - yes
+   * - ff_hot
+     - -2
+     - -45
+     - 28.88
+     - 0.033
+     - 0.59
+     - 0.000
+     - 1.01
+     - 0.254
+     - yes
+   * - ff_hot
+     - -2
+     - -90
+     - 28.87
+     - 0.049
+     - 0.09
+     - 0.070
+     - 0.38
+     - 0.482
+     - yes
+   * - ff_hot
+     - 0
+     - 0
+     - 29.15
+     - 0.231
+     - 2.99
+     - 0.065
+     - 1.54
+     - 0.073
+     - yes
+   * - ff_hot
+     - 0
+     - -45
+     - 28.89
+     - 0.029
+     - 0.86
+     - 0.017
+     - 0.58
+     - 0.194
+     - yes
+   * - ff_hot
+     - 0
+     - -90
+     - 28.85
+     - 0.068
+     - 0.11
+     - 0.260
+     - 1.27
+     - 0.481
+     - yes
+   * - ff_hot
+     - +1
+     - 0
+     - 28.84
+     - 0.079
+     - 58.54
+     - 0.077
+     - 1.36
+     - 0.030
+     - no
+   * - ff_hot
+     - +1
+     - -45
+     - 28.90
+     - 0.016
+     - 1.20
+     - 0.046
+     - 0.45
+     - 0.158
+     - yes
+   * - ff_hot
+     - +1
+     - -90
+     - 28.84
+     - 0.080
+     - 0.13
+     - 0.040
+     - 55.49
+     - 0.480
+     - no
+
+Every figure is met up to -2 dBm at every corner at all three phases, so
+the 3 dB of carrier margin holds. The highest level met at all three
+phases is 0 dBm at tt and ff_hot and -2 dBm at ss_cold. Above it, the path
+that takes the carrier's DC no longer settles: at 0 dBm and ss_cold it
+reads 116 to 118 mV at the instant with a 0.63 dB drop, and at +1 dBm
+56 to 59 mV at ff_hot, 185 mV at tt and 334 mV at ss_cold, where the drop
+reaches 2.05 dB. At 45 degrees the carrier splits between the paths and
+every figure is met at every level. The -2 and 0 dBm rows at tt were run
+before stage two's common-mode reference went from two to five sections a
+side, which moved no figure at -5 dBm by more than the runs' numerical
+spread; every other row was run with five. The ff_hot rows come from a
+second run of the same command at that corner alone
+(build/carrier/carrier_ff_hot.log), made after the sign-off run of section
+4. ``make carrier`` exits with an error, since rows above -2 dBm fail.
 
 ``make iq`` runs the iq bench over 16 fixed-seed mismatch samples at tt,
 with both paths in every sample. The table below is from its run on

@@ -597,18 +597,20 @@ under the carrier at ff, 85 C, 1.62 V.
 ====================
 
 ``make carrier`` steps the carrier above the specification's -5 dBm, in the
-level convention of the README (peak volts at the pin into 50 ohm), at tt
-and ss_cold. Its table is in section 6 of the datasheet, from the run on
-the final commit, 2026-12-20. The gain drop is judged against the
-specification's 1 dB, which applies at -5 dBm, so the run ends in an error
-at +1 dBm and ss_cold, where the gain drops 1.43 dB. Up to 0 dBm it stays
-under 0.8 dB at both corners.
+level convention of the README (peak volts at the pin into 50 ohm). On the
+receiver it runs -2, 0 and +1 dBm at I's worst phase, 45 degrees and Q's
+worst phase at every corner; its table is in section 6 of the datasheet
+(2026-12-20). Every figure is met at -2 dBm at every corner, which is the
+3 dB of margin that design review R45 asks for. Above that the path that
+takes the carrier's DC stops settling before the 8 us instant (116 mV at
+0 dBm and ss_cold, 334 mV at +1 dBm and ss_cold), as its input pairs leave
+their common-mode range. Stage one's and stage two's pairs were not given
+more input range, so the +1 dBm and the ss_cold 0 dBm cases stay recorded
+as failures above the specification's level.
 
-A +1 dBm carrier puts the IF nodes 226 mV over and under VCM, which at
-1.62 V and -40 C is near the top of the lvt PMOS input pairs' common-mode
-range. The operating point of that case was not examined further. The
-model's gain change, which covers only the carrier's DC at the stages,
-reads 0.01 dB there (section 10). The settling stays under 2 mV at every
+On the signed-off single channel with its 50 % LO the same target ran at
+tt and ss_cold: up to 0 dBm the gain drop stayed under 0.8 dB, and at
++1 dBm and ss_cold it was 1.43 dB, with the settling under 2 mV at every
 level.
 
 10. Model

@@ -445,4 +445,4 @@ core and the counter's repairs) and are open.
      - the margin stated as 240 mV per side; input range of their own in
        stage one's and stage two's pairs
      - ``make carrier`` with the phase sweep at every corner, recorded
-     - run: @R45@
+     - run: every figure met at -2 dBm at every corner and all three phases (``make carrier``, 2026-12-20); the highest level met is 0 dBm at tt and ff_hot and -2 dBm at ss_cold. The pairs' input range was not changed
