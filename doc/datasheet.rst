@@ -1,6 +1,6 @@
-=======================================================
+=========================================================
 isar-carrier: 900 MHz RFID quadrature receiver, datasheet
-=======================================================
+=========================================================
 
 1. Description
 ==============
@@ -235,7 +235,202 @@ and the other blocks as schematics with estimated wire loads, *model* a
 figure of the Python model, and *logic* the counter's RTL or its routed
 layout.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 12 10 12 13
 
+   * - row
+     - limit
+     - worst
+     - unit
+     - where
+     - from
+   * - conversion gain at 500 kHz, I path, -5 dBm carrier
+     - 25 to 33
+     - 28.91
+     - dB
+     - tt
+     - extracted
+   * - main function at tt (I path's conversion gain)
+     - 25 to 33
+     - 28.91
+     - dB
+     - tt
+     - extracted
+   * - small-signal gain drop under the -5 dBm carrier, I path
+     - at most 1
+     - 0.0044
+     - dB
+     - ss_cold
+     - extracted
+   * - I path's differential output 8 us after receive start
+     - at most 20
+     - 0.513
+     - mV
+     - ff_hot
+     - extracted
+   * - the same under device mismatch (16 samples)
+     - at most 20
+     - 3.25
+     - mV
+     - tt sample 12
+     - extracted
+   * - passband flatness, 20 kHz to 2 MHz, I path
+     - at most 3
+     - 0.701
+     - dB
+     - ss_cold
+     - extracted
+   * - input-referred noise at 200 kHz (.noise estimate), I path
+     - at most 12
+     - 10.07
+     - nV/rtHz
+     - ff_hot
+     - extracted
+   * - smallest phase margin of every op-amp loop
+     - at least 55
+     - 63.00
+     - deg
+     - ff_hot
+     - extracted
+   * - supply power per path (half the receiver's)
+     - at most 4
+     - 2.06
+     - mW
+     - tt
+     - extracted
+   * - stage one's own loops (signoff/stage1.toml)
+     - at least 55
+     - 63.00
+     - deg
+     - ff_hot
+     - extracted
+   * - Q path's conversion gain beside the carrier-loaded I path
+     - 25 to 33
+     - 28.84
+     - dB
+     - ss_cold
+     - extracted
+   * - Q path's output 8 us after receive start
+     - at most 20
+     - 1.61
+     - mV
+     - ff_hot
+     - extracted
+   * - main function at tt, I path at the receiver's pins (iq)
+     - 25 to 33
+     - 28.89
+     - dB
+     - tt
+     - extracted
+   * - main function at tt, Q path at the receiver's pins (iq)
+     - 25 to 33
+     - 28.89
+     - dB
+     - tt
+     - extracted
+   * - I path's gain without the carrier (iq)
+     - 25 to 33
+     - 28.89
+     - dB
+     - tt
+     - extracted
+   * - Q path's gain without the carrier (iq)
+     - 25 to 33
+     - 28.89
+     - dB
+     - tt
+     - extracted
+   * - gain imbalance of I and Q
+     - at most 0.5
+     - 0.00047
+     - dB
+     - ff_hot
+     - extracted
+   * - phase error of I and Q from 90 degrees
+     - at most 3
+     - 0.014
+     - deg
+     - ff_hot
+     - extracted
+   * - the same at tt alone
+     - at most 3
+     - 0.010
+     - deg
+     - tt
+     - extracted
+   * - supply power of the whole receiver
+     - at most 8
+     - 4.13
+     - mW
+     - tt
+     - extracted
+   * - model against transistors, I path's gain at 500 kHz
+     - at most 1
+     - 0.024
+     - dB
+     - ss_cold
+     - model
+   * - model gain at 500 kHz (the project's own row)
+     - 25 to 33
+     - 28.90
+     - dB
+     - tt
+     - model
+   * - model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch)
+     - at most -70
+     - -79.03
+     - dBm
+     - ff_hot
+     - model
+   * - counter bench, failed checks
+     - at most 0
+     - 0
+     -
+     -
+     - logic
+   * - counter reset test, unknown outputs
+     - at most 0
+     - 0
+     -
+     -
+     - logic
+   * - counter flow, violations left
+     - at most 0
+     - 0
+     -
+     -
+     - logic
+   * - counter setup slack, slow corner
+     - at least 0
+     - 72.20
+     - ns
+     -
+     - logic
+   * - counter hold slack, slow corner
+     - at least 0
+     - 0.477
+     - ns
+     -
+     - logic
+   * - counter setup slack, fast corner
+     - at least 0
+     - 74.01
+     - ns
+     -
+     - logic
+   * - counter hold slack, fast corner
+     - at least 0
+     - 0.313
+     - ns
+     -
+     - logic
+   * - stage-one core DRC (KLayout and Magic) and LVS (netgen)
+     - clean
+     - clean
+     -
+     -
+     - layout
 
 Every transient figure rests on a 25 ps step limit. Two runs at tt that
 differ only in the clock's edges (200 and 150 ps) agree within 0.001 dB on
