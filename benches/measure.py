@@ -466,10 +466,11 @@ def _halves(folder, loop):
     return frequency, halves
 
 
-def bench_stability(folder, prefix=""):
+def bench_stability(folder, prefix="", required=()):
     """Every loop in stability_loops.txt whose name starts with prefix.
 
-    Each pair is read on both halves and the worse margin is kept.
+    Each pair is read on both halves and the worse margin is kept. Every
+    loop family in required must be listed at least once.
     """
     check_points(os.path.join(folder, "stability_points.txt"))
     listing = os.path.join(folder, "stability_loops.txt")
@@ -480,6 +481,10 @@ def bench_stability(folder, prefix=""):
     loops = [loop for loop in loops if loop.startswith(prefix)]
     if not loops:
         raise MeasureError(f"no loops{' ' + prefix + '*' if prefix else ''} listed")
+    absent = [family for family in required
+              if not any(loop.startswith(family + "_") for loop in loops)]
+    if absent:
+        raise MeasureError(f"no {', '.join(absent)} loop written")
     figures = {}
     for loop in loops:
         family = "_".join(loop.split("_")[:2])
@@ -651,9 +656,10 @@ BENCHES = {
     "settle": bench_settle,
     "ac": bench_ac,
     "noise": bench_noise,
-    "stability": bench_stability,
+    "stability": lambda folder: bench_stability(folder, required=CROSSING_LOOPS + PEAK_LOOPS),
     # stage one's own loops, from the same runs of the stability deck
-    "stage1_loop": lambda folder: bench_stability(folder, prefix="s1_"),
+    "stage1_loop": lambda folder: bench_stability(folder, prefix="s1_",
+                                                  required=("s1_cm", "s1_dm")),
     "iq": bench_iq,
     "overlap": bench_overlap,
 }

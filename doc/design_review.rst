@@ -248,10 +248,11 @@ core and the counter's repairs) and are open.
        loop that never reached a loop gain of one dropped out of pm_min.
      - medium
      - both halves written and the worse taken in each mode; a fixed list
-       of loops in benches/measure.py must cross unity, and a listed loop
-       that does not fails the bench
+       of loops in benches/measure.py must be written and cross unity, and
+       a listed loop that is missing or does not cross fails the bench
      - stability and stage1_loop at every corner; measurement tests with
-       N worse than P in both orders and a listed loop that never crosses
+       N worse than P in both orders, a listed loop that never crosses and
+       one that is missing
      - run: both halves at tt, ss_cold and ff_hot; worst 63.0 degrees at ff_hot; every listed loop crossed unity (met)
    * - R22
      - The noise and stability benches set 113 mV of carrier DC on each IF

@@ -445,9 +445,10 @@ def test_unknown_loop_fails(tmp_path):
 def test_stage_one_bench_reads_only_stage_one_loops(tmp_path):
     # a worse stage-two loop must not set stage one's figure, in either order
     frequency, loops = two_pole_loops("a2_cm_open", "s1_cm_open")
+    loops["s1_dm_open"] = loops["s1_cm_open"]
     for order in (list(loops), list(reversed(loops))):
         write_loops(tmp_path, frequency, loops, order)
-        whole = measure.BENCHES["stability"](str(tmp_path))
+        whole = measure.bench_stability(str(tmp_path))
         own = measure.BENCHES["stage1_loop"](str(tmp_path))
         assert whole["pm_min_deg"] == pytest.approx(whole["pm_a2_cm_open_deg"])
         assert own["pm_min_deg"] == pytest.approx(whole["pm_s1_cm_open_deg"])
@@ -457,6 +458,23 @@ def test_stage_one_bench_reads_only_stage_one_loops(tmp_path):
 def test_stage_one_bench_without_stage_one_loops_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "points_stability.txt"), tmp_path / "stability_points.txt")
     (tmp_path / "stability_loops.txt").write_text("a2_cm_open\n")
+    with pytest.raises(measure.MeasureError):
+        measure.BENCHES["stage1_loop"](str(tmp_path))
+
+
+def test_bench_without_a_listed_loop_fails(tmp_path):
+    # every family of the fixed list must be written; one missing fails
+    frequency, gain = two_pole(1e6)
+    families = measure.CROSSING_LOOPS + measure.PEAK_LOOPS
+    loops = {f"{family}_open": gain for family in families}
+    write_loops(tmp_path, frequency, loops, list(loops))
+    assert measure.BENCHES["stability"](str(tmp_path))["pm_min_deg"] == pytest.approx(51.8, abs=0.3)
+    for missing in ("dc_cm", "s1_dm"):
+        kept = {name: value for name, value in loops.items() if not name.startswith(missing)}
+        write_loops(tmp_path, frequency, kept, list(kept))
+        with pytest.raises(measure.MeasureError):
+            measure.BENCHES["stability"](str(tmp_path))
+    write_loops(tmp_path, frequency, {"s1_cm_open": gain}, ["s1_cm_open"])
     with pytest.raises(measure.MeasureError):
         measure.BENCHES["stage1_loop"](str(tmp_path))
 
