@@ -798,7 +798,12 @@ signed-off channel's ``.ci/run`` (commit 439bec0) took 5976 s user and
 s. The receiver's ``.ci/run`` on commit 33cc988 took 9438 s user and 256 s
 sys, 9694 CPU s in all (26 min 0 s wall), 1.57 times the channel's. It
 stays under 30 minutes on 8 cores, but it misses the budget by 2900 CPU s,
-and on a 2-core machine it would take about 81 minutes. The run's own
+and on a 2-core machine it would take about 81 minutes. A second run on a
+clean clone of commit a42b9f4, whose only change to the benches is a
+stricter loop list in the stability measurement, gave every figure of both
+configurations equal to the first run's, SIGNOFF PASS on both, and took
+9833 s user and 252 s sys, 10085 CPU s (26 min 36 s wall), 1.63 times the
+channel's. The run's own
 times, read from its run folders (wall time of each run with eight side by
 side), were about 4800 s for the 16 settle samples, 2500 s for the three
 conversion runs, 730 s for the three iq runs, 300 s for the stability
