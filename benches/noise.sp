@@ -200,6 +200,12 @@ foreach case quiet carrier
   print ifp_{$case}_v ifn_{$case}_v vcm_{$case}_v
   print vsd_a1p_inp_{$case}_v vsd_a1p_inm_{$case}_v
   print vsd_a1n_inp_{$case}_v vsd_a1n_inm_{$case}_v
+  let vsd_a2p_inp_{$case}_v = v(xs2.xa2p.tail) - v(xs2.xa2p.d2)
+  let vsd_a2p_inm_{$case}_v = v(xs2.xa2p.tail) - v(xs2.xa2p.d1)
+  let vsd_a2n_inp_{$case}_v = v(xs2.xa2n.tail) - v(xs2.xa2n.d2)
+  let vsd_a2n_inm_{$case}_v = v(xs2.xa2n.tail) - v(xs2.xa2n.d1)
+  print vsd_a2p_inp_{$case}_v vsd_a2p_inm_{$case}_v
+  print vsd_a2n_inp_{$case}_v vsd_a2n_inm_{$case}_v
 
   noise v(outp,outn) vrf dec 20 1k 10meg
   setplot previous

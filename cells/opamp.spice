@@ -25,21 +25,22 @@ XM7   OUT  IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd
 XM1   D1   INM  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58 m=8   mult=8
 XM2   D2   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58 m=8   mult=8
 
-* Source resistors cut the mirror's thermal and flicker noise by about 2.5
-* in power. Keep them under 4 kohm, because the drop eats the input pair's
-* drain headroom. The mirror and M6 are lvt for the same headroom, with the
-* input at VCM - 113 mV at ff, 85 C, 1.62 V.
-XM3   D1   D1   S3   VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4   mult=4
-XM4   D2   D1   S4   VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4   mult=4
-* 3.4 kohm
-XRS3  S3   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=2.5
-XRS4  S4   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=2.5
+* Source resistors cut the mirror's thermal and flicker noise. The mirror
+* and M6 are lvt, the mirror is wide and the resistors drop only 80 mV, so
+* that both halves of the N-side pair keep 0.22 V from source to drain with
+* the carrier's DC on their input (VCM - 170 mV at 1.62 V, fs and ff_hot).
+XM3   D1   D1   S3   VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=8   mult=8
+XM4   D2   D1   S4   VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=8   mult=8
+* 2.2 kohm
+XRS3  S3   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=1.25
+XRS4  S4   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=1.25
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-* gm 0.4 mS into the 25 kohm feedback load
-XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+* Short rather than wide, so that D2 sits below D1 with no more gate
+* capacitance on D2, whose pole sets the common-mode loop's margin.
+XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 
 * ----------------------------------------------------------------------------
 * Compensation

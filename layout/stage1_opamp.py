@@ -324,7 +324,7 @@ def draw_opamp(layout):
 
     # output stage M5, lvt, beside the second mirror row
     m5_x0 = 70.5
-    m5 = Row(cell, m5_x0, diff_y(taps[1]), 0.5, alternating(4, "VSS", "OUT"),
+    m5 = Row(cell, m5_x0, diff_y(taps[1]), 0.5, alternating(8, "VSS", "OUT"),
              ["OUT", "VSS"], {"g": ("top",)}, pmos=False, lvt=True)
     m5.extend("VSS", WIDTH)
     m5.extend("OUT", TRUNK["OUT"] - TRUNK_W / 2)
@@ -358,7 +358,7 @@ def draw_opamp(layout):
     res_y0 = taps[0] + TAP_H + 0.77
     connections = []
     for net, xc in (("s3", 8.0), ("s4", WIDTH - 8.0)):
-        bottom, top = poly_resistor(cell, xc, res_y0, 4.44)
+        bottom, top = poly_resistor(cell, xc, res_y0, 2.22)
         rect(cell, "li", xc - 0.705, taps[0], xc + 0.705, bottom[1])
         head_to_met1(cell, xc, *top)
         mirror[0].extend(net, xc - 0.705 if xc < CENTRE else xc + 0.705)
