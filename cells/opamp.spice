@@ -47,7 +47,8 @@ XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd
 * ----------------------------------------------------------------------------
 * 8 kohm nulling resistor, 2.6 pF Miller capacitor. Stage two's feedback
 * factor of 0.27 (gain 3.7) and the carrier's 170 mV of input common mode
-* left 47.6 degrees at ff_hot with 4 kohm and 1.85 pF; these give 63.
+* left 47.6 degrees at ff_hot with 4 kohm and 1.85 pF; these give at least
+* 81 degrees at every corner with the short M6.
 XRZ   D2   CZ   VSS      sky130_fd_pr__res_high_po   w=0.35 l=6
 XCC   CZ   OUT           sky130_fd_pr__cap_mim_m3_1  w=36 l=36
 
