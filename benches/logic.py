@@ -14,13 +14,17 @@ SOURCES = os.path.join("benches", "logic")
 # log lines of counter_tb
 MISMATCH = re.compile(r"MISMATCH cycle=\d+ case=\w+ speedup=[01xz] expected=[01]"
                       r" rst_n=[01xz] rx_en=[01xz] su_len=\S+")
-COVER = re.compile(r"COVER starts=\d+ restarts=\d+ expiries=\d+ resets=\d+")
+LONG_WINDOW = re.compile(r"LONG_WINDOW cycle=\d+ case=\w+ edges=\d+")
+COVER = re.compile(r"COVER starts=\d+ restarts=\d+ expiries=\d+ resets=\d+"
+                   r" recovered=\d+ clamped=\d+ partial_releases=\d+")
 CHECK_RESULT = re.compile(r"RESULT checks=(\d+) failures=(\d+)")
 
 # log lines of counter_reset_tb
 START = re.compile(r"START speedup=([01xz])")
 UNKNOWN = re.compile(r"UNKNOWN cycle=\d+ speedup=[xz]")
-RESET_RESULT = re.compile(r"RESULT samples=(\d+) unknown_outputs=(\d+)")
+RESET_LONG_WINDOW = re.compile(r"LONG_WINDOW cycle=\d+ edges=\d+")
+RESET_RESULT = re.compile(r"RESULT samples=(\d+) unknown_outputs=(\d+)"
+                          r" long_windows=(\d+)")
 
 
 class LogicError(Exception):
@@ -43,36 +47,41 @@ def _lines(path):
 
 
 def _result(path, lines, pattern):
-    """Both counts of the closing line, which must come last and once."""
+    """The counts of the closing line, which must come last and once."""
     match = pattern.fullmatch(lines[-1])
     if not match:
         raise LogicError(f"{path}: no closing count line")
     if sum(1 for line in lines if line.startswith("RESULT")) != 1:
         raise LogicError(f"{path}: more than one count line")
-    return int(match.group(1)), int(match.group(2))
+    return tuple(int(count) for count in match.groups())
 
 
 def read_check_log(path):
     """Failed checks of the self-checking bench."""
     lines = _lines(path)
     checks, failures = _result(path, lines, CHECK_RESULT)
-    mismatches = 0
+    listed = 0
+    covers = 0
     for number, line in enumerate(lines[:-1], start=1):
-        if MISMATCH.fullmatch(line):
-            mismatches += 1
-        elif not COVER.fullmatch(line):
+        if MISMATCH.fullmatch(line) or LONG_WINDOW.fullmatch(line):
+            listed += 1
+        elif COVER.fullmatch(line):
+            covers += 1
+        else:
             raise LogicError(f"{path}:{number}: unexpected line: {line}")
+    if covers != 1:
+        raise LogicError(f"{path}: {covers} cover lines, expected one")
     if checks == 0:
         raise LogicError(f"{path}: no checks made")
-    if mismatches != failures:
-        raise LogicError(f"{path}: {failures} failures counted, {mismatches} listed")
+    if listed != failures:
+        raise LogicError(f"{path}: {failures} failures counted, {listed} listed")
     return failures
 
 
 def read_reset_log(path):
-    """Unknown output samples after reset."""
+    """Unknown output samples after reset, and windows that stayed on."""
     lines = _lines(path)
-    samples, unknown = _result(path, lines, RESET_RESULT)
+    samples, unknown, long_windows = _result(path, lines, RESET_RESULT)
     start = START.fullmatch(lines[0])
     if not start:
         raise LogicError(f"{path}: no state before reset")
@@ -81,16 +90,33 @@ def read_reset_log(path):
     # test would then prove nothing about reset.
     if start.group(1) not in "xz":
         raise LogicError(f"{path}: output known before reset ({start.group(1)})")
-    listed = 0
+    listed_unknown = 0
+    listed_long = 0
     for number, line in enumerate(lines[1:-1], start=2):
-        if not UNKNOWN.fullmatch(line):
+        if UNKNOWN.fullmatch(line):
+            listed_unknown += 1
+        elif RESET_LONG_WINDOW.fullmatch(line):
+            listed_long += 1
+        else:
             raise LogicError(f"{path}:{number}: unexpected line: {line}")
-        listed += 1
     if samples == 0:
         raise LogicError(f"{path}: no samples taken")
-    if listed != unknown:
-        raise LogicError(f"{path}: {unknown} unknown samples counted, {listed} listed")
-    return unknown
+    if listed_unknown != unknown:
+        raise LogicError(f"{path}: {unknown} unknown samples counted, "
+                         f"{listed_unknown} listed")
+    if listed_long != long_windows:
+        raise LogicError(f"{path}: {long_windows} long windows counted, "
+                         f"{listed_long} listed")
+    return unknown, long_windows
+
+
+def figures(check_log, reset_log):
+    """The bench's figures from the logs of both benches."""
+    failures = read_check_log(check_log)
+    unknown, long_windows = read_reset_log(reset_log)
+
+    # A window that the reset test finds locked on is a failed check.
+    return {"failures": failures + long_windows, "unknown_outputs": unknown}
 
 
 # ----------------------------------------------------------------------------
@@ -133,11 +159,8 @@ def main():
                           os.path.join(sources, "counter_tb.sv"), rtl])
     reset_log = simulate(work, "counter_reset_tb",
                          [os.path.join(sources, "counter_reset_tb.sv"), rtl])
-    failures = read_check_log(check_log)
-    unknown = read_reset_log(reset_log)
-
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    for name, value in figures(check_log, reset_log).items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

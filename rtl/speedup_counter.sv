@@ -11,15 +11,26 @@ module speedup_counter (
     output logic       SPEEDUP
 );
 
+    // 48 cycles is 6 us at 8 MHz, the longest window that still ends
+    // before the 8 us settling instant.
+    localparam logic [5:0] MAX_LEN = 6'd48;
+
     logic       rx_en_q;
     logic       start_q;
     logic [5:0] remaining;
 
+    // Window length
+    logic [5:0] length;
+    assign length = (SU_LEN > MAX_LEN) ? MAX_LEN : SU_LEN;
+
     // Window start
     // The first edge after reset and the edge that samples a rising RX_EN
     // both reload the count, so a new edge restarts a running window.
+    // SPEEDUP high with nothing left to count is the state reset leaves, and
+    // it loads as well. A release that clears start_q an edge before the other
+    // flops then still opens one window instead of holding SPEEDUP high.
     logic load;
-    assign load = start_q || (RX_EN && !rx_en_q);
+    assign load = start_q || (RX_EN && !rx_en_q) || (SPEEDUP && remaining == 6'd0);
 
     // SPEEDUP comes straight from a flop that reset sets, so the switch
     // drivers never see a decode glitch while the count steps down.
@@ -33,8 +44,8 @@ module speedup_counter (
             rx_en_q <= RX_EN;
             start_q <= 1'b0;
             if (load) begin
-                remaining <= SU_LEN;
-                SPEEDUP   <= (SU_LEN != 6'd0);
+                remaining <= length;
+                SPEEDUP   <= (length != 6'd0);
             end else if (remaining != 6'd0) begin
                 remaining <= remaining - 6'd1;
                 SPEEDUP   <= (remaining > 6'd1);

@@ -33,9 +33,16 @@ def test_no_failures():
     assert logic.read_check_log(case("logic_check_clean.log")) == 0
 
 
+def test_long_window_is_a_failure():
+    assert logic.read_check_log(case("logic_check_long.log")) == 3
+
+
 @pytest.mark.parametrize("name", ["logic_check_truncated.log",
                                   "logic_check_garbled.log",
-                                  "logic_check_miscount.log"])
+                                  "logic_check_miscount.log",
+                                  "logic_check_long_miscount.log",
+                                  "logic_check_old_cover.log",
+                                  "logic_check_no_cover.log"])
 def test_bad_check_log_fails(name):
     with pytest.raises(logic.LogicError):
         logic.read_check_log(case(name))
@@ -58,17 +65,23 @@ def test_empty_check_log_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_two_unknown_outputs():
-    assert logic.read_reset_log(case("logic_reset_two.log")) == 2
+    assert logic.read_reset_log(case("logic_reset_two.log")) == (2, 0)
 
 
 def test_no_unknown_outputs():
-    assert logic.read_reset_log(case("logic_reset_clean.log")) == 0
+    assert logic.read_reset_log(case("logic_reset_clean.log")) == (0, 0)
+
+
+def test_unknown_outputs_and_long_windows_apart():
+    assert logic.read_reset_log(case("logic_reset_long.log")) == (1, 2)
 
 
 # A log from the wrong bench must not pass as a reset log, nor the reverse.
 @pytest.mark.parametrize("reader, name", [
     (logic.read_reset_log, "logic_reset_truncated.log"),
     (logic.read_reset_log, "logic_reset_known_start.log"),
+    (logic.read_reset_log, "logic_reset_long_miscount.log"),
+    (logic.read_reset_log, "logic_reset_old_result.log"),
     (logic.read_reset_log, "logic_check_clean.log"),
     (logic.read_check_log, "logic_reset_clean.log"),
 ])
@@ -80,6 +93,20 @@ def test_bad_reset_log_fails(reader, name):
 def test_missing_reset_log_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.read_reset_log(str(tmp_path / "counter_reset_tb.log"))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_long_windows_of_the_reset_test_add_to_failures():
+    figures = logic.figures(case("logic_check_three.log"), case("logic_reset_long.log"))
+    assert figures == {"failures": 5, "unknown_outputs": 1}
+
+
+def test_figures_need_both_logs(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.figures(case("logic_check_clean.log"), str(tmp_path / "counter_reset_tb.log"))
 
 
 # ----------------------------------------------------------------------------

@@ -39,6 +39,17 @@ module counter_tb;
     int           failures = 0;
     int           seed     = SEED;
 
+    // flops forced to their reset values in a partial release
+    bit           counting_held    = 1'b0;
+    bit           start_held       = 1'b0;
+    int           partial_releases = 0;
+
+    // window length watch
+    int           high_edges       = 0;
+    bit           watch_restart    = 1'b1;
+    bit           start_was_held   = 1'b0;
+    logic         rx_en_last       = 1'b0;
+
     // ------------------------------------------------------------------------
     // Stimulus and checking
     // ------------------------------------------------------------------------
@@ -56,12 +67,46 @@ module counter_tb;
         end
     endtask
 
+    // Independently of the model, SPEEDUP must never stay high for more than
+    // MAX_WINDOW edges after the last edge that opens a window: the first
+    // edge with every flop out of reset, a rising RX_EN, and the edges on
+    // which start_q is held high or leaves reset.
+    task automatic watch(logic rst_n, logic rx_en);
+        bit opens;
+
+        opens = watch_restart || (rx_en && !rx_en_last) || start_held || start_was_held;
+        start_was_held = start_held;
+        rx_en_last     = rx_en;
+        if (!rst_n || counting_held) begin
+            high_edges    = 0;
+            watch_restart = 1'b1;
+            return;
+        end
+        watch_restart = 1'b0;
+        if (opens)
+            high_edges = 0;
+        high_edges = (SPEEDUP === 1'b1) ? high_edges + 1 : 0;
+        if (high_edges == MAX_WINDOW + 1) begin
+            failures++;
+            $display("LONG_WINDOW cycle=%0d case=%s edges=%0d", cycle, case_name, high_edges);
+        end
+    endtask
+
     // The model sees what the flops sample on this edge, and the next values
     // are driven on the same edge through nonblocking assignments, as a
     // flop would drive them.
     task automatic tick();
+        logic rst_n;
+        logic rx_en;
+
         @(posedge CLK);
-        model.clock(RST_N, RX_EN, SU_LEN);
+        rst_n = RST_N;
+        rx_en = RX_EN;
+        model.clock(rst_n && !counting_held, rx_en, SU_LEN);
+        if (rst_n && counting_held)
+            model.lose_start();
+        if (rst_n && start_held)
+            model.keep_start();
         RST_N  <= rst_n_next;
         RX_EN  <= rx_en_next;
         SU_LEN <= su_len_next;
@@ -70,6 +115,7 @@ module counter_tb;
         cycle++;
         #(PERIOD / 4);
         check();
+        watch(rst_n, rx_en);
     endtask
 
     task automatic run(int cycles);
@@ -83,6 +129,7 @@ module counter_tb;
         RST_N      = 1'b0;
         rst_n_next = 1'b0;
         model.assert_reset();
+        watch_restart = 1'b1;
         #(PERIOD / 16);
         check();
     endtask
@@ -105,6 +152,39 @@ module counter_tb;
     task automatic release_reset();
         rst_n_next = 1'b1;
         tick();
+    endtask
+
+    // Partial release
+    // The release reaches start_q and the other flops the given number of
+    // edges apart. Whichever side leaves reset later is forced to its reset
+    // values meanwhile, so the force must start while reset still holds.
+    task automatic hold_back(bit start_first);
+        if (start_first) begin
+            force dut.rx_en_q   = 1'b0;
+            force dut.remaining = 6'd0;
+            force dut.SPEEDUP   = 1'b1;
+        end else begin
+            force dut.start_q = 1'b1;
+        end
+        counting_held = start_first;
+        start_held    = !start_first;
+        partial_releases++;
+    endtask
+
+    task automatic let_go();
+        release dut.rx_en_q;
+        release dut.remaining;
+        release dut.SPEEDUP;
+        release dut.start_q;
+        counting_held = 1'b0;
+        start_held    = 1'b0;
+    endtask
+
+    task automatic partial_release(bit start_first, int apart);
+        hold_back(start_first);
+        release_reset();
+        run(apart);
+        let_go();
     endtask
 
     task automatic rx_pulse(int high_cycles);
@@ -216,6 +296,7 @@ module counter_tb;
         length_case(6'd0);
         length_case(6'd1);
         length_case(6'd48);
+        length_case(6'd49);
         length_case(6'd63);
 
         // SU_LEN is taken when a window starts and kept for its length
@@ -233,6 +314,65 @@ module counter_tb;
         run(20);
         rx_pulse(1);
         run(35);
+
+        // the receive benches' order: SU_LEN 0 at release, then 40 one edge
+        // ahead of RX_EN
+        hold_reset("receive_order", 6'd0);
+        release_reset();
+        run(20);
+        su_len_next = 6'd40;
+        tick();
+        rx_en_next = 1'b1;
+        run(60);
+        rx_en_next = 1'b0;
+        run(3);
+
+        // start_q released ahead of the other flops, RX_EN low throughout
+        hold_reset("start_first", 6'd40);
+        partial_release(1'b1, 1);
+        run(60);
+        hold_reset("start_first_two", 6'd5);
+        partial_release(1'b1, 2);
+        run(10);
+        rx_pulse(1);
+        run(10);
+        hold_reset("start_first_empty", 6'd0);
+        partial_release(1'b1, 1);
+        run(5);
+        rx_pulse(1);
+        run(3);
+        hold_reset("start_first_long", 6'd63);
+        partial_release(1'b1, 1);
+        run(60);
+
+        // start_q released ahead with RX_EN high through reset, and rising
+        // on the edge that releases the other flops
+        hold_reset("start_first_rx_high", 6'd12);
+        rx_en_next = 1'b1;
+        partial_release(1'b1, 1);
+        run(20);
+        rx_en_next = 1'b0;
+        run(3);
+        hold_reset("start_first_rx_rise", 6'd12);
+        hold_back(1'b1);
+        release_reset();
+        rx_en_next = 1'b1;
+        tick();
+        let_go();
+        run(20);
+        rx_en_next = 1'b0;
+        run(3);
+
+        // start_q released after the other flops
+        hold_reset("start_last", 6'd40);
+        partial_release(1'b0, 1);
+        run(60);
+        hold_reset("start_last_two", 6'd48);
+        partial_release(1'b0, 2);
+        run(60);
+        hold_reset("start_last_empty", 6'd0);
+        partial_release(1'b0, 2);
+        run(5);
 
         // asynchronous reset inside a window, released between edges
         hold_reset("reset_mid_window", 6'd40);
@@ -261,13 +401,14 @@ module counter_tb;
     // ------------------------------------------------------------------------
 
     function logic [5:0] random_length();
-        case (pick(10))
+        case (pick(11))
             0:       return 6'd0;
             1:       return 6'd1;
             2:       return 6'd2;
             3:       return 6'd40;
             4:       return 6'd48;
-            5:       return 6'd63;
+            5:       return 6'd49;
+            6:       return 6'd63;
             default: return 6'(pick(64));
         endcase
     endfunction
@@ -275,6 +416,7 @@ module counter_tb;
     task automatic random_sequence();
         int unsigned toggle_range = 12;
         int          hold         = -1;
+        int          held_edges   = -1;
 
         case_name = "random";
         for (int step = 0; step < RANDOM_CYCLES; step++) begin
@@ -292,9 +434,15 @@ module counter_tb;
 
             tick();
 
-            // occasional resets, on an edge or between edges
-            if (hold < 0) begin
-                if (pick(1500) == 0) begin
+            // occasional resets, on an edge or between edges, and releases
+            // on an edge, between edges or partial
+            if (held_edges == 0) begin
+                let_go();
+                held_edges = -1;
+            end else if (held_edges > 0) begin
+                held_edges--;
+            end else if (hold < 0) begin
+                if (pick(800) == 0) begin
                     hold = pick(5);
                     if (pick(2) == 0)
                         rst_n_next = 1'b0;
@@ -303,10 +451,15 @@ module counter_tb;
                 end
             end else if (hold == 0) begin
                 hold = -1;
-                if (pick(2) == 0)
-                    rst_n_next = 1'b1;
-                else
-                    release_between_edges();
+                case (pick(4))
+                    0: rst_n_next = 1'b1;
+                    1: release_between_edges();
+                    default: begin
+                        hold_back(pick(2) == 0);
+                        rst_n_next = 1'b1;
+                        held_edges = 1 + pick(2);
+                    end
+                endcase
             end else begin
                 hold--;
             end
@@ -333,8 +486,9 @@ module counter_tb;
         directed();
         random_sequence();
 
-        $display("COVER starts=%0d restarts=%0d expiries=%0d resets=%0d",
-                 model.starts, model.restarts, model.expiries, model.resets);
+        $display("COVER starts=%0d restarts=%0d expiries=%0d resets=%0d recovered=%0d clamped=%0d partial_releases=%0d",
+                 model.starts, model.restarts, model.expiries, model.resets,
+                 model.recovered, model.clamped, partial_releases);
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish(0);
     end
