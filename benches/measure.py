@@ -270,6 +270,9 @@ FLOOR_BAND   = (0.3e6, 2e6)
 # Without a tone the output is averaged over nine LO periods centred on the
 # instant, which takes out the LO's ripple.
 SETTLE_SPAN  = 10e-9
+# The clear fit starts at least this long after the tone burst before
+# receive start, once the path has answered the tone's onset.
+CLEAR_LEAD   = 0.2e-6
 
 
 def read_stimulus(folder, names):
@@ -307,7 +310,7 @@ def differential(columns, positive, negative):
 
 
 def gain_window(frequency, at):
-    """One tone period that ends at the settling instant, for the gain fit."""
+    """One tone period that ends at the instant at, for a gain fit."""
     return at - 1 / frequency, at
 
 
@@ -328,30 +331,48 @@ def gain_db(time, output, tone, frequency, at):
     return 20 * math.log10(amplitude / tone)
 
 
-def bench_conversion(folder):
-    stimulus = read_stimulus(folder, ("tone", "tone_offset", "rx_start", "tone_on"))
+def conversion_windows(stimulus):
+    """The clear fit's window inside the burst before receive start, and the
+    loaded fit's window that ends at the settling instant."""
     frequency = stimulus["tone_offset"]
-    at = stimulus["rx_start"] + SETTLE_DELAY
-    window = gain_window(frequency, at)
-    if stimulus["tone_on"] > window[0]:
+    clear = gain_window(frequency, stimulus["clear_off"])
+    loaded = gain_window(frequency, stimulus["rx_start"] + SETTLE_DELAY)
+    if stimulus["clear_off"] > stimulus["rx_start"]:
+        raise MeasureError("the clear burst runs past receive start")
+    if clear[0] < stimulus["clear_on"] + CLEAR_LEAD:
+        raise MeasureError("the clear burst does not cover the clear window and its lead")
+    if stimulus["tone_on"] < stimulus["rx_start"]:
+        raise MeasureError("the tone returns before receive start")
+    if stimulus["tone_on"] > loaded[0]:
         raise MeasureError("the tone starts inside the gain window")
+    return clear, loaded
+
+
+def bench_conversion(folder):
+    stimulus = read_stimulus(folder, ("tone", "tone_offset", "clear_on", "clear_off",
+                                      "rx_start", "tone_on"))
+    tone = stimulus["tone"]
+    frequency = stimulus["tone_offset"]
+    clear, loaded = conversion_windows(stimulus)
     data = read_wrdata(os.path.join(folder, "conversion.txt"))
     time = column(data, "time")
-    loaded = differential(data, "v(outp1)", "v(outn1)")
-    clear = differential(data, "v(outp2)", "v(outn2)")
-    quadrature = differential(data, "v(qoutp)", "v(qoutn)")
-    gain = gain_db(time, loaded, stimulus["tone"], frequency, at)
-    gain_clear = gain_db(time, clear, stimulus["tone"], frequency, at)
-    return {
-        "gain_db": gain,
-        "gain_clear_db": gain_clear,
-        "gain_drop_db": abs(gain - gain_clear),
-        "settle_mv": settle_mv(time, loaded, frequency, at),
-        "q_gain_db": gain_db(time, quadrature, stimulus["tone"], frequency, at),
-        "q_settle_mv": settle_mv(time, quadrature, frequency, at),
-        "floor_carrier_db": floor_below_tone_db(time, loaded, frequency, *window, *FLOOR_BAND),
-        "floor_clear_db": floor_below_tone_db(time, clear, frequency, *window, *FLOOR_BAND),
-    }
+    outputs = {"": differential(data, "v(ioutp)", "v(ioutn)"),
+               "q_": differential(data, "v(qoutp)", "v(qoutn)")}
+
+    # each path's clear and loaded gain from its own record
+    figures = {}
+    for prefix, output in outputs.items():
+        gain = gain_db(time, output, tone, frequency, loaded[1])
+        gain_clear = gain_db(time, output, tone, frequency, clear[1])
+        figures[prefix + "gain_db"] = gain
+        figures[prefix + "gain_clear_db"] = gain_clear
+        figures[prefix + "gain_drop_db"] = abs(gain - gain_clear)
+        figures[prefix + "settle_mv"] = settle_mv(time, output, frequency, loaded[1])
+
+    in_phase = outputs[""]
+    figures["floor_carrier_db"] = floor_below_tone_db(time, in_phase, frequency, *loaded, *FLOOR_BAND)
+    figures["floor_clear_db"] = floor_below_tone_db(time, in_phase, frequency, *clear, *FLOOR_BAND)
+    return figures
 
 
 def bench_settle(folder):

@@ -21,13 +21,15 @@ CASES = os.path.join(HERE, "cases")
 # the conversion bench's stimulus
 TONE        = 3.162e-3
 TONE_IF     = 500e3
-RX_START    = 0.75e-6
+CLEAR_ON    = 0.5e-6
+RX_START    = 2.75e-6
+CLEAR_OFF   = RX_START - 0.14e-9
 TONE_ON     = RX_START + 5.125e-6
 SETTLE_AT   = RX_START + measure.SETTLE_DELAY
 TONE_PERIOD = 1 / TONE_IF
 GAIN_WINDOW = measure.gain_window(TONE_IF, SETTLE_AT)
-STIMULUS    = f"tone {TONE}\ntone_offset {TONE_IF}\nrx_start {RX_START}\ntone_on {TONE_ON}\n"
-
+STIMULUS    = (f"tone {TONE}\ntone_offset {TONE_IF}\nclear_on {CLEAR_ON}\n"
+               f"clear_off {CLEAR_OFF}\nrx_start {RX_START}\ntone_on {TONE_ON}\n")
 
 def write_columns(path, names, columns):
     """A wrdata-style file; complex columns take two columns under one name."""
@@ -151,55 +153,157 @@ def test_window_outside_run_fails():
         measure.settle_mv(time, np.zeros_like(time), TONE_IF, SETTLE_AT)
 
 
-def write_conversion(folder, loaded, clear, time, stimulus=STIMULUS):
+# The output answers the burst's end and the carrier's step a little later
+PATH_DELAY = 20e-9
+
+
+def receive_record(clear, loaded, offset=0.0):
+    """One path's output: a tone of peak clear in the burst before receive
+    start, the carrier's step until the tone returns, then a tone of peak
+    loaded, each on the offset."""
+    time, unit = tone_record(1.0)
+    burst = (time >= CLEAR_ON) & (time < CLEAR_OFF + PATH_DELAY)
+    step = (time >= CLEAR_OFF + PATH_DELAY) & (time < TONE_ON)
+    back = time >= TONE_ON
+    value = offset + unit * (clear * burst + loaded * back) + 0.4 * step
+    return time, value
+
+
+def write_conversion(folder, in_phase, time, stimulus=STIMULUS, quadrature=None):
     zero = np.zeros_like(time)
-    # the Q path carries the clear path's tone
     write_columns(str(folder / "conversion.txt"),
-                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)", "v(qoutp)", "v(qoutn)"],
-                  [time, loaded, zero, clear, zero, clear, zero])
+                  ["time", "v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)"],
+                  [time, in_phase, zero, in_phase if quadrature is None else quadrature, zero])
     (folder / "stimulus.txt").write_text(stimulus)
 
 
-def test_conversion_drop_in_both_orders(tmp_path):
-    time, loaded = tone_record(TONE * 10 ** (28 / 20))
-    _, clear = tone_record(TONE * 10 ** (28.5 / 20))
-    for first, second in ((loaded, clear), (clear, loaded)):
-        write_conversion(tmp_path, first, second, time)
+def test_conversion_clear_and_loaded_gain_of_one_path(tmp_path):
+    # 28 dB under the carrier against 28.5 dB clear, then the other way round
+    for loaded_db, clear_db in ((28.0, 28.5), (28.5, 28.0)):
+        time, output = receive_record(TONE * 10 ** (clear_db / 20), TONE * 10 ** (loaded_db / 20),
+                                      offset=-6e-3)
+        write_conversion(tmp_path, output, time)
         figures = measure.bench_conversion(str(tmp_path))
+        assert figures["gain_db"] == pytest.approx(loaded_db, abs=0.01)
+        assert figures["gain_clear_db"] == pytest.approx(clear_db, abs=0.01)
         assert figures["gain_drop_db"] == pytest.approx(0.5, abs=0.01)
+        assert figures["settle_mv"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_conversion_halved_clear_tone_drops_6db(tmp_path):
+    time, output = receive_record(TONE * 10, TONE * 10)
+    write_conversion(tmp_path, output, time)
+    whole = measure.bench_conversion(str(tmp_path))
+    time, output = receive_record(TONE * 5, TONE * 10)
+    write_conversion(tmp_path, output, time)
+    half = measure.bench_conversion(str(tmp_path))
+    assert whole["gain_drop_db"] == pytest.approx(0.0, abs=0.01)
+    assert half["gain_drop_db"] == pytest.approx(6.02, abs=0.02)
+    assert whole["gain_clear_db"] - half["gain_clear_db"] == pytest.approx(6.02, abs=0.02)
+    assert half["gain_db"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_conversion_reads_the_tone_level_of_the_run(tmp_path):
     # -50 dBm at the pin and 28 dB of gain
     tone = 1e-3
-    time, output = tone_record(tone * 10 ** (28 / 20))
+    time, output = receive_record(tone * 10 ** (28 / 20), tone * 10 ** (28 / 20))
     stimulus = STIMULUS.replace(f"tone {TONE}", f"tone {tone}")
-    write_conversion(tmp_path, output, output, time, stimulus)
-    assert measure.bench_conversion(str(tmp_path))["gain_db"] == pytest.approx(28.0, abs=0.02)
+    write_conversion(tmp_path, output, time, stimulus)
+    figures = measure.bench_conversion(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(28.0, abs=0.02)
+    assert figures["gain_clear_db"] == pytest.approx(28.0, abs=0.02)
 
 
 def test_conversion_reads_the_instant_of_the_run(tmp_path):
     # receive starts 1 us later, by which a drift of 12 mV/us has reached 12 mV
-    time, output = tone_record(TONE * 10 ** (28 / 20))
+    time, output = receive_record(TONE * 10 ** (28 / 20), TONE * 10 ** (28 / 20))
     step = 12e-3 * (time - SETTLE_AT) / 1e-6
     stimulus = STIMULUS.replace(f"rx_start {RX_START}", f"rx_start {RX_START + 1e-6}")
-    write_conversion(tmp_path, output + step, output, time, stimulus)
+    write_conversion(tmp_path, output + step, time, stimulus)
     assert measure.bench_conversion(str(tmp_path))["settle_mv"] == pytest.approx(12.0, abs=0.01)
-    write_conversion(tmp_path, output + step, output, time)
+    write_conversion(tmp_path, output + step, time)
     assert measure.bench_conversion(str(tmp_path))["settle_mv"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_conversion_reads_the_burst_of_the_run(tmp_path):
+    # a burst 0.2 us earlier, followed by the carrier's step, read from the stimulus
+    shift = 0.2e-6
+    time, unit = tone_record(1.0)
+    burst = (time >= CLEAR_ON - shift) & (time < CLEAR_OFF - shift + PATH_DELAY)
+    back = time >= TONE_ON
+    step = (time >= CLEAR_OFF - shift + PATH_DELAY) & ~back
+    clear, loaded = TONE * 10 ** (27 / 20), TONE * 10 ** (28 / 20)
+    output = unit * (clear * burst + loaded * back) + 0.4 * step
+    stimulus = (STIMULUS.replace(f"clear_on {CLEAR_ON}", f"clear_on {CLEAR_ON - shift}")
+                .replace(f"clear_off {CLEAR_OFF}", f"clear_off {CLEAR_OFF - shift}"))
+    write_conversion(tmp_path, output, time, stimulus)
+    figures = measure.bench_conversion(str(tmp_path))
+    assert figures["gain_clear_db"] == pytest.approx(27.0, abs=0.01)
+    assert figures["gain_drop_db"] == pytest.approx(1.0, abs=0.01)
+
+
 @pytest.mark.parametrize("stimulus", [None, "", STIMULUS.replace("tone_on", "tone_start"),
+                                      STIMULUS.replace(f"clear_on {CLEAR_ON}\n", ""),
+                                      STIMULUS.replace(f"clear_off {CLEAR_OFF}", "clear_off 2.7499us"),
                                       STIMULUS.replace(f"tone {TONE}", "tone 3.162mV"),
                                       STIMULUS.replace(f"tone {TONE}", "tone -3.162e-3"),
                                       STIMULUS + f"tone {TONE}\n",
                                       STIMULUS.replace(f"tone_on {TONE_ON}",
-                                                       f"tone_on {GAIN_WINDOW[0] + 1e-7}")])
+                                                       f"tone_on {GAIN_WINDOW[0] + 1e-7}"),
+                                      STIMULUS.replace(f"tone_on {TONE_ON}",
+                                                       f"tone_on {RX_START - 1e-7}")])
 def test_conversion_without_a_sound_stimulus_fails(tmp_path, stimulus):
-    time, output = tone_record(TONE * 10 ** (28 / 20))
-    write_conversion(tmp_path, output, output, time, stimulus or "")
+    time, output = receive_record(TONE * 10 ** (28 / 20), TONE * 10 ** (28 / 20))
+    write_conversion(tmp_path, output, time, stimulus or "")
     if stimulus is None:
         os.remove(tmp_path / "stimulus.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_conversion(str(tmp_path))
+
+
+def test_conversion_with_a_garbled_record_fails(tmp_path):
+    time, output = receive_record(TONE * 10 ** (28 / 20), TONE * 10 ** (28 / 20))
+    write_conversion(tmp_path, output, time)
+    path = tmp_path / "conversion.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1000].split()
+    fields[1] = "1.2.3"
+    lines[1000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_conversion(str(tmp_path))
+
+
+def test_conversion_without_an_i_column_fails(tmp_path):
+    time, output = receive_record(TONE * 10 ** (28 / 20), TONE * 10 ** (28 / 20))
+    write_conversion(tmp_path, output, time)
+    zero = np.zeros_like(time)
+    write_columns(str(tmp_path / "conversion.txt"), ["time", "v(ioutp)", "v(qoutp)", "v(qoutn)"],
+                  [time, output, output, zero])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_conversion(str(tmp_path))
+
+
+def test_conversion_record_that_stops_early_fails(tmp_path):
+    time, output = receive_record(TONE * 10 ** (28 / 20), TONE * 10 ** (28 / 20))
+    keep = time < SETTLE_AT - 10e-9
+    write_conversion(tmp_path, output[keep], time[keep])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_conversion(str(tmp_path))
+
+
+@pytest.mark.parametrize("clear_on, clear_off", [
+    # the burst starts 0.1 us too late for the lead
+    (CLEAR_OFF - TONE_PERIOD - 0.1e-6, CLEAR_OFF),
+    # the burst runs 10 ns into receive start
+    (CLEAR_ON, RX_START + 10e-9),
+    # the burst is shorter than one tone period
+    (CLEAR_ON, CLEAR_ON + TONE_PERIOD / 2)])
+def test_conversion_clear_window_outside_the_burst_fails(tmp_path, clear_on, clear_off):
+    time, output = receive_record(TONE * 10 ** (28 / 20), TONE * 10 ** (28 / 20))
+    stimulus = (STIMULUS.replace(f"clear_on {CLEAR_ON}", f"clear_on {clear_on}")
+                .replace(f"clear_off {CLEAR_OFF}", f"clear_off {clear_off}"))
+    write_conversion(tmp_path, output, time, stimulus)
     with pytest.raises(measure.MeasureError):
         measure.bench_conversion(str(tmp_path))
 

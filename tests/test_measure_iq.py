@@ -216,62 +216,92 @@ def test_iq_command_fails_on_missing_data(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Q path in the conversion bench
+# Both paths in the conversion bench
 # ----------------------------------------------------------------------------
 
-RX_START        = 0.75e-6
+CLEAR_ON        = 0.5e-6
+RX_START        = 2.75e-6
+CLEAR_OFF       = RX_START - 0.14e-9
+TONE_BACK       = RX_START + 5.125e-6
 SETTLE_AT       = RX_START + 8e-6
 CONVERSION_TIME = np.arange(0, SETTLE_AT + 50e-9, 1e-9)
 
 
-def write_conversion(folder, loaded, clear, quadrature):
+def receive(clear_db, loaded_db, offset=0.0, lead_deg=0.0):
+    """A path's output: the clear burst, the carrier's step, the tone again on the offset."""
+    time = CONVERSION_TIME
+    burst = (time >= CLEAR_ON) & (time < CLEAR_OFF + 20e-9)
+    step = (time >= CLEAR_OFF + 20e-9) & (time < TONE_BACK)
+    back = time >= TONE_BACK
+    return (tone(time, clear_db, lead_deg) * burst + tone(time, loaded_db, lead_deg) * back
+            + 0.4 * step + offset)
+
+
+def write_conversion(folder, in_phase, quadrature):
     with open(os.path.join(folder, "stimulus.txt"), "w") as handle:
-        handle.write(f"tone {TONE_PEAK}\ntone_offset {TONE_IF}\nrx_start {RX_START}\n"
-                     f"tone_on {RX_START + 5.125e-6}\n")
+        handle.write(f"tone {TONE_PEAK}\ntone_offset {TONE_IF}\nclear_on {CLEAR_ON}\n"
+                     f"clear_off {CLEAR_OFF}\nrx_start {RX_START}\ntone_on {TONE_BACK}\n")
     zero = np.zeros_like(CONVERSION_TIME)
     write_columns(os.path.join(folder, "conversion.txt"),
-                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)", "v(qoutp)", "v(qoutn)"],
-                  [CONVERSION_TIME, loaded, zero, clear, zero, quadrature, zero])
+                  ["time", "v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)"],
+                  [CONVERSION_TIME, in_phase, zero, quadrature, zero])
 
 
 def test_q_gain_and_settling(tmp_path):
-    loaded = tone(CONVERSION_TIME, 28.5, offset=3e-3)
-    clear = tone(CONVERSION_TIME, 29)
+    in_phase = receive(29, 28.5, offset=3e-3)
     for offset in (-4e-3, 4e-3):
-        write_conversion(str(tmp_path), loaded, clear, tone(CONVERSION_TIME, 27, offset=offset))
+        write_conversion(str(tmp_path), in_phase, receive(29, 27, offset=offset, lead_deg=90))
         figures = measure.bench_conversion(str(tmp_path))
         assert figures["q_gain_db"] == pytest.approx(27, abs=0.02)
         assert figures["q_settle_mv"] == pytest.approx(4.0, rel=1e-3)
 
 
 def test_q_gain_halved_reads_6db_less(tmp_path):
-    loaded = tone(CONVERSION_TIME, 28.5)
-    full = tone(CONVERSION_TIME, 29)
-    write_conversion(str(tmp_path), loaded, loaded, full)
-    whole = measure.bench_conversion(str(tmp_path))["q_gain_db"]
-    write_conversion(str(tmp_path), loaded, loaded, full / 2)
-    half = measure.bench_conversion(str(tmp_path))["q_gain_db"]
-    assert whole - half == pytest.approx(6.02, abs=0.02)
+    in_phase = receive(29, 28.5)
+    write_conversion(str(tmp_path), in_phase, receive(29, 29))
+    whole = measure.bench_conversion(str(tmp_path))
+    write_conversion(str(tmp_path), in_phase, receive(29, 29 - 6.02))
+    half = measure.bench_conversion(str(tmp_path))
+    assert whole["q_gain_db"] - half["q_gain_db"] == pytest.approx(6.02, abs=0.02)
+    assert half["q_gain_drop_db"] == pytest.approx(6.02, abs=0.02)
 
 
-def test_receiver_conversion_keeps_the_i_figures(tmp_path):
-    write_conversion(str(tmp_path), tone(CONVERSION_TIME, 28.5, offset=2e-3),
-                     tone(CONVERSION_TIME, 29), tone(CONVERSION_TIME, 27.5, offset=-5e-3))
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_path_reads_its_own_gains(tmp_path, swap):
+    # I loses 0.5 dB under the carrier and Q gains 1.5 dB, on offsets of
+    # opposite sign; swapped, each figure must follow its path
+    paths = [receive(29, 28.5, offset=2e-3), receive(26.5, 28, offset=-5e-3, lead_deg=90)]
+    expected = [(28.5, 29, 0.5, 2.0), (28, 26.5, 1.5, 5.0)]
+    if swap:
+        paths.reverse()
+        expected.reverse()
+    write_conversion(str(tmp_path), *paths)
     figures = measure.bench_conversion(str(tmp_path))
-    assert figures["gain_db"] == pytest.approx(28.5, abs=0.02)
-    assert figures["gain_drop_db"] == pytest.approx(0.5, abs=0.02)
-    assert figures["settle_mv"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["q_gain_db"] == pytest.approx(27.5, abs=0.02)
-    assert figures["q_settle_mv"] == pytest.approx(5.0, rel=1e-3)
+    for prefix, (gain, clear, drop, settle) in zip(("", "q_"), expected):
+        assert figures[prefix + "gain_db"] == pytest.approx(gain, abs=0.02)
+        assert figures[prefix + "gain_clear_db"] == pytest.approx(clear, abs=0.02)
+        assert figures[prefix + "gain_drop_db"] == pytest.approx(drop, abs=0.02)
+        assert figures[prefix + "settle_mv"] == pytest.approx(settle, rel=1e-3)
+
+
+def test_conversion_floors_read_the_i_path(tmp_path):
+    # an interferer 20 dB under I's tone in the clear burst alone; Q stays clean
+    in_phase = receive(29, 29)
+    burst = (CONVERSION_TIME >= CLEAR_ON) & (CONVERSION_TIME < CLEAR_OFF)
+    level = TONE_PEAK * 10 ** ((29 - 20) / 20)
+    interferer = level * np.sin(2 * math.pi * 1.5e6 * CONVERSION_TIME) * burst
+    write_conversion(str(tmp_path), in_phase + interferer, receive(29, 29))
+    figures = measure.bench_conversion(str(tmp_path))
+    assert figures["floor_clear_db"] == pytest.approx(20.0, abs=1.0)
+    assert figures["floor_carrier_db"] > 60
 
 
 def test_conversion_without_q_columns_fails(tmp_path):
-    write_conversion(str(tmp_path), tone(CONVERSION_TIME, 29), tone(CONVERSION_TIME, 29),
-                     tone(CONVERSION_TIME, 29))
+    write_conversion(str(tmp_path), receive(29, 29), receive(29, 29))
     zero = np.zeros_like(CONVERSION_TIME)
     write_columns(str(tmp_path / "conversion.txt"),
-                  ["time", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"],
-                  [CONVERSION_TIME, tone(CONVERSION_TIME, 29), zero, tone(CONVERSION_TIME, 29), zero])
+                  ["time", "v(ioutp)", "v(ioutn)"],
+                  [CONVERSION_TIME, receive(29, 29), zero])
     with pytest.raises(measure.MeasureError):
         measure.bench_conversion(str(tmp_path))
 
