@@ -19,18 +19,20 @@
 .include cells/channel.spice
 .include cells/receiver.spice
 
-* The reset's window closes on the first clock edge after release
-* (0.375 us). The tone then runs alone from clear_on, and an equal and
-* opposite source stops it after a whole number of its RF periods, 0.14 ns
-* before receive start. The clear fit takes the tone period that ends there,
-* after 0.25 us of lead. The tone must be gone when S1 and S2 open at
-* receive start, because a tone present while they are open would be frozen
-* as DC.
+* The reset's window ends on the first clock edge after release (0.375 us).
+* The tone then runs alone from clear_on, and an equal and opposite source
+* stops it after a whole number of its RF periods, 0.14 ns before receive
+* start. Each path's clear gain is fitted over the tone period that ends
+* there, which starts 0.25 us after the onset. The tone starts after the
+* reset's window and returns where the receive window ends, because a tone
+* present while S1 and S2 open would be frozen as DC. What the burst leaves
+* at the output at receive start is cleared by the receive window, together
+* with the carrier's step.
 *
 * Receive starts on a clock edge and a whole LO period, 2.75 us (22 clock
-* and 2475 LO periods), so S1 and S2 are open when the carrier arrives. The
-* tone returns where the window ends (the counter samples RX_EN on the next
-* clock edge). The run ends 50 ns after the settling instant.
+* and 2475 LO periods). The counter samples RX_EN on the next clock edge,
+* so the window ends 5.125 us after receive start. The run ends 50 ns after
+* the settling instant.
 .param clear_on   = 0.5u
 .param rx_start   = 2.75u
 .param su_len     = 40

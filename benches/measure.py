@@ -270,8 +270,10 @@ FLOOR_BAND   = (0.3e6, 2e6)
 # Without a tone the output is averaged over nine LO periods centred on the
 # instant, which takes out the LO's ripple.
 SETTLE_SPAN  = 10e-9
-# The clear fit starts at least this long after the tone burst before
-# receive start, once the path has answered the tone's onset.
+# The clear fit starts at least this long after the burst before receive
+# start. The tone's onset steps the I path's output. At tt, fits that
+# started 0.15 and 0.2 us after it read 0.018 and 0.004 dB above one that
+# started 0.25 us after it.
 CLEAR_LEAD   = 0.2e-6
 
 
