@@ -31,6 +31,7 @@ GAIN_WINDOW = measure.gain_window(TONE_IF, SETTLE_AT)
 STIMULUS    = (f"tone {TONE}\ntone_offset {TONE_IF}\nclear_on {CLEAR_ON}\n"
                f"clear_off {CLEAR_OFF}\nrx_start {RX_START}\ntone_on {TONE_ON}\n")
 
+
 def write_columns(path, names, columns):
     """A wrdata-style file; complex columns take two columns under one name."""
     header = []
@@ -169,11 +170,12 @@ def receive_record(clear, loaded, offset=0.0):
     return time, value
 
 
-def write_conversion(folder, in_phase, time, stimulus=STIMULUS, quadrature=None):
+def write_conversion(folder, output, time, stimulus=STIMULUS):
     zero = np.zeros_like(time)
+    # both paths carry the same record
     write_columns(str(folder / "conversion.txt"),
                   ["time", "v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)"],
-                  [time, in_phase, zero, in_phase if quadrature is None else quadrature, zero])
+                  [time, output, zero, output, zero])
     (folder / "stimulus.txt").write_text(stimulus)
 
 
