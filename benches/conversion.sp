@@ -107,6 +107,7 @@ CLQN     qoutn 0 1p
 .csparam pin_from = {pin_from}
 .csparam pin_to = {pin_to}
 .csparam carrier_source = {carrier}
+.csparam supply_v = {vdd}
 
 .control
 set num_threads=1
@@ -119,6 +120,9 @@ echo clear_off $&stimulus_clear_off >> stimulus.txt
 echo rx_start $&stimulus_rx_start >> stimulus.txt
 echo tone_on $&stimulus_tone_on >> stimulus.txt
 save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xrx.xi.yp) v(xrx.xi.yn) v(rf)
+save v(xrx.xi.ifp) v(xrx.xi.ifn) v(xrx.xi.out1p) v(xrx.xi.out1n)
+save v(xrx.xi.xs1.xa1p.tail) v(xrx.xi.xs1.xa1n.tail) v(xrx.xi.xs1.xa1n.d1)
+save v(xrx.xi.xs2.xa2p.tail) v(xrx.xi.xs2.xa2n.tail) v(xrx.xi.xs2.xa2n.d1)
 * With a 50 ps step limit the carrier channel's numerical error in the
 * tone's band was only 29 to 32 dB under the tone at ff_hot, and two runs
 * that differed only in the clock's edges disagreed by 0.12 dB on the gain
@@ -129,6 +133,28 @@ tran 2n $&run_end 0 25p
 * servo outputs of the I path over the last 0.5 us
 meas tran servo_yp_v avg v(xrx.xi.yp) from=$&servo_from to=$&servo_to
 meas tran servo_yn_v avg v(xrx.xi.yn) from=$&servo_from to=$&servo_to
+
+* I path's operating point over the same 0.5 us, which names the limit
+* that a larger carrier meets first: the P-side tails' source-drain
+* voltage (input range), the N-side pairs' (drain headroom), the servo's
+* swing or stage two's outputs
+meas tran if_p_v avg v(xrx.xi.ifp) from=$&servo_from to=$&servo_to
+meas tran if_n_v avg v(xrx.xi.ifn) from=$&servo_from to=$&servo_to
+meas tran out1_p_v avg v(xrx.xi.out1p) from=$&servo_from to=$&servo_to
+meas tran out1_n_v avg v(xrx.xi.out1n) from=$&servo_from to=$&servo_to
+meas tran out_p_v avg v(ioutp) from=$&servo_from to=$&servo_to
+meas tran out_n_v avg v(ioutn) from=$&servo_from to=$&servo_to
+meas tran a1p_tail_v avg v(xrx.xi.xs1.xa1p.tail) from=$&servo_from to=$&servo_to
+meas tran a1n_tail_v avg v(xrx.xi.xs1.xa1n.tail) from=$&servo_from to=$&servo_to
+meas tran a1n_drain_v avg v(xrx.xi.xs1.xa1n.d1) from=$&servo_from to=$&servo_to
+meas tran a2p_tail_v avg v(xrx.xi.xs2.xa2p.tail) from=$&servo_from to=$&servo_to
+meas tran a2n_tail_v avg v(xrx.xi.xs2.xa2n.tail) from=$&servo_from to=$&servo_to
+meas tran a2n_drain_v avg v(xrx.xi.xs2.xa2n.d1) from=$&servo_from to=$&servo_to
+let vsd_a1p_tail_v = $&supply_v - a1p_tail_v
+let vsd_a1n_pair_v = a1n_tail_v - a1n_drain_v
+let vsd_a2p_tail_v = $&supply_v - a2p_tail_v
+let vsd_a2n_pair_v = a2n_tail_v - a2n_drain_v
+print vsd_a1p_tail_v vsd_a1n_pair_v vsd_a2p_tail_v vsd_a2n_pair_v
 
 * carrier at the pin before the tone returns, against the source's
 * open-circuit amplitude

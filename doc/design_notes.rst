@@ -868,3 +868,156 @@ I path 1151 s (8.8 us, before the levers above), the iq bench 274 s
 (3.55 us). On the final benches, with three to eight runs side by side, a
 conversion run took 751 to 787 s of wall time, an iq run 156 to 204 s, a
 settle sample 259 to 260 s and the power bench 136 s.
+
+12. Repairs of the review of the receiver
+=========================================
+
+12.1 Input pairs' headroom under the carrier
+--------------------------------------------
+
+With the 25 % LO the carrier puts 166 to 172 mV of DC on each IF node
+(noise bench, every corner), against about 125 mV with the 50 % LO for
+which the op-amps were sized. Stage one passes that DC at unity, so the
+N-side op-amps of both stages sit with their inputs at VCM - 170 mV, which
+is 0.235 V at 1.62 V. The input pair's drain sits at the mirror's
+gate-source voltage plus the degeneration's drop, and its source at the
+input plus the lvt pair's source-gate voltage. The window is narrowest
+where the PMOS is fast and the NMOS slow (the kit's fs corner, 27 C) and at
+ff, 85 C, 1.62 V. There A1N's pair kept 0.14 and 0.16 V, the op-amp's
+input noise at 200 kHz doubled (block testbench: opamp_ln as a follower
+with its input at VCM - 170 mV, 8.38 and 7.43 nV/rtHz against 4.18 at the
+quiescent point at tt), and the channel's noise row read 11.28 and 11.95
+nV/rtHz under the carrier (design review R54).
+
+The repair moves only the drains. The upper end of the pairs' range is set
+by the tail device and the pair's source-gate voltage, which the repair
+leaves as they were: at 1.62 V, ss, -40 C with IFP at VCM + 170 mV the
+tail keeps 257 mV from source to drain against its saturation voltage of
+104 mV, and 201 mV at VCM + 240 mV, the carrier margin's point at -2 dBm
+(block testbench). The carrier's DC cannot be met by moving VCM instead,
+because at ss_cold the P side's 70 mV of margin at -5 dBm is already the
+whole of the carrier margin at -2 dBm.
+
+The block testbench gave each lever's effect on A1N's pair at fs, 27 C,
+1.8 V with its input at VCM - 170 mV. The table lists them, with the
+op-amp's input noise at ff_hot at the quiescent point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - opamp_ln
+     - d1 side (mV)
+     - x side (mV)
+     - noise at ff_hot (nV/rtHz)
+   * - as landed: R3 = R4 = 1.3 kohm, M5 4 fingers
+     - 140
+     - 234
+     - 4.92
+   * - mirror length 1 to 0.5 um
+     - 138
+     - 234
+     - 4.92
+   * - mirror 1.5 times wider
+     - 157
+     - 234
+     - 4.92
+   * - R3 and R4 0.9 kohm
+     - 193
+     - 234
+     - 5.08
+   * - R3 and R4 0.78 kohm (l = 2.22 um)
+     - 227
+     - 234
+     - 5.23
+   * - R3 and R4 0.78 kohm, M5 8 fingers
+     - 225
+     - 273
+     - 5.23
+   * - the same with 10 % more tail current
+     - 213
+     - 278
+     - 5.02
+
+The degeneration is the only lever that moves the drain by 0.1 V. At
+0.78 kohm (a 0.11 V drop) it still cuts the mirror's noise current by about
+three. Doubling M5 lowers x by 40 mV, so that both halves of the pair keep
+the same headroom. opamp_ln now has R3 = R4 = 0.78 kohm and an eight-finger
+M5; the core was redrawn by layout/stage1.py and re-extracted, and its DRC
+and LVS pass (signoff/stage1.toml).
+
+Stage two's op-amp had the same fault, less visibly: with stage one
+repaired, A2N's pair kept 0.135 V at both crossings, and the carrier still
+raised the noise at ff, 85 C, 1.62 V from 10.59 to 10.88 nV/rtHz. Its
+degeneration went from 3.4 to 2.2 kohm with a mirror twice as wide, and its
+output device M6 from 16/2 um to 16/1 um, so that D2 sits below D1. A first
+try with M6 at 32/2 um met the headroom but took stage two's common-mode
+loop under the carrier at ss_cold from 81 to 62.9 degrees, because its gate
+capacitance doubled on D2.
+
+The table gives the noise bench on the receiver with the extracted core at
+the two crossings and the locked ff_hot corner, quiescent and under the
+carrier, with the smaller source-drain voltage of A1N's and A2N's pairs
+under the carrier (scratch ``signoff sim`` runs, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 12 12
+
+   * - design, corner
+     - noise quiet (nV/rtHz)
+     - noise carrier (nV/rtHz)
+     - A1N (mV)
+     - A2N (mV)
+   * - landed, ff, 85 C, 1.62 V
+     - 10.18
+     - 11.95
+     - 160
+     - not printed
+   * - landed, fs, 27 C, 1.8 V
+     - 8.67
+     - 11.28
+     - 140
+     - not printed
+   * - landed, ff_hot
+     - 10.07
+     - 9.96
+     - 284
+     - not printed
+   * - stage one repaired, ff, 85 C, 1.62 V
+     - 10.59
+     - 10.88
+     - 235
+     - 135
+   * - stage one repaired, fs, 27 C, 1.8 V
+     - 8.99
+     - 8.99
+     - 227
+     - 135
+   * - stage one repaired, ff_hot
+     - 10.44
+     - 10.39
+     - 361
+     - not printed
+   * - both repaired, ff, 85 C, 1.62 V
+     - 10.67
+     - 10.67
+     - 235
+     - 222
+   * - both repaired, fs, 27 C, 1.8 V
+     - 9.06
+     - 8.96
+     - 227
+     - 223
+   * - both repaired, ff_hot
+     - 10.52
+     - 10.48
+     - 361
+     - 347
+
+The repair costs the noise row 0.45 nV/rtHz at ff_hot (10.07 to 10.52
+against 12) and brings every crossing under the carrier within 11 nV/rtHz
+(section 7). The carrier now moves the noise by under 1 % where it moved it
+by 17 to 30 %. The smallest phase margin at the locked corners went from
+63.0 to 70.3 degrees (stage one's differential loop at ff_hot); stage two's
+loops keep at least 81 degrees.
