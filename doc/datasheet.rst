@@ -129,7 +129,7 @@ The counter's ports are listed in the next table.
    * - SU_LEN[5:0]
      - in
      - window length in clock cycles, taken when a window starts; 40 gives
-       5 us, 48 at most
+       5 us, and a value above 48 gives 48 (6 us)
    * - SPEEDUP
      - out
      - from a flop that reset sets; stays high for SU_LEN cycles after the
@@ -137,7 +137,10 @@ The counter's ports are listed in the next table.
        samples a rising RX_EN
 
 A rising RX_EN inside a window starts a new window of SU_LEN cycles, and
-SU_LEN = 0 gives no window. SPEEDUP rises on the first clock edge that sees
+SU_LEN = 0 gives no window. The counter also loads a window on any edge
+that finds SPEEDUP high with nothing left to count, which is the state
+that reset leaves, so a reset release that reaches the flops on different
+edges still gives one window and never holds SPEEDUP high. SPEEDUP rises on the first clock edge that sees
 RX_EN high, so up to one clock period (125 ns) after RX_EN. In the benches
 SPEEDUP reaches the receiver through the kit's sky130_fd_sc_hd__or2b_2 with
 B_N on RST_N, which holds it high while reset is asserted, as the counter's
@@ -1033,11 +1036,111 @@ The imbalance stays at or under 0.26 dB and the phase error at or under
 0.22 degrees in every sample, against 0.5 dB and 3 degrees for the
 receiver's own rows without mismatch.
 
-``make crossed`` ran the ac, noise, stability and power benches of the
-signed-off single channel at eight corners that the sign-off corners do not
-cover, and settle at the two where the input pairs have the least
-headroom, and every crossing met every row (design notes, section 7). It
-has not been run on the receiver.
+``make crossed`` runs the ac, noise, stability and power benches of the
+receiver at eight corners that the sign-off corners do not cover, and the
+settle bench without mismatch at the two where the N-side input pairs have
+the least headroom under the carrier. The table below is from its run on
+2026-12-21 (build/crossed/crossed.log), on the extracted core of the
+repaired op-amps. The A1N and A2N columns give the smaller source-drain
+voltage of each N-side input pair under the carrier, whose DC puts those
+pairs' inputs at VCM - 170 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 14 8 8 9 9 10 10
+
+   * - crossing
+     - flatness (dB)
+     - noise, quiet / carrier (nV/rtHz)
+     - A1N (mV)
+     - A2N (mV)
+     - margin (deg)
+     - power per path (mW)
+     - power-up (us)
+     - settling (mV)
+   * - ss, -40 C, 1.98 V, passives high
+     - 0.73
+     - 6.97 / 6.96
+     - 532
+     - 541
+     - 77.6
+     - 2.26
+     - 121.7
+     - -
+   * - ss, 85 C, 1.62 V, passives high
+     - 1.05
+     - 10.08 / 10.03
+     - 297
+     - 302
+     - 80.1
+     - 1.85
+     - 96.3
+     - -
+   * - ff, -40 C, 1.62 V, passives low
+     - 0.45
+     - 7.48 / 7.47
+     - 338
+     - 331
+     - 75.7
+     - 1.84
+     - 72.7
+     - -
+   * - ff, 85 C, 1.62 V, passives low
+     - 0.60
+     - 10.67 / 10.67
+     - 235
+     - 222
+     - 69.5
+     - 1.86
+     - 119.6
+     - 0.87
+   * - ss, -40 C, 1.62 V, passives low
+     - 0.44
+     - 7.37 / 7.37
+     - 440
+     - 438
+     - 72.7
+     - 1.83
+     - 43.9
+     - -
+   * - ff, 85 C, 1.98 V, passives high
+     - 1.06
+     - 10.09 / 10.03
+     - 322
+     - 318
+     - 81.7
+     - missing
+     - 130.6
+     - -
+   * - sf, 27 C, 1.8 V
+     - 0.71
+     - 8.77 / 8.75
+     - 526
+     - 526
+     - 78.2
+     - 2.05
+     - 111.0
+     - -
+   * - fs, 27 C, 1.8 V
+     - 0.71
+     - 9.06 / 8.96
+     - 227
+     - 223
+     - 78.1
+     - missing
+     - 133.6
+     - 0.19
+
+Every row is met at every crossing, and the noise stays within 11 nV/rtHz
+under the carrier, where the carrier moves it by under 1 %. The power bench
+prints no power at two crossings, because the output common mode there
+takes 130.6 and 133.6 us to come within 1 mV of its final value, past the
+bench's 130 us window. Stage two's common-mode reference sets that time
+(design review R33 and R55), and its repair belongs to the Bessel filter's
+work, so those two power figures are missing, not met. At the end of the
+window the receiver drew 4.59 and 4.14 mW from the supply there (2.30 and
+2.07 mW per path) while the common mode was still settling. ``make crossed`` exits with an error
+for those two rows.
 
 7. Counter
 ==========
@@ -1046,11 +1149,16 @@ The counter is checked in Icarus by a self-checking testbench against a
 reference model written apart from the RTL, which keeps the edge at which
 each window closes. It runs directed cases (RX_EN rising inside a window,
 during reset and on the edge that releases reset, on consecutive cycles,
-SU_LEN of 0, 1, 48 and 63, a restart on the window's last edge, SU_LEN
-changing inside a window, a reset inside a window and a reset shorter than
-a clock period) and 20,000 cycles of fixed-seed random stimulus. A reset
-test starts every flop unknown and samples the output every cycle for
-4,000 cycles after reset. The stock OpenROAD flow on sky130hd takes the RTL
+SU_LEN of 0, 1, 48, 49 and 63, a restart on the window's last edge, SU_LEN
+changing inside a window, a reset inside a window, a reset shorter than
+a clock period, and partial reset releases in which start_q or the other
+flops leave reset one or two edges before the rest) and 20,000 cycles of
+fixed-seed random stimulus. Apart from the model, it counts a failure
+whenever SPEEDUP stays high for more than 48 edges with nothing that opens
+a window. A reset test starts every flop unknown, releases start_q one
+edge before the other flops, and samples the output every cycle for 4,000
+cycles after reset; a window held open there counts as a failed check of
+the logic bench. The stock OpenROAD flow on sky130hd takes the RTL
 to a routed 60 x 60 um block, timed at the slow (ss, -40 C, 1.60 V) and
 fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate.
 

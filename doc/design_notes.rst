@@ -312,6 +312,25 @@ repository. The channel-level figures come from the benches in benches/.
      - ngspice's numparam substitutes a parameter expression inside a B
        source without parentheses, so ``x - {a - b}`` became ``x - a - b``.
      - Every offset in benches/lo.inc is bracketed.
+   * - Noise 11.95 and 11.28 nV/rtHz under the carrier at ff, 85 C,
+       1.62 V and at fs, 27 C, 1.8 V, against 10.18 and 8.67 without it
+     - The 25 % LO raised the carrier's IF DC to 170 mV, so A1N's input
+       pair kept only 0.14 to 0.16 V from source to drain, and the
+       op-amp's own noise doubled there.
+     - R3 and R4 0.78 kohm, M5 eight fingers; stage two's op-amp with
+       2.2 kohm degeneration, a mirror twice as wide and a shorter M6
+       (section 12.1).
+   * - Stage two's common-mode loop under the carrier fell to 62.9 degrees
+       at ss_cold
+     - The first headroom repair of stage two's op-amp doubled M6 to
+       32/2 um, which doubled the gate capacitance on D2.
+     - M6 16/1 um, which lowers D2 as far with a quarter of the gate area
+       (81.4 degrees).
+   * - SPEEDUP held high until the next RX_EN after a reset release that
+       cleared start_q an edge before the other flops (forced in Icarus)
+     - Only start_q loaded the window that reset leaves open.
+     - The counter also loads whenever SPEEDUP is high with nothing left
+       to count (section 12.3).
 
 2. Simulation time
 ==================
@@ -577,6 +596,9 @@ schematic core before the NMOS loads became lvt, missed three of them
 of settling at ff, 85 C, 1.62 V and at fs, and 54.3 degrees at ff, 85 C,
 1.62 V. The smallest margin, 55.9 degrees, is stage two's common-mode loop
 under the carrier at ff, 85 C, 1.62 V.
+
+The receiver's record of the same target, after the input pairs' repair of
+section 12.1, is in section 6 of the datasheet.
 
 8. Open observations
 ====================
@@ -1017,7 +1039,143 @@ under the carrier (scratch ``signoff sim`` runs, 2026-12-21).
 
 The repair costs the noise row 0.45 nV/rtHz at ff_hot (10.07 to 10.52
 against 12) and brings every crossing under the carrier within 11 nV/rtHz
-(section 7). The carrier now moves the noise by under 1 % where it moved it
+(``make crossed``, datasheet section 6, worst 10.67 nV/rtHz at ff, 85 C,
+1.62 V). The carrier now moves the noise by under 1 % where it moved it
 by 17 to 30 %. The smallest phase margin at the locked corners went from
 63.0 to 70.3 degrees (stage one's differential loop at ff_hot); stage two's
 loops keep at least 81 degrees.
+
+12.2 One conversion run for both paths
+--------------------------------------
+
+The conversion bench no longer carries a separate clear I path. It holds
+the receiver alone under the carrier at phase 0, where both paths settle
+worst (design review R47). The tag tone (-40 dBm) runs from 0.5 us, after
+the reset's window, for 2026 whole periods of its 900.5 MHz carrier, and
+an equal and opposite source in series ends it 0.14 ns before receive
+start at 2.75 us. Each path's clear gain is fitted over the tone period
+that ends where the burst ends. The carrier arrives at receive start, the
+tone returns at the end of the speed-up window as before, and the run ends
+at 10.8 us. gain_drop_db is the I path's loaded gain against its own clear
+gain, and the Q path's clear gain and drop are printed beside it.
+
+The tone's onset steps the I path's output, which a fit that starts too
+soon reads as gain: fits that start 0.15 and 0.2 us after the onset read
+0.018 and 0.004 dB high at tt (0.025 and 0.005 dB at ss_cold). The
+measurement therefore refuses a clear window that starts less than 0.2 us
+after the burst, and the deck leaves 0.25 us. The burst's end leaves about
+74 mV on I and -48 mV on Q at receive start, which the speed-up window
+clears with the carrier's step.
+
+The table gives the landed bench (the timing run of ``.ci/run`` on a
+clean clone of commit 7ce892b on this machine, 2026-12-21) against the new
+one on the same circuit (scratch ``signoff sim`` runs, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - figure
+     - tt landed
+     - tt new
+     - ss_cold landed
+     - ss_cold new
+     - ff_hot landed
+     - ff_hot new
+   * - gain_db
+     - 28.9059
+     - 28.9060
+     - 28.9323
+     - 28.9322
+     - 28.9214
+     - 28.9211
+   * - gain_clear_db
+     - 28.9025
+     - 28.8859
+     - 28.9279
+     - 28.9134
+     - 28.9176
+     - 28.9041
+   * - gain_drop_db
+     - 0.0035
+     - 0.0201
+     - 0.0044
+     - 0.0187
+     - 0.0038
+     - 0.0170
+   * - settle_mv
+     - 0.300
+     - 0.286
+     - 0.088
+     - 0.073
+     - 0.513
+     - 0.405
+   * - q_gain_db
+     - 28.8572
+     - 28.8570
+     - 28.8440
+     - 28.8441
+     - 28.8893
+     - 28.8893
+   * - q_gain_clear_db
+     - not printed
+     - 28.8821
+     - not printed
+     - 28.9087
+     - not printed
+     - 28.8990
+   * - q_gain_drop_db
+     - not printed
+     - 0.0251
+     - not printed
+     - 0.0646
+     - not printed
+     - 0.0097
+   * - q_settle_mv
+     - 1.324
+     - 1.316
+     - 0.950
+     - 0.947
+     - 1.608
+     - 1.603
+
+No figure moved by more than 0.05 dB or 1 mV. The clear gain fell by 0.014
+to 0.017 dB, so the drop rose by as much, because the landed clear path
+was a lone I channel with no Q mixer on its pin. The new clear gain is the
+receiver's own I path, and it agrees with the iq bench's I gain (28.8858,
+28.9125 and 28.9037 dB) within 0.001 dB. The Q path's drop of 0.065 dB at
+ss_cold is a real loss under the carrier. Two runs at tt that differ only
+in the bench clock's edges (200 and 150 ps) agree within 0.0004 dB on
+both drops, 0.0002 dB on every gain, 0.007 mV on the I path's settling and
+0.07 mV on the Q path's.
+
+The new run at tt took 972.6 CPU s (944.9 s user and 27.7 s sys, 16 min 43 s
+wall) and the landed deck 1312.3 CPU s (22 min 8 s wall), each timed once
+with ``/usr/bin/time`` around ``signoff sim`` with up to three other
+simulations sharing the machine, so the new run costs 0.74 times the
+landed one. Counting paths and simulated time predicts 0.84.
+
+12.3 The counter's partial reset release
+----------------------------------------
+
+Reset leaves the counter with SPEEDUP high and nothing left to count, and
+only start_q, which reset sets, loaded the first window. A release that
+reached start_q an edge before the other flops cleared it while they were
+still held, so SPEEDUP stayed high until the next rising RX_EN (design
+review R35). The counter now also loads on any edge that finds SPEEDUP
+high with nothing left to count, and SU_LEN above 48 gives a 48-cycle
+window. Every legal sequence keeps its timing: a scratch Icarus bench that
+ran the landed and the new RTL side by side for 400,000 cycles (2,546
+windows, SU_LEN at most 48, the receive benches' order among them) found no
+difference.
+
+The self-checking bench now drives partial releases in both orders and
+SU_LEN of 49 and 63, and counts a failure wherever SPEEDUP stays high for
+more than 48 edges with nothing to open a window. The reset test releases
+start_q an edge early. The new RTL reads 0 failed checks of 22,291 and 0
+unknown outputs; the landed RTL under the same benches reads 442 failed
+checks, and the reset test finds its window held open. The planted
+short-window fault still reads 160. The flow closes with no violation, with
+72.06 and 73.97 ns of setup slack and 0.424 and 0.312 ns of hold slack at
+the slow and fast corners (``benches/flow.py`` run alone on 2 cores,
+2026-12-21).

@@ -230,8 +230,9 @@ test or run that covers it, and states whether that has run on the
 receiver as it stands. Unless a row names another run, a figure comes from
 the sign-off run of ``.ci/run`` on a clean clone of commit 33cc988 (design
 notes, section 11.4). R24, R25,
-R31, R33 and R35 to R39 belong to later work (the filter, the second drawn
-core and the counter's repairs) and are open.
+R31, R33 and R36 to R39 belong to later work (the filter and the second
+drawn core) and are open. R35 and R42 were run again on the repaired
+receiver (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +379,10 @@ core and the counter's repairs) and are open.
      - load also when SPEEDUP is high with nothing left to count; SU_LEN
        held to 48
      - logic bench with the partial release; a reset test
-     - open, later work
+     - run: logic bench with partial releases in both orders and SU_LEN
+       49 and 63, reset test with start_q released an edge early; 0
+       failed checks and 0 unknown outputs; the landed counter fails the
+       same benches with 442 (met)
    * - R36
      - The counter's routed GDS never sees the kit's DRC.
      - medium
@@ -423,8 +427,9 @@ core and the counter's repairs) and are open.
    * - R42
      - A second transient in the conversion deck returns no vectors.
      - high
-     - the clear I path stays in the carrier transient; imbalance, phase
-       error and the receiver's main function come from the iq deck
+     - each path's clear gain is fitted on the same path before receive
+       start, in the carrier transient (R47); imbalance, phase error and
+       the receiver's main function come from the iq deck
      - conversion and iq at every corner
      - run: conversion prints I's loaded and clear gains and Q's gain and settling in one transient; iq prints both paths, imbalance at most 0.0005 dB and phase error at most 0.014 degrees (met)
    * - R43

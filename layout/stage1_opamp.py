@@ -324,7 +324,7 @@ def draw_opamp(layout):
 
     # output stage M5, lvt, beside the second mirror row
     m5_x0 = 70.5
-    m5 = Row(cell, m5_x0, diff_y(taps[1]), 0.5, alternating(8, "VSS", "OUT"),
+    m5 = Row(cell, m5_x0, diff_y(taps[1]), 0.5, alternating(4, "VSS", "OUT"),
              ["OUT", "VSS"], {"g": ("top",)}, pmos=False, lvt=True)
     m5.extend("VSS", WIDTH)
     m5.extend("OUT", TRUNK["OUT"] - TRUNK_W / 2)

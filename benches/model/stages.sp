@@ -100,7 +100,11 @@ setplot previous
 wrdata mixer_noise.txt inoise_spectrum
 
 * switch charge: the window ends at 50 ns, from its reset state
+* Gear integration, because the trapezoidal rule rang at the quiescent
+* point at ff_hot and crawled at 4 ps steps for over 10 minutes; it reads
+* the same offset at tt and ss_cold.
 alter @vsu[pwl] = [ 0 $supply_volts 50n $supply_volts 50.2n 0 ]
+option method=gear
 save v(outp) v(outn)
 tran 0.5n 1.05u
 wrdata stages_opening.txt v(outp) v(outn)

@@ -58,8 +58,8 @@ reference come from outside the IP.
 | CLK | in | 8 MHz clock |
 | RST_N | in | asynchronous reset, active low; SPEEDUP is asserted while it is low |
 | RX_EN | in | receive enable, synchronous to CLK; each rising edge starts a window |
-| SU_LEN[5:0] | in | window length in clock cycles, 40 gives 5 us, at most 48 |
-| SPEEDUP | out | asserted for SU_LEN cycles after reset and after each rising RX_EN |
+| SU_LEN[5:0] | in | window length in clock cycles, 40 gives 5 us; above 48 gives 48 |
+| SPEEDUP | out | asserted for SU_LEN cycles after reset and after each rising RX_EN; a partial reset release still ends the window |
 
 ## 2 Operating conditions
 
