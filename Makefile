@@ -55,28 +55,31 @@ typical: rtl layout
 # Channel at crossed corners, outside CI
 # ----------------------------------------------------------------------------
 # sweeps/crossed.toml adds the corners to the sign-off configuration. Every
-# crossing runs, each into its own folder, and the target fails at the end
-# if any run did. Settle runs without mismatch at the two crossings where
-# the stage-one and stage-two input pairs have the least source-drain
-# voltage under the carrier.
+# crossing runs in one call, and the target fails at the end if any run
+# did. Settle runs without mismatch at the two crossings where the
+# stage-one and stage-two input pairs have the least source-drain voltage
+# under the carrier. The log keeps every figure, failures too.
 
 CROSSED        := ss_cold_hv ss_hot_lv ff_cold_lv ff_hot_lv ss_cold_lv_rclow \
                   ff_hot_hv_rchigh sf_tt fs_tt
 CROSSED_SETTLE := ff_hot_lv fs_tt
-CROSSED_JOBS   ?= 3
+CROSSED_JOBS   ?= 6
 
 .PHONY: crossed
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 crossed: rtl layout
+	mkdir -p build/crossed
 	status=0; \
-	for corner in $(CROSSED); do \
-	    signoff sim sweeps/crossed.toml ac noise stability power --corner $$corner \
-	        --out build/crossed/$$corner -j $(CROSSED_JOBS) || status=1; \
-	done; \
-	for corner in $(CROSSED_SETTLE); do \
-	    signoff sim sweeps/crossed.toml settle --corner $$corner --samples 0 \
-	        --out build/crossed/settle_$$corner -j 1 || status=1; \
-	done; \
+	signoff sim sweeps/crossed.toml ac noise stability power \
+	    --corner $(subst $(space),$(comma),$(CROSSED)) \
+	    --out build/crossed/benches -j $(CROSSED_JOBS) > build/crossed/crossed.log 2>&1 || status=1; \
+	signoff sim sweeps/crossed.toml settle --corner $(subst $(space),$(comma),$(CROSSED_SETTLE)) \
+	    --samples 0 --out build/crossed/settle -j 2 >> build/crossed/crossed.log 2>&1 || status=1; \
+	cat build/crossed/crossed.log; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

@@ -121,7 +121,9 @@ echo rx_start $&stimulus_rx_start >> stimulus.txt
 echo tone_on $&stimulus_tone_on >> stimulus.txt
 save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xrx.xi.yp) v(xrx.xi.yn) v(rf)
 save v(xrx.xi.ifp) v(xrx.xi.ifn) v(xrx.xi.out1p) v(xrx.xi.out1n)
-save v(xrx.xi.xs1.xa1p.tail) v(xrx.xi.xs1.xa1n.tail) v(xrx.xi.xs1.xa1n.d1)
+* Stage one is simulated as its extraction, whose nodes inside the op-amps
+* carry the instance in their names (xa1p_tail).
+save v(xrx.xi.xs1.xa1p_tail) v(xrx.xi.xs1.xa1n_tail) v(xrx.xi.xs1.xa1n_d1)
 save v(xrx.xi.xs2.xa2p.tail) v(xrx.xi.xs2.xa2n.tail) v(xrx.xi.xs2.xa2n.d1)
 * With a 50 ps step limit the carrier channel's numerical error in the
 * tone's band was only 29 to 32 dB under the tone at ff_hot, and two runs
@@ -144,9 +146,9 @@ meas tran out1_p_v avg v(xrx.xi.out1p) from=$&servo_from to=$&servo_to
 meas tran out1_n_v avg v(xrx.xi.out1n) from=$&servo_from to=$&servo_to
 meas tran out_p_v avg v(ioutp) from=$&servo_from to=$&servo_to
 meas tran out_n_v avg v(ioutn) from=$&servo_from to=$&servo_to
-meas tran a1p_tail_v avg v(xrx.xi.xs1.xa1p.tail) from=$&servo_from to=$&servo_to
-meas tran a1n_tail_v avg v(xrx.xi.xs1.xa1n.tail) from=$&servo_from to=$&servo_to
-meas tran a1n_drain_v avg v(xrx.xi.xs1.xa1n.d1) from=$&servo_from to=$&servo_to
+meas tran a1p_tail_v avg v(xrx.xi.xs1.xa1p_tail) from=$&servo_from to=$&servo_to
+meas tran a1n_tail_v avg v(xrx.xi.xs1.xa1n_tail) from=$&servo_from to=$&servo_to
+meas tran a1n_drain_v avg v(xrx.xi.xs1.xa1n_d1) from=$&servo_from to=$&servo_to
 meas tran a2p_tail_v avg v(xrx.xi.xs2.xa2p.tail) from=$&servo_from to=$&servo_to
 meas tran a2n_tail_v avg v(xrx.xi.xs2.xa2n.tail) from=$&servo_from to=$&servo_to
 meas tran a2n_drain_v avg v(xrx.xi.xs2.xa2n.d1) from=$&servo_from to=$&servo_to

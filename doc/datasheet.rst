@@ -633,10 +633,13 @@ carrier's peak in LOIP's high quarter (I's worst), -90 degrees in LOQP's
 (Q's worst), and -45 degrees lies between. The design aims at 3 dB of
 carrier margin, the gain drop under 1 dB and the settling met at -2 dBm,
 where a 25 % window at ss_cold puts about 240 mV of DC on each IF node. The
-table below is from its run on 2026-12-20 (build/carrier/carrier.log).
-The I path's drop is its gain against the clear I path's; the Q path's
+table below is from its run on 2026-12-20 (build/carrier/carrier.log), on
+the receiver before the input pairs' repair (design notes, section 12.1)
+and with the conversion bench's former separate clear I path. In that run
+the I path's drop is its gain against the clear I path's, and the Q path's
 drop is its gain against the same clear I path, which holds the two paths'
-imbalance of under 0.001 dB as well.
+imbalance of under 0.001 dB as well. The rows at phase 0 were run again on
+the repaired receiver (below the table).
 
 .. list-table::
    :header-rows: 1

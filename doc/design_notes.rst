@@ -317,15 +317,30 @@ repository. The channel-level figures come from the benches in benches/.
      - The 25 % LO raised the carrier's IF DC to 170 mV, so A1N's input
        pair kept only 0.14 to 0.16 V from source to drain, and the
        op-amp's own noise doubled there.
-     - R3 and R4 0.78 kohm, M5 eight fingers; stage two's op-amp with
-       2.2 kohm degeneration, a mirror twice as wide and a shorter M6
-       (section 12.1).
+     - R3 and R4 0.78 kohm; stage two's op-amp with 2.2 kohm
+       degeneration, a mirror twice as wide and a shorter M6 (section
+       12.1).
    * - Stage two's common-mode loop under the carrier fell to 62.9 degrees
        at ss_cold
      - The first headroom repair of stage two's op-amp doubled M6 to
        32/2 um, which doubled the gate capacitance on D2.
      - M6 16/1 um, which lowers D2 as far with a quarter of the gate area
        (81.4 degrees).
+   * - The model bench failed at ff_hot: its stage runs found the
+       operating point only by the fallback transient, and then their
+       switch-opening transient had not finished after 10 minutes
+     - With opamp_ln's M5 doubled, Newton's method failed from every
+       gmin and source step at ff_hot. With the repaired op-amps, with M5
+       doubled or not, the trapezoidal rule's step control crawled at the
+       quiescent point after S1 and S2 opened (27,064 steps accepted and
+       8,983 rejected in 300 ns, down to 4 ps, while no node moved by more
+       than 0.3 mV). With the landed stage one or the landed stage-two
+       op-amp the same 120 ns took 261 steps, and Gear's rule or trtol = 1
+       took 266 and 273.
+     - M5 stays at four fingers, where source stepping finds the operating
+       point as on the landed design. The switch-opening transient is
+       integrated with Gear's rule, which reads the same offset at tt and
+       ss_cold (0.00083 against 0.00082 mV, 0.00053 against 0.00054 mV).
    * - SPEEDUP held high until the next RX_EN after a reset release that
        cleared start_q an edge before the other flops (forced in Icarus)
      - Only start_q loaded the window that reset leaves open.
@@ -963,10 +978,13 @@ op-amp's input noise at ff_hot at the quiescent point.
 
 The degeneration is the only lever that moves the drain by 0.1 V. At
 0.78 kohm (a 0.11 V drop) it still cuts the mirror's noise current by about
-three. Doubling M5 lowers x by 40 mV, so that both halves of the pair keep
-the same headroom. opamp_ln now has R3 = R4 = 0.78 kohm and an eight-finger
-M5; the core was redrawn by layout/stage1.py and re-extracted, and its DRC
-and LVS pass (signoff/stage1.toml).
+three, and it leaves both halves of the pair with the same headroom, since
+x (set by M5) already sat 70 to 95 mV below d1. opamp_ln now has R3 = R4 =
+0.78 kohm. The core was redrawn by layout/stage1.py and re-extracted, and
+its DRC and LVS pass (signoff/stage1.toml). An eight-finger M5 was carried
+for a while, for 40 mV more on the x side, and dropped, because with it
+the model's stage runs found no operating point by Newton's method at
+ff_hot (section 1).
 
 Stage two's op-amp had the same fault, less visibly: with stage one
 repaired, A2N's pair kept 0.135 V at both crossings, and the carrier still
@@ -1006,43 +1024,43 @@ under the carrier (scratch ``signoff sim`` runs, 2026-12-21).
      - 9.96
      - 284
      - not printed
-   * - stage one repaired, ff, 85 C, 1.62 V
+   * - stage one repaired (eight-finger M5), ff, 85 C, 1.62 V
      - 10.59
      - 10.88
      - 235
      - 135
-   * - stage one repaired, fs, 27 C, 1.8 V
+   * - stage one repaired (eight-finger M5), fs, 27 C, 1.8 V
      - 8.99
      - 8.99
      - 227
      - 135
-   * - stage one repaired, ff_hot
+   * - stage one repaired (eight-finger M5), ff_hot
      - 10.44
      - 10.39
      - 361
      - not printed
    * - both repaired, ff, 85 C, 1.62 V
-     - 10.67
-     - 10.67
-     - 235
-     - 222
+     - 10.68
+     - 10.65
+     - 226
+     - 223
    * - both repaired, fs, 27 C, 1.8 V
      - 9.06
      - 8.96
-     - 227
-     - 223
+     - 228
+     - 224
    * - both repaired, ff_hot
      - 10.52
      - 10.48
-     - 361
-     - 347
+     - 355
+     - 345
 
 The repair costs the noise row 0.45 nV/rtHz at ff_hot (10.07 to 10.52
 against 12) and brings every crossing under the carrier within 11 nV/rtHz
 (``make crossed``, datasheet section 6, worst 10.67 nV/rtHz at ff, 85 C,
 1.62 V). The carrier now moves the noise by under 1 % where it moved it
 by 17 to 30 %. The smallest phase margin at the locked corners went from
-63.0 to 70.3 degrees (stage one's differential loop at ff_hot); stage two's
+63.0 to 64.9 degrees (stage one's common-mode loop at ff_hot); stage two's
 loops keep at least 81 degrees.
 
 12.2 One conversion run for both paths

@@ -452,3 +452,104 @@ receiver (section 3).
        stage one's and stage two's pairs
      - ``make carrier`` with the phase sweep at every corner, recorded
      - run: every figure met at -2 dBm at every corner and all three phases (``make carrier``, 2026-12-20); the highest level met is 0 dBm at tt and ff_hot and -2 dBm at ss_cold. The pairs' input range was not changed
+
+3. Findings on the quadrature receiver
+======================================
+
+The landed receiver was reproduced on a clean clone and read as a whole,
+with its conversion waveforms, and its plan for the benches and the
+filter's budget was worked again. R54 and R55 come from its first run at
+the eight crossed corners. Unless a row names another run, a figure comes
+from the sign-off run of ``.ci/run`` on a clean clone of commit @COMMIT@
+(design notes, section 12.5). R51 to R53 and R55 belong to the Bessel
+filter's work and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - run yet
+   * - R46
+     - The receiver's CI takes twice its 30-minute aim on a slower
+       machine, and no numerical lever is left.
+     - high
+     - the locked coverage sets the CPU time; cpu_budget stays printed as
+       out of reach with its best figure; the separate clear I path goes;
+       new work is held to a ratio of the landed receiver's CI
+     - both CI runs timed on one machine
+     - run: @CPU_RUN@
+   * - R47
+     - Splitting the conversion deck by path would judge the Q path where
+       it settles best.
+     - medium
+     - the conversion deck keeps the whole receiver at phase 0; each
+       path's clear gain is fitted on the same path before receive start
+     - conversion at every corner; landed against new figures
+     - run: no figure moved by more than 0.05 dB or 1 mV on the same
+       circuit (design notes, section 12.2); @CONV_RUN@
+   * - R48
+     - The LO's non-overlap rested on scratch runs.
+     - low
+     - a row of the project's own, lo_overlap, 0 ps under the carrier at
+       every corner
+     - overlap at every corner
+     - run: @OVERLAP_RUN@
+   * - R49
+     - The carrier record blamed the input pairs where the servo's swing
+       ends as well.
+     - low
+     - the conversion bench prints the I path's operating point at the
+       settling instant, and the notes name each failing row's limit
+     - the carrier record's operating points
+     - run: @R49_RUN@
+   * - R50
+     - A stray copy of the extractor was committed.
+     - low
+     - removed
+     - the tree
+     - done
+   * - R51
+     - The largest tag's swing is shown only into an ideal 1 pF.
+     - medium
+     - the filter's input network as the load, -30 dBm under 1 dB
+     - a -30 dBm run at every corner with the filter's load
+     - open, later work with the filter
+   * - R52
+     - The filter's CPU allowance is used up by the iq bench alone.
+     - medium
+     - one iq run through both filters timed first; the clear I path's
+       removal pays for part of it
+     - the timed iq run; both CI runs timed
+     - open, later work with the filter
+   * - R53
+     - A wall-time target cannot come from the longest run.
+     - medium
+     - budgets on CPU time, wall time recorded
+     - both CI runs timed on one machine
+     - open, later work with the filter; this CI's wall time is recorded
+       (design notes, section 12.5)
+   * - R54
+     - Under the carrier at low supply, stage one's N-side input pair
+       left saturation and the noise row lost its margin.
+     - high
+     - opamp_ln's degeneration 1.3 to 0.78 kohm; stage two's op-amp with
+       2.2 kohm, a wider mirror and a shorter output device; the core
+       redrawn and re-extracted
+     - ``make crossed`` on the receiver, with each pair's source-drain
+       voltage
+     - run: every row met at every crossing; noise at most 10.68
+       nV/rtHz quiescent and 10.65 under the carrier (ff, 85 C, 1.62 V);
+       A1N keeps at least @A1N@ mV and A2N @A2N@ mV (``make crossed``,
+       datasheet section 6); noise row @NOISE@ nV/rtHz (met)
+   * - R55
+     - Power-up passes the power bench's window at two crossings.
+     - medium
+     - the faster common-mode reference of R33
+     - power at every crossing
+     - open, later work with the filter; the two crossings still print no
+       power (130.6 and 133.6 us)

@@ -100,9 +100,10 @@ setplot previous
 wrdata mixer_noise.txt inoise_spectrum
 
 * switch charge: the window ends at 50 ns, from its reset state
-* Gear integration, because the trapezoidal rule rang at the quiescent
-* point at ff_hot and crawled at 4 ps steps for over 10 minutes; it reads
-* the same offset at tt and ss_cold.
+* Gear integration, because with the trapezoidal rule this transient
+* crawled at steps down to 4 ps at the quiescent point at ff_hot, a third
+* of them rejected, for over 10 minutes. Gear reads the same offset at tt
+* and ss_cold.
 alter @vsu[pwl] = [ 0 $supply_volts 50n $supply_volts 50.2n 0 ]
 option method=gear
 save v(outp) v(outn)
