@@ -230,7 +230,7 @@ The table below gives every row at its worst corner: the specification's
 rows, held on the I path under the carrier at I's worst phase, and the
 receiver's own rows for the Q path and the pair. Unless a row says
 otherwise, the figure comes from the sign-off run of ``.ci/run`` on a clean
-clone of commit 33cc988 at tt, ss_cold and ff_hot (section 11.4 of the
+clone of commit 7d39690 at tt, ss_cold and ff_hot (section 12.5 of the
 design notes), with 16 fixed-seed mismatch samples at tt for the
 settling row. In the last column, *extracted* means the whole receiver on
 transistors with the drawn stage-one core of each path as its extraction
@@ -250,25 +250,25 @@ layout.
      - from
    * - conversion gain at 500 kHz, I path, -5 dBm carrier
      - 25 to 33
-     - 28.91
+     - 28.89
      - dB
      - tt
      - extracted
    * - main function at tt (I path's conversion gain)
      - 25 to 33
-     - 28.91
+     - 28.89
      - dB
      - tt
      - extracted
    * - small-signal gain drop under the -5 dBm carrier, I path
      - at most 1
-     - 0.0044
+     - 0.0158
      - dB
-     - ss_cold
+     - ff_hot
      - extracted
    * - I path's differential output 8 us after receive start
      - at most 20
-     - 0.513
+     - 0.437
      - mV
      - ff_hot
      - extracted
@@ -280,19 +280,19 @@ layout.
      - extracted
    * - passband flatness, 20 kHz to 2 MHz, I path
      - at most 3
-     - 0.701
+     - 0.733
      - dB
      - ss_cold
      - extracted
    * - input-referred noise at 200 kHz (.noise estimate), I path
      - at most 12
-     - 10.07
+     - 10.52
      - nV/rtHz
      - ff_hot
      - extracted
    * - smallest phase margin of every op-amp loop
      - at least 55
-     - 63.00
+     - 64.88
      - deg
      - ff_hot
      - extracted
@@ -304,7 +304,7 @@ layout.
      - extracted
    * - stage one's own loops (signoff/stage1.toml)
      - at least 55
-     - 63.00
+     - 64.88
      - deg
      - ff_hot
      - extracted
@@ -316,37 +316,37 @@ layout.
      - extracted
    * - Q path's output 8 us after receive start
      - at most 20
-     - 1.61
+     - 1.62
      - mV
      - ff_hot
      - extracted
    * - main function at tt, I path at the receiver's pins (iq)
      - 25 to 33
-     - 28.89
+     - 28.88
      - dB
      - tt
      - extracted
    * - main function at tt, Q path at the receiver's pins (iq)
      - 25 to 33
-     - 28.89
+     - 28.88
      - dB
      - tt
      - extracted
    * - I path's gain without the carrier (iq)
      - 25 to 33
-     - 28.89
+     - 28.88
      - dB
      - tt
      - extracted
    * - Q path's gain without the carrier (iq)
      - 25 to 33
-     - 28.89
+     - 28.88
      - dB
      - tt
      - extracted
    * - gain imbalance of I and Q
      - at most 0.5
-     - 0.00047
+     - 0.00051
      - dB
      - ff_hot
      - extracted
@@ -362,6 +362,12 @@ layout.
      - deg
      - tt
      - extracted
+   * - conducting overlap of adjacent LO phases under the carrier
+     - at most 0
+     - 0
+     - ps
+     - tt
+     - extracted
    * - supply power of the whole receiver
      - at most 8
      - 4.13
@@ -370,7 +376,7 @@ layout.
      - extracted
    * - model against transistors, I path's gain at 500 kHz
      - at most 1
-     - 0.024
+     - 0.023
      - dB
      - ss_cold
      - model
@@ -382,51 +388,51 @@ layout.
      - model
    * - model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch)
      - at most -70
-     - -79.03
+     - -78.99
      - dBm
      - ff_hot
      - model
    * - counter bench, failed checks
      - at most 0
      - 0
-     -
-     -
+     - 
+     - 
      - logic
    * - counter reset test, unknown outputs
      - at most 0
      - 0
-     -
-     -
+     - 
+     - 
      - logic
    * - counter flow, violations left
      - at most 0
      - 0
-     -
-     -
+     - 
+     - 
      - logic
    * - counter setup slack, slow corner
      - at least 0
-     - 72.20
+     - 72.06
      - ns
-     -
+     - 
      - logic
    * - counter hold slack, slow corner
      - at least 0
-     - 0.477
+     - 0.424
      - ns
-     -
+     - 
      - logic
    * - counter setup slack, fast corner
      - at least 0
-     - 74.01
+     - 73.97
      - ns
-     -
+     - 
      - logic
    * - counter hold slack, fast corner
      - at least 0
-     - 0.313
+     - 0.312
      - ns
-     -
+     - 
      - logic
    * - stage-one core DRC (KLayout and Magic) and LVS (netgen)
      - clean
@@ -435,11 +441,12 @@ layout.
      -
      - layout
 
-Every transient figure rests on a 25 ps step limit. Two runs at tt that
-differ only in the clock's edges (200 and 150 ps) agree within 0.001 dB on
-the gains, 0.0012 dB on the gain drop, 0.01 mV on the I path's settling,
-0.08 mV on the Q path's and 0.02 mV on two settle samples (scratch runs of
-the final benches; design notes, section 11.3). The noise row is a .noise
+Every transient figure rests on a 25 ps step limit. Two runs of the
+conversion bench at tt that differ only in the clock's edges (200 and
+150 ps) agree within 0.0002 dB on the gains, 0.0004 dB on both gain drops,
+0.007 mV on the I path's settling and 0.07 mV on the Q path's (design
+notes, section 12.2), and two settle samples within 0.02 mV (section
+11.3). Both pairs of runs were made before the input pairs' repair. The noise row is a .noise
 estimate with the I path's P switch held on, because ngspice has no
 periodic noise analysis. Every loop is analysed at the quiescent point and
 at the carrier's operating point, both halves of every pair. The five
@@ -449,7 +456,8 @@ a window one cycle short) are each caught by their row in the same run.
 
 The settling transient of the I path at ff_hot (settle bench without
 mismatch, 0.35 mV at the instant) is shown below. It was made by ``make
-settling`` and doc/plots.py on 2026-12-20 on the receiver. The carrier
+settling`` and doc/plots.py on 2026-12-20 on the receiver before the input
+pairs' repair. The carrier
 arrives at receive start with S1 and S2 open, and the window closes them
 one clock edge later.
 
@@ -638,8 +646,7 @@ the receiver before the input pairs' repair (design notes, section 12.1)
 and with the conversion bench's former separate clear I path. In that run
 the I path's drop is its gain against the clear I path's, and the Q path's
 drop is its gain against the same clear I path, which holds the two paths'
-imbalance of under 0.001 dB as well. The rows at phase 0 were run again on
-the repaired receiver (below the table).
+imbalance of under 0.001 dB as well.
 
 .. list-table::
    :header-rows: 1
@@ -940,6 +947,11 @@ spread; every other row was run with five. The ff_hot rows come from a
 second run of the same command at that corner alone
 (build/carrier/carrier_ff_hot.log), made after the sign-off run of section
 4. ``make carrier`` exits with an error, since rows above -2 dBm fail.
+Section 12.4 of the design notes names the limit that ends each failing
+row: the servo's swing in every one, and the P-side pairs' input range as
+well at ss_cold. The conversion bench now prints the I path's operating
+point at the settling instant for that purpose; the record was not run
+again on the repaired receiver.
 
 ``make iq`` runs the iq bench over 16 fixed-seed mismatch samples at tt,
 with both paths in every sample. The table below is from its run on
@@ -1043,10 +1055,11 @@ receiver's own rows without mismatch.
 receiver at eight corners that the sign-off corners do not cover, and the
 settle bench without mismatch at the two where the N-side input pairs have
 the least headroom under the carrier. The table below is from its run on
-2026-12-21 (build/crossed/crossed.log), on the extracted core of the
-repaired op-amps. The A1N and A2N columns give the smaller source-drain
-voltage of each N-side input pair under the carrier, whose DC puts those
-pairs' inputs at VCM - 170 mV.
+2026-12-21, on the extracted core of the repaired op-amps while opamp_ln's
+output device M5 still had eight fingers; it went back to four before the
+sign-off run (design notes, section 12.1). The A1N and A2N columns give the
+smaller source-drain voltage of each N-side input pair under the carrier,
+whose DC puts those pairs' inputs at VCM - 170 mV.
 
 .. list-table::
    :header-rows: 1
@@ -1135,7 +1148,12 @@ pairs' inputs at VCM - 170 mV.
      - 0.19
 
 Every row is met at every crossing, and the noise stays within 11 nV/rtHz
-under the carrier, where the carrier moves it by under 1 %. The power bench
+under the carrier, where the carrier moves it by under 1 %. The final
+design's noise bench was run again at the two crossings with the least
+headroom (scratch runs, 2026-12-21): at ff, 85 C, 1.62 V it reads 10.68
+nV/rtHz quiescent and 10.65 under the carrier with A1N at 226 mV and A2N
+at 223 mV, and at fs, 27 C, 1.8 V 9.06 and 8.96 with 228 and 224 mV. The
+other benches of the crossings were not run again on the final design. The power bench
 prints no power at two crossings, because the output common mode there
 takes 130.6 and 133.6 us to come within 1 mV of its final value, past the
 bench's 130 us window. Stage two's common-mode reference sets that time

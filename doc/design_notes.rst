@@ -1167,6 +1167,12 @@ in the bench clock's edges (200 and 150 ps) agree within 0.0004 dB on
 both drops, 0.0002 dB on every gain, 0.007 mV on the I path's settling and
 0.07 mV on the Q path's.
 
+On the repaired receiver the sign-off run of commit 7d39690 reads, at tt,
+ss_cold and ff_hot: I gain 28.887, 28.920 and 28.893 dB, drop 0.0018,
+0.0104 and 0.0158 dB, settling 0.28, 0.07 and 0.44 mV; Q gain 28.856,
+28.840 and 28.895 dB, Q drop 0.025, 0.065 and 0.010 dB, Q settling 1.33,
+0.95 and 1.62 mV.
+
 The new run at tt took 972.6 CPU s (944.9 s user and 27.7 s sys, 16 min 43 s
 wall) and the landed deck 1312.3 CPU s (22 min 8 s wall), each timed once
 with ``/usr/bin/time`` around ``signoff sim`` with up to three other
@@ -1197,3 +1203,175 @@ short-window fault still reads 160. The flow closes with no violation, with
 72.06 and 73.97 ns of setup slack and 0.424 and 0.312 ns of hold slack at
 the slow and fast corners (``benches/flow.py`` run alone on 2 cores,
 2026-12-21).
+
+12.4 What ends each failing row of the carrier record
+-----------------------------------------------------
+
+The carrier record (datasheet, section 6) was made on the receiver before
+the input pairs' repair, and its deck printed only the servo's outputs
+among the operating points. The table names the limit that ends each
+failing row from those figures and from the IF DC that the level puts on
+each side, 0.95 of the pin's peak as the noise bench's mixer runs give it
+at -5 dBm (166 to 172 mV of 178 mV), around VCM (0.405 V at
+ss_cold, 0.45 V at tt, 0.495 V at ff_hot). The P-side input pairs run out
+of range near 0.645 V at ss_cold (block testbench, section 12.1), and the
+servo's outputs cannot pull below a few tens of millivolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 10 14 40
+
+   * - corner
+     - carrier (dBm)
+     - settling (mV)
+     - YN (V)
+     - IFP / IFN (V)
+     - limit
+   * - tt
+     - +1
+     - 185.7
+     - 0.016
+     - 0.79 / 0.11
+     - servo swing: YN at its floor leaves the DC uncancelled
+   * - ss_cold
+     - 0
+     - 116.4
+     - 0.011
+     - 0.71 / 0.10
+     - servo swing, and the P-side pairs' input range (IFP 60 mV above
+       it)
+   * - ss_cold
+     - +1
+     - 334.1
+     - 0.009
+     - 0.74 / 0.07
+     - servo swing, and the P-side pairs' input range (IFP 95 mV above
+       it)
+   * - ff_hot
+     - +1
+     - 58.5
+     - 0.030
+     - 0.83 / 0.16
+     - servo swing
+
+The rows at -90 degrees are the same limits on the Q path (185.3, 118.1,
+334.0 and 55.5 mV against 185.7, 116.4, 334.1 and 58.5 mV at phase 0);
+the Q path's servo was not printed. Every failing row has YN at 9 to
+32 mV, while every row met at phase 0 has YN at 32 mV or more (tt at 0 dBm,
+0.032 V, reads 5.7 mV). The output stage ends no row: the residue is a DC
+that the servo could not cancel, and stage two's outputs were not printed.
+Raising the carrier margin therefore needs the servo's and stage two's
+common mode moved up from VDD/4, which belongs to a carrier mode, together
+with more input range at ss_cold.
+
+The conversion bench now prints the I path's operating point over the
+last 0.5 us before the settling instant (IF nodes, stage one's and stage
+two's outputs, the servo's outputs, and the source-drain voltage of each
+P-side tail and N-side pair), so a later ``make carrier`` names the limit
+directly. The record was not run again on the repaired receiver, whose
+repair moves only the N-side drains and so leaves the servo's swing and
+the P-side range as they were.
+
+12.5 CPU time
+-------------
+
+The budget is the landed receiver's whole ``.ci/run`` (commit 7ce892b):
+the repaired receiver's may cost at most as much CPU time, both timed with
+``/usr/bin/time`` (user plus sys) on clean clones with an empty HOME on
+this machine, each with nothing else running. The table gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - run
+     - user (s)
+     - sys (s)
+     - wall
+     - ratio of CPU time
+   * - landed receiver, commit 7ce892b (2026-12-21, 00:57)
+     - 14,819.9
+     - 343.6
+     - 43 min 21 s
+     - 1
+   * - repaired receiver, commit 97f82a4 (03:48)
+     - 16,674.5
+     - 406.6
+     - 50 min 20 s
+     - 1.126
+   * - repaired receiver, commit 7d39690 (04:40)
+     - 16,724.9
+     - 408.7
+     - 51 min 21 s
+     - 1.130
+
+The run of commit 97f82a4 ran every bench in full but failed the
+conversion rows, because the names of stage one's nodes in the deck's new
+operating-point prints did not match the extraction, and signoff refuses a
+run whose log holds a failed measurement. Commit 7d39690 changes only those
+names, so both runs did the same simulation work.
+
+The table below sums the wall times of each bench's runs, read from the
+run folders (eight runs side by side), for the landed run and the run of
+commit 97f82a4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - bench
+     - landed (s)
+     - repaired (s)
+     - runs
+   * - settle
+     - 6,984
+     - 9,031
+     - 16 samples at tt
+   * - conversion
+     - 4,167
+     - 4,321
+     - three corners
+   * - iq
+     - 1,388
+     - 1,430
+     - three corners
+   * - stability
+     - 474
+     - 569
+     - three corners
+   * - model
+     - 357
+     - 399
+     - three corners
+   * - power
+     - 360
+     - 361
+     - tt
+   * - flow
+     - 237
+     - 233
+     - one
+   * - noise
+     - 91
+     - 117
+     - three corners
+   * - overlap
+     - not a row
+     - 87
+     - three corners
+
+The repaired receiver's CI costs 1.126 and 1.130 times the landed one's,
+against at most 1. The budget is missed, and the miss stays recorded here.
+The separate clear I path's removal was expected to save about 5 %, but
+the conversion runs took as long as before in both sign-off runs, and the
+settle samples and the short benches took 20 to 30 % longer. The op-amps'
+repair is not the cause: 2 us runs of the settle deck at tt, landed and
+repaired side by side, took 79.5 and 76.0 CPU s. Benches whose runs
+overlapped few others did not slow (the counter's flow, 237 and 233 s;
+the power bench, 360 and 361 s), so the extra time sits in the runs made
+eight at a time, and its cause was not found. The lo_overlap row adds
+87 s. The two runs of the repaired receiver were made one after the other,
+about three hours after the landed one, and that gap weakens the
+comparison: a back-to-back pair was not run. The second run ends in
+SIGNOFF PASS on both configurations; the first failed on its conversion
+rows, as above.

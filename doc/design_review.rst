@@ -431,7 +431,7 @@ receiver (section 3).
        start, in the carrier transient (R47); imbalance, phase error and
        the receiver's main function come from the iq deck
      - conversion and iq at every corner
-     - run: conversion prints I's loaded and clear gains and Q's gain and settling in one transient; iq prints both paths, imbalance at most 0.0005 dB and phase error at most 0.014 degrees (met)
+     - run: conversion prints both paths' loaded and clear gains, drops and settling in one transient; iq prints both paths, imbalance at most 0.0005 dB and phase error at most 0.014 degrees (met, sign-off run of commit 7d39690)
    * - R43
      - 0.3 mW per path cannot meet the filter's drive, noise and group
        delay.
@@ -460,7 +460,7 @@ The landed receiver was reproduced on a clean clone and read as a whole,
 with its conversion waveforms, and its plan for the benches and the
 filter's budget was worked again. R54 and R55 come from its first run at
 the eight crossed corners. Unless a row names another run, a figure comes
-from the sign-off run of ``.ci/run`` on a clean clone of commit @COMMIT@
+from the sign-off run of ``.ci/run`` on a clean clone of commit 7d39690
 (design notes, section 12.5). R51 to R53 and R55 belong to the Bessel
 filter's work and are open.
 
@@ -482,7 +482,10 @@ filter's work and are open.
        out of reach with its best figure; the separate clear I path goes;
        new work is held to a ratio of the landed receiver's CI
      - both CI runs timed on one machine
-     - run: @CPU_RUN@
+     - run: the landed receiver's CI 15,164 CPU s (43 min 21 s) and
+       the repaired receiver's 17,081 and 17,134 CPU s (50 and 51 min) on
+       this machine, 1.13 times against at most 1 (missed, open; design
+       notes, section 12.5); cpu_budget stays in signoff/pending
    * - R47
      - Splitting the conversion deck by path would judge the Q path where
        it settles best.
@@ -491,14 +494,17 @@ filter's work and are open.
        path's clear gain is fitted on the same path before receive start
      - conversion at every corner; landed against new figures
      - run: no figure moved by more than 0.05 dB or 1 mV on the same
-       circuit (design notes, section 12.2); @CONV_RUN@
+       circuit (design notes, section 12.2); sign-off run: I gain 28.89 to 28.92 dB, drop at most
+       0.016 dB, settling at most 0.44 mV; Q gain 28.84 to 28.90 dB, Q drop
+       at most 0.065 dB, Q settling at most 1.62 mV (met)
    * - R48
      - The LO's non-overlap rested on scratch runs.
      - low
      - a row of the project's own, lo_overlap, 0 ps under the carrier at
        every corner
      - overlap at every corner
-     - run: @OVERLAP_RUN@
+     - run: lo_overlap 0 ps at tt, ss_cold and ff_hot, the smallest gap
+       between phases 41 ps at ff_hot (met)
    * - R49
      - The carrier record blamed the input pairs where the servo's swing
        ends as well.
@@ -506,7 +512,10 @@ filter's work and are open.
      - the conversion bench prints the I path's operating point at the
        settling instant, and the notes name each failing row's limit
      - the carrier record's operating points
-     - run: @R49_RUN@
+     - run: named from the landed record's operating points (design notes,
+       section 12.4): the servo's swing in every failing row, the P-side
+       pairs' input range as well at ss_cold; the record was not run
+       again on the repaired receiver
    * - R50
      - A stray copy of the extractor was committed.
      - low
@@ -542,10 +551,12 @@ filter's work and are open.
        redrawn and re-extracted
      - ``make crossed`` on the receiver, with each pair's source-drain
        voltage
-     - run: every row met at every crossing; noise at most 10.68
-       nV/rtHz quiescent and 10.65 under the carrier (ff, 85 C, 1.62 V);
-       A1N keeps at least @A1N@ mV and A2N @A2N@ mV (``make crossed``,
-       datasheet section 6); noise row @NOISE@ nV/rtHz (met)
+     - run: ``make crossed`` with M5 at eight fingers, every row met
+       at every crossing, noise under the carrier at most 10.67 nV/rtHz,
+       A1N at least 227 mV and A2N 222 mV (datasheet section 6); the
+       final design's noise bench at the two worst crossings, at most
+       10.68 nV/rtHz with A1N at 226 mV and A2N at 223 mV; noise row
+       10.52 nV/rtHz (met)
    * - R55
      - Power-up passes the power bench's window at two crossings.
      - medium

@@ -89,7 +89,7 @@ stability benches at tt). The tag tone of the conversion and iq benches is
 ## 3 Results
 
 The table below is taken from the sign-off run of `.ci/run` on a clean
-clone of commit 33cc988, at tt, ss_cold and ff_hot, with 16 fixed-seed
+clone of commit 7d39690, at tt, ss_cold and ff_hot, with 16 fixed-seed
 mismatch samples at tt for the settling row. The specification's rows are
 held on the I path under the carrier at I's worst phase; the receiver's own
 rows hold the Q path beside it and the pair without the carrier (iq
@@ -103,48 +103,50 @@ same run in full.
 
 | row | limit | worst | unit | where | from |
 |---|---|---|---|---|---|
-| conversion gain at 500 kHz, I path, -5 dBm carrier | 25 to 33 | 28.91 | dB | tt | extracted |
-| main function at tt (I path's conversion gain) | 25 to 33 | 28.91 | dB | tt | extracted |
-| small-signal gain drop under the -5 dBm carrier, I path | at most 1 | 0.0044 | dB | ss_cold | extracted |
-| I path's differential output 8 us after receive start | at most 20 | 0.513 | mV | ff_hot | extracted |
+| conversion gain at 500 kHz, I path, -5 dBm carrier | 25 to 33 | 28.89 | dB | tt | extracted |
+| main function at tt (I path's conversion gain) | 25 to 33 | 28.89 | dB | tt | extracted |
+| small-signal gain drop under the -5 dBm carrier, I path | at most 1 | 0.0158 | dB | ff_hot | extracted |
+| I path's differential output 8 us after receive start | at most 20 | 0.437 | mV | ff_hot | extracted |
 | the same under device mismatch (16 samples) | at most 20 | 3.25 | mV | tt sample 12 | extracted |
-| passband flatness, 20 kHz to 2 MHz, I path | at most 3 | 0.701 | dB | ss_cold | extracted |
-| input-referred noise at 200 kHz (.noise estimate), I path | at most 12 | 10.07 | nV/rtHz | ff_hot | extracted |
-| smallest phase margin of every op-amp loop | at least 55 | 63.00 | deg | ff_hot | extracted |
+| passband flatness, 20 kHz to 2 MHz, I path | at most 3 | 0.733 | dB | ss_cold | extracted |
+| input-referred noise at 200 kHz (.noise estimate), I path | at most 12 | 10.52 | nV/rtHz | ff_hot | extracted |
+| smallest phase margin of every op-amp loop | at least 55 | 64.88 | deg | ff_hot | extracted |
 | supply power per path (half the receiver's) | at most 4 | 2.06 | mW | tt | extracted |
-| stage one's own loops (signoff/stage1.toml) | at least 55 | 63.00 | deg | ff_hot | extracted |
+| stage one's own loops (signoff/stage1.toml) | at least 55 | 64.88 | deg | ff_hot | extracted |
 | Q path's conversion gain beside the carrier-loaded I path | 25 to 33 | 28.84 | dB | ss_cold | extracted |
-| Q path's output 8 us after receive start | at most 20 | 1.61 | mV | ff_hot | extracted |
-| main function at tt, I path at the receiver's pins (iq) | 25 to 33 | 28.89 | dB | tt | extracted |
-| main function at tt, Q path at the receiver's pins (iq) | 25 to 33 | 28.89 | dB | tt | extracted |
-| I path's gain without the carrier (iq) | 25 to 33 | 28.89 | dB | tt | extracted |
-| Q path's gain without the carrier (iq) | 25 to 33 | 28.89 | dB | tt | extracted |
-| gain imbalance of I and Q | at most 0.5 | 0.00047 | dB | ff_hot | extracted |
+| Q path's output 8 us after receive start | at most 20 | 1.62 | mV | ff_hot | extracted |
+| main function at tt, I path at the receiver's pins (iq) | 25 to 33 | 28.88 | dB | tt | extracted |
+| main function at tt, Q path at the receiver's pins (iq) | 25 to 33 | 28.88 | dB | tt | extracted |
+| I path's gain without the carrier (iq) | 25 to 33 | 28.88 | dB | tt | extracted |
+| Q path's gain without the carrier (iq) | 25 to 33 | 28.88 | dB | tt | extracted |
+| gain imbalance of I and Q | at most 0.5 | 0.00051 | dB | ff_hot | extracted |
 | phase error of I and Q from 90 degrees | at most 3 | 0.014 | deg | ff_hot | extracted |
 | the same at tt alone | at most 3 | 0.010 | deg | tt | extracted |
+| conducting overlap of adjacent LO phases under the carrier | at most 0 | 0 | ps | tt | extracted |
 | supply power of the whole receiver | at most 8 | 4.13 | mW | tt | extracted |
-| model against transistors, I path's gain at 500 kHz | at most 1 | 0.024 | dB | ss_cold | model |
+| model against transistors, I path's gain at 500 kHz | at most 1 | 0.023 | dB | ss_cold | model |
 | model gain at 500 kHz (the project's own row) | 25 to 33 | 28.90 | dB | tt | model |
-| model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch) | at most -70 | -79.03 | dBm | ff_hot | model |
+| model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch) | at most -70 | -78.99 | dBm | ff_hot | model |
 | counter bench, failed checks | at most 0 | 0 |  |  | logic |
 | counter reset test, unknown outputs | at most 0 | 0 |  |  | logic |
 | counter flow, violations left | at most 0 | 0 |  |  | logic |
-| counter setup slack, slow corner | at least 0 | 72.20 | ns |  | logic |
-| counter hold slack, slow corner | at least 0 | 0.477 | ns |  | logic |
-| counter setup slack, fast corner | at least 0 | 74.01 | ns |  | logic |
-| counter hold slack, fast corner | at least 0 | 0.313 | ns |  | logic |
+| counter setup slack, slow corner | at least 0 | 72.06 | ns |  | logic |
+| counter hold slack, slow corner | at least 0 | 0.424 | ns |  | logic |
+| counter setup slack, fast corner | at least 0 | 73.97 | ns |  | logic |
+| counter hold slack, fast corner | at least 0 | 0.312 | ns |  | logic |
 | stage-one core DRC (KLayout and Magic), LVS (netgen) | clean | clean | | | layout |
 
 The noise figure is a .noise estimate with the I path's P switch held on,
 because ngspice has no periodic noise analysis. Every loop is analysed at
 the quiescent point and at the carrier's operating point, both halves of
 every pair. The transient figures rest on a 25 ps step limit, and two runs
-that differ only in the clock's edges agree within 0.0012 dB on the gain
-drop (doc/design_notes.rst, section 11.3). The model's sensitivity is set
+of the conversion bench that differ only in the clock's edges agree within
+0.0004 dB on both paths' gain drops (doc/design_notes.rst, section 12.2). The model's sensitivity is set
 by the carrier's residual LO phase noise. The open items in
 `signoff/pending` are the Bessel filter, which is not built yet, and the
-CI's CPU time, which is 1.57 times the signed-off channel's against the
-1.10 allowed (doc/design_notes.rst, section 11.4).
+CI's CPU time, which stays out of reach of the signed-off channel's budget
+(1.57 times its CI against 1.10; doc/design_notes.rst, sections 11.4 and
+12.5).
 
 The drawn stage-one core measures 177.0 by 639.3 um (0.113 mm2). Its two
 op-amps mirror about the core's axis over the feedback network. The
