@@ -295,7 +295,7 @@ def test_conversion_record_that_stops_early_fails(tmp_path):
 
 
 @pytest.mark.parametrize("clear_on, clear_off", [
-    # the burst starts 0.1 us too late for the lead
+    # the burst starts 0.1 us too late for the fit's 0.2 us margin
     (CLEAR_OFF - TONE_PERIOD - 0.1e-6, CLEAR_OFF),
     # the burst runs 10 ns into receive start
     (CLEAR_ON, RX_START + 10e-9),
