@@ -341,6 +341,13 @@ repository. The channel-level figures come from the benches in benches/.
        point as on the landed design. The switch-opening transient is
        integrated with Gear's rule, which reads the same offset at tt and
        ss_cold (0.00083 against 0.00082 mV, 0.00053 against 0.00054 mV).
+   * - The first sign-off run of the repaired receiver refused every
+       conversion row
+     - The deck's new operating-point prints named stage one's op-amp
+       nodes as the schematic does (xa1p.tail), while the bench simulates
+       the extraction (xa1p_tail), and signoff refuses a run whose log
+       holds a failed measurement.
+     - The prints use the extraction's names; the second run passed.
    * - SPEEDUP held high until the next RX_EN after a reset release that
        cleared start_q an edge before the other flops (forced in Icarus)
      - Only start_q loaded the window that reset leaves open.
