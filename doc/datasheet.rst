@@ -950,8 +950,10 @@ second run of the same command at that corner alone
 Section 12.4 of the design notes names the limit that ends each failing
 row: the servo's swing in every one, and the P-side pairs' input range as
 well at ss_cold. The conversion bench now prints the I path's operating
-point at the settling instant for that purpose; the record was not run
-again on the repaired receiver.
+point at the settling instant for that purpose. On the repaired receiver
+the rows at phase 0 and at 0 and +1 dBm were run again, with the same rows
+failing and the same limits (design notes, section 12.4); the other rows
+were not run again.
 
 ``make iq`` runs the iq bench over 16 fixed-seed mismatch samples at tt,
 with both paths in every sample. The table below is from its run on
@@ -1055,11 +1057,9 @@ receiver's own rows without mismatch.
 receiver at eight corners that the sign-off corners do not cover, and the
 settle bench without mismatch at the two where the N-side input pairs have
 the least headroom under the carrier. The table below is from its run on
-2026-12-21, on the extracted core of the repaired op-amps while opamp_ln's
-output device M5 still had eight fingers; it went back to four before the
-sign-off run (design notes, section 12.1). The A1N and A2N columns give the
-smaller source-drain voltage of each N-side input pair under the carrier,
-whose DC puts those pairs' inputs at VCM - 170 mV.
+the extracted core of commit d2035cc (2026-12-21). The A1N and A2N columns
+give the smaller source-drain voltage of each N-side input pair under the
+carrier, whose DC puts those pairs' inputs at VCM - 170 mV.
 
 .. list-table::
    :header-rows: 1
@@ -1075,93 +1075,96 @@ whose DC puts those pairs' inputs at VCM - 170 mV.
      - power-up (us)
      - settling (mV)
    * - ss, -40 C, 1.98 V, passives high
-     - 0.73
+     - 0.70
      - 6.97 / 6.96
      - 532
      - 541
-     - 77.6
+     - 77.5
      - 2.26
      - 121.7
      - -
    * - ss, 85 C, 1.62 V, passives high
-     - 1.05
+     - 1.01
      - 10.08 / 10.03
-     - 297
-     - 302
-     - 80.1
+     - 298
+     - 303
+     - 76.6
      - 1.85
-     - 96.3
+     - 95.7
      - -
    * - ff, -40 C, 1.62 V, passives low
-     - 0.45
-     - 7.48 / 7.47
-     - 338
+     - 0.43
+     - 7.49 / 7.47
+     - 339
      - 331
-     - 75.7
+     - 72.4
      - 1.84
-     - 72.7
+     - 72.9
      - -
    * - ff, 85 C, 1.62 V, passives low
-     - 0.60
-     - 10.67 / 10.67
-     - 235
-     - 222
-     - 69.5
+     - 0.57
+     - 10.68 / 10.65
+     - 226
+     - 223
+     - 63.3
      - 1.86
-     - 119.6
-     - 0.87
+     - 118.9
+     - 0.83
    * - ss, -40 C, 1.62 V, passives low
-     - 0.44
-     - 7.37 / 7.37
-     - 440
-     - 438
-     - 72.7
+     - 0.41
+     - 7.38 / 7.38
+     - 435
+     - 439
+     - 71.1
      - 1.83
-     - 43.9
+     - 43.8
      - -
    * - ff, 85 C, 1.98 V, passives high
-     - 1.06
+     - 1.02
      - 10.09 / 10.03
-     - 322
+     - 323
      - 318
-     - 81.7
+     - 78.4
      - missing
-     - 130.6
+     - 130.2
      - -
    * - sf, 27 C, 1.8 V
-     - 0.71
-     - 8.77 / 8.75
-     - 526
-     - 526
-     - 78.2
+     - 0.68
+     - 8.77 / 8.76
+     - 527
+     - 527
+     - 74.7
      - 2.05
      - 111.0
      - -
    * - fs, 27 C, 1.8 V
-     - 0.71
+     - 0.68
      - 9.06 / 8.96
-     - 227
-     - 223
-     - 78.1
+     - 228
+     - 224
+     - 74.6
      - missing
-     - 133.6
+     - 133.3
      - 0.19
 
 Every row is met at every crossing, and the noise stays within 11 nV/rtHz
-under the carrier, where the carrier moves it by under 1 %. The final
-design's noise bench was run again at the two crossings with the least
-headroom (scratch runs, 2026-12-21): at ff, 85 C, 1.62 V it reads 10.68
-nV/rtHz quiescent and 10.65 under the carrier with A1N at 226 mV and A2N
-at 223 mV, and at fs, 27 C, 1.8 V 9.06 and 8.96 with 228 and 224 mV. The
-other benches of the crossings were not run again on the final design. The power bench
-prints no power at two crossings, because the output common mode there
-takes 130.6 and 133.6 us to come within 1 mV of its final value, past the
-bench's 130 us window. Stage two's common-mode reference sets that time
-(design review R33 and R55), and its repair belongs to the Bessel filter's
-work, so those two power figures are missing, not met. At the end of the
-window the receiver drew 4.59 and 4.14 mW from the supply there (2.30 and
-2.07 mW per path) while the common mode was still settling. ``make crossed`` exits with an error
-for those two rows.
+under the carrier, where the carrier moves it by under 1 %. The smallest
+margin, 63.3 degrees, is stage one's common-mode loop with S1 closed
+under the carrier at ff, 85 C, 1.62 V.
+The power bench prints no power at two crossings, because the output
+common mode there takes 130.2 and 133.3 us to come within 1 mV of its
+final value, past the bench's 130 us window. Stage two's common-mode
+reference sets that time (design review R33 and R55), and its repair
+belongs to the Bessel filter's work, so those two power figures are
+missing, not met. At the end of the window the receiver drew 4.59 and
+4.14 mW from the supply there (2.30 and 2.07 mW per path) while the common
+mode was still settling. ``make crossed`` exits with an error for those
+two rows.
+
+An earlier run of the same target, on a variant whose opamp_ln output
+device M5 had eight fingers (design notes, section 12.1), met the same
+rows with at most 10.67 nV/rtHz and at least 69.5 degrees at ff, 85 C,
+1.62 V.
 
 7. Counter
 ==========

@@ -1064,8 +1064,8 @@ under the carrier (scratch ``signoff sim`` runs, 2026-12-21).
 
 The repair costs the noise row 0.45 nV/rtHz at ff_hot (10.07 to 10.52
 against 12) and brings every crossing under the carrier within 11 nV/rtHz
-(``make crossed``, datasheet section 6, worst 10.67 nV/rtHz at ff, 85 C,
-1.62 V). The carrier now moves the noise by under 1 % where it moved it
+(``make crossed`` on commit d2035cc, datasheet section 6, worst 10.68
+nV/rtHz at ff, 85 C, 1.62 V, quiescent, and 10.65 under the carrier). The carrier now moves the noise by under 1 % where it moved it
 by 17 to 30 %. The smallest phase margin at the locked corners went from
 63.0 to 64.9 degrees (stage one's common-mode loop at ff_hot); stage two's
 loops keep at least 81 degrees.
@@ -1275,9 +1275,101 @@ The conversion bench now prints the I path's operating point over the
 last 0.5 us before the settling instant (IF nodes, stage one's and stage
 two's outputs, the servo's outputs, and the source-drain voltage of each
 P-side tail and N-side pair), so a later ``make carrier`` names the limit
-directly. The record was not run again on the repaired receiver, whose
-repair moves only the N-side drains and so leaves the servo's swing and
-the P-side range as they were.
+directly. The record's rows at phase 0 and at 0 and +1 dBm were run again
+on the repaired receiver with the new conversion bench (``signoff sim
+signoff/isar.toml conversion --corner tt,ss_cold,ff_hot --at
+carrier=316m,355m --at carrier_phase=0`` on commit d2035cc, 2026-12-21,
+log in build/carrier/carrier.log). The other levels and phases were not
+run again. The table gives each row with its operating point, where the
+P tail and N pair columns are the source-drain voltages of stage one's
+P-side tail device and N-side input pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 10 10 10 12 9 9 9 22
+
+   * - corner
+     - carrier (dBm)
+     - I drop (dB)
+     - I settling (mV)
+     - Q settling (mV)
+     - IFP / IFN (V)
+     - YN (V)
+     - P tail (V)
+     - N pair (V)
+     - limit
+   * - tt
+     - 0
+     - 0.084
+     - 4.23
+     - 1.11
+     - 0.757 / 0.155
+     - 0.036
+     - 0.424
+     - 0.271
+     - met
+   * - tt
+     - +1
+     - 0.433
+     - 156.3
+     - 1.14
+     - 0.795 / 0.120
+     - 0.017
+     - 0.392
+     - 0.241
+     - servo swing
+   * - ss_cold
+     - 0
+     - 0.674
+     - 102.7
+     - 0.93
+     - 0.715 / 0.109
+     - 0.011
+     - 0.145
+     - 0.297
+     - servo swing and P-side input range
+   * - ss_cold
+     - +1
+     - 2.160
+     - 316.5
+     - 0.99
+     - 0.752 / 0.073
+     - 0.009
+     - 0.116
+     - 0.267
+     - servo swing and P-side input range
+   * - ff_hot
+     - 0
+     - 0.106
+     - 2.44
+     - 1.55
+     - 0.799 / 0.201
+     - 0.080
+     - 0.692
+     - 0.254
+     - met
+   * - ff_hot
+     - +1
+     - 0.700
+     - 21.66
+     - 1.35
+     - 0.837 / 0.166
+     - 0.034
+     - 0.660
+     - 0.224
+     - servo swing
+
+The same rows fail as in the landed record, and the operating points bear
+out the limits named above. In every failing row YN sits at 9 to 34 mV.
+At ss_cold the P-side tail device keeps only 116 to 145 mV from source to
+drain, against 0.39 V or more at the other corners, so the P-side pair is
+at the top of its input range there as well. The N-side pairs keep at
+least 224 mV in every row, so the repaired input pair ends no row. The
+residues are smaller than the landed record's (156 against 186 mV at tt
+and +1 dBm, 21.7 against 58.5 mV at ff_hot), and ff_hot at +1 dBm now
+misses by 1.7 mV. The I drop is now the path's loaded gain against its
+own clear gain, where the landed record took it against the separate clear
+I path, so the two drops differ in definition.
 
 12.5 CPU time
 -------------
@@ -1285,7 +1377,11 @@ the P-side range as they were.
 The budget is the landed receiver's whole ``.ci/run`` (commit 7ce892b):
 the repaired receiver's may cost at most as much CPU time, both timed with
 ``/usr/bin/time`` (user plus sys) on clean clones with an empty HOME on
-this machine, each with nothing else running. The table gives the runs.
+this machine, one after the other with nothing else running. The table
+gives the pair that decides it, run back to back on 2026-12-21 from 06:29,
+the landed receiver first. Both ended in SIGNOFF PASS on both
+configurations, and the repaired receiver's figures equal those of the
+sign-off run of commit 7d39690 (README, results).
 
 .. list-table::
    :header-rows: 1
@@ -1296,31 +1392,25 @@ this machine, each with nothing else running. The table gives the runs.
      - sys (s)
      - wall
      - ratio of CPU time
-   * - landed receiver, commit 7ce892b (2026-12-21, 00:57)
-     - 14,819.9
-     - 343.6
-     - 43 min 21 s
+   * - landed receiver, commit 7ce892b
+     - 11,923.4
+     - 251.6
+     - 32 min 37 s
      - 1
-   * - repaired receiver, commit 97f82a4 (03:48)
-     - 16,674.5
-     - 406.6
-     - 50 min 20 s
-     - 1.126
-   * - repaired receiver, commit 7d39690 (04:40)
-     - 16,724.9
-     - 408.7
-     - 51 min 21 s
-     - 1.130
+   * - repaired receiver, commit d2035cc
+     - 11,772.3
+     - 274.8
+     - 33 min 1 s
+     - 0.989
 
-The run of commit 97f82a4 ran every bench in full but failed the
-conversion rows, because the names of stage one's nodes in the deck's new
-operating-point prints did not match the extraction, and signoff refuses a
-run whose log holds a failed measurement. Commit 7d39690 changes only those
-names, so both runs did the same simulation work.
+The repaired receiver's CI costs 0.989 times the landed one's, so the
+budget is met, by about 1 %. Commit d2035cc differs from the sign-off
+commit 7d39690 only in documents, the layout picture, the open items'
+text and one test comment.
 
-The table below sums the wall times of each bench's runs, read from the
-run folders (eight runs side by side), for the landed run and the run of
-commit 97f82a4.
+The table below sums the wall times of each bench's runs in the pair,
+read from the run folders (first file to last file of each run, eight
+runs side by side).
 
 .. list-table::
    :header-rows: 1
@@ -1331,54 +1421,56 @@ commit 97f82a4.
      - repaired (s)
      - runs
    * - settle
-     - 6,984
-     - 9,031
+     - 5,659
+     - 5,875
      - 16 samples at tt
    * - conversion
-     - 4,167
-     - 4,321
+     - 3,533
+     - 2,717
      - three corners
    * - iq
-     - 1,388
-     - 1,430
+     - 766
+     - 921
      - three corners
    * - stability
-     - 474
-     - 569
+     - 389
+     - 403
      - three corners
    * - model
-     - 357
-     - 399
+     - 247
+     - 304
      - three corners
    * - power
-     - 360
-     - 361
+     - 219
+     - 289
      - tt
    * - flow
-     - 237
-     - 233
+     - 157
+     - 195
      - one
    * - noise
-     - 91
-     - 117
+     - 83
+     - 83
      - three corners
    * - overlap
      - not a row
-     - 87
+     - 65
      - three corners
 
-The repaired receiver's CI costs 1.126 and 1.130 times the landed one's,
-against at most 1. The budget is missed, and the miss stays recorded here.
-The separate clear I path's removal was expected to save about 5 %, but
-the conversion runs took as long as before in both sign-off runs, and the
-settle samples and the short benches took 20 to 30 % longer. The op-amps'
-repair is not the cause: 2 us runs of the settle deck at tt, landed and
-repaired side by side, took 79.5 and 76.0 CPU s. Benches whose runs
-overlapped few others did not slow (the counter's flow, 237 and 233 s;
-the power bench, 360 and 361 s), so the extra time sits in the runs made
-eight at a time, and its cause was not found. The lo_overlap row adds
-87 s. The two runs of the repaired receiver were made one after the other,
-about three hours after the landed one, and that gap weakens the
-comparison: a back-to-back pair was not run. The second run ends in
-SIGNOFF PASS on both configurations; the first failed on its conversion
-rows, as above.
+The conversion runs without the separate clear I path take 23 % less
+wall time, and the lo_overlap row adds 65 s. The other benches are
+unchanged or differ only in their circuit, and their sums move by up to
+32 % with what runs beside them, since the repaired conversion runs end
+earlier and leave other runs a different share of the machine.
+
+Three earlier runs on this machine gave a different ratio, because the
+machine's own speed moved between them. The landed receiver took
+14,819.9 s user and 343.6 s sys (43 min 21 s) at 00:57, and the repaired
+receiver 16,674.5 and 406.6 s (50 min 20 s, commit 97f82a4) and 16,724.9
+and 408.7 s (51 min 21 s, commit 7d39690) about three hours later, 1.13
+times. The same landed commit took 15,164 CPU s in the first run and
+12,175 in the pair, 20 % apart, which is more than the effect measured, so
+only runs made back to back are compared. The run of commit 97f82a4 ran
+every bench in full but failed the conversion rows, because the names of
+stage one's nodes in the deck's new operating-point prints did not match
+the extraction (section 1).

@@ -482,10 +482,11 @@ filter's work and are open.
        out of reach with its best figure; the separate clear I path goes;
        new work is held to a ratio of the landed receiver's CI
      - both CI runs timed on one machine
-     - run: the landed receiver's CI 15,164 CPU s (43 min 21 s) and
-       the repaired receiver's 17,081 and 17,134 CPU s (50 and 51 min) on
-       this machine, 1.13 times against at most 1 (missed, open; design
-       notes, section 12.5); cpu_budget stays in signoff/pending
+     - run: back to back on clean clones on this machine, the landed
+       receiver's CI 12,175 CPU s (32 min 37 s) and the repaired
+       receiver's 12,047 CPU s (33 min 1 s), 0.989 times against at most 1
+       (met; design notes, section 12.5); cpu_budget stays in
+       signoff/pending, out of reach of the signed-off channel's budget
    * - R47
      - Splitting the conversion deck by path would judge the Q path where
        it settles best.
@@ -512,10 +513,12 @@ filter's work and are open.
      - the conversion bench prints the I path's operating point at the
        settling instant, and the notes name each failing row's limit
      - the carrier record's operating points
-     - run: named from the landed record's operating points (design notes,
-       section 12.4): the servo's swing in every failing row, the P-side
-       pairs' input range as well at ss_cold; the record was not run
-       again on the repaired receiver
+     - run: named from the landed record's operating points and from
+       the repaired receiver's rows at phase 0, 0 and +1 dBm, at tt,
+       ss_cold and ff_hot (design notes, section 12.4): the servo's swing
+       in every failing row (YN 9 to 34 mV), the P-side pairs' input range
+       as well at ss_cold (P tail 116 to 145 mV); the other levels and
+       phases were not run again
    * - R50
      - A stray copy of the extractor was committed.
      - low
@@ -540,8 +543,8 @@ filter's work and are open.
      - medium
      - budgets on CPU time, wall time recorded
      - both CI runs timed on one machine
-     - open, later work with the filter; this CI's wall time is recorded
-       (design notes, section 12.5)
+     - open, later work with the filter; the repaired receiver's CI wall
+       time is recorded beside its CPU time (design notes, section 12.5)
    * - R54
      - Under the carrier at low supply, stage one's N-side input pair
        left saturation and the noise row lost its margin.
@@ -551,16 +554,15 @@ filter's work and are open.
        redrawn and re-extracted
      - ``make crossed`` on the receiver, with each pair's source-drain
        voltage
-     - run: ``make crossed`` with M5 at eight fingers, every row met
-       at every crossing, noise under the carrier at most 10.67 nV/rtHz,
-       A1N at least 227 mV and A2N 222 mV (datasheet section 6); the
-       final design's noise bench at the two worst crossings, at most
-       10.68 nV/rtHz with A1N at 226 mV and A2N at 223 mV; noise row
-       10.52 nV/rtHz (met)
+     - run: ``make crossed`` on commit d2035cc, every row met at every
+       crossing except the two power figures of R55, noise under the
+       carrier at most 10.65 nV/rtHz (10.68 quiescent), A1N at least
+       226 mV and A2N 223 mV, smallest margin 63.3 degrees (datasheet
+       section 6); noise row 10.52 nV/rtHz (met)
    * - R55
      - Power-up passes the power bench's window at two crossings.
      - medium
      - the faster common-mode reference of R33
      - power at every crossing
      - open, later work with the filter; the two crossings still print no
-       power (130.6 and 133.6 us)
+       power (130.2 and 133.3 us, ``make crossed`` on commit d2035cc)
