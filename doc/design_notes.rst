@@ -1377,11 +1377,15 @@ I path, so the two drops differ in definition.
 The budget is the landed receiver's whole ``.ci/run`` (commit 7ce892b):
 the repaired receiver's may cost at most as much CPU time, both timed with
 ``/usr/bin/time`` (user plus sys) on clean clones with an empty HOME on
-this machine, one after the other with nothing else running. The table
-gives the pair that decides it, run back to back on 2026-12-21 from 06:29,
-the landed receiver first. Both ended in SIGNOFF PASS on both
-configurations, and the repaired receiver's figures equal those of the
-sign-off run of commit 7d39690 (README, results).
+this machine, one after the other with nothing else running. Two such
+pairs were run on 2026-12-21, the first from 06:29 with the landed
+receiver first, the second from 08:57 with the repaired receiver first,
+so that a drift of the machine's speed during a pair does not favour one
+side. Every run ended in SIGNOFF PASS on both configurations, and the
+repaired receiver's figures equal those of the sign-off run of commit
+7d39690 (README, results). Commits d2035cc and 2ee7131 differ from
+7d39690 only in documents, the layout picture, the open items' text and
+one test comment. The table gives the four runs.
 
 .. list-table::
    :header-rows: 1
@@ -1391,26 +1395,40 @@ sign-off run of commit 7d39690 (README, results).
      - user (s)
      - sys (s)
      - wall
-     - ratio of CPU time
-   * - landed receiver, commit 7ce892b
+     - ratio within the pair
+   * - first pair, landed receiver, commit 7ce892b
      - 11,923.4
      - 251.6
      - 32 min 37 s
      - 1
-   * - repaired receiver, commit d2035cc
+   * - first pair, repaired receiver, commit d2035cc
      - 11,772.3
      - 274.8
      - 33 min 1 s
      - 0.989
+   * - second pair, repaired receiver, commit 2ee7131
+     - 12,792.3
+     - 299.7
+     - 35 min 41 s
+     - 0.761
+   * - second pair, landed receiver, commit 7ce892b
+     - 16,837.9
+     - 355.4
+     - 46 min 15 s
+     - 1
 
-The repaired receiver's CI costs 0.989 times the landed one's, so the
-budget is met, by about 1 %. Commit d2035cc differs from the sign-off
-commit 7d39690 only in documents, the layout picture, the open items'
-text and one test comment.
+The repaired receiver's CI costs 0.989 and 0.761 times the landed one's
+in the two pairs, so the budget is met in both, and the four runs
+together give 0.856. The machine's speed moves by more than the effect
+measured: the same landed commit took 12,175 and 17,193 CPU s about three
+hours apart, and commit 2ee7131, whose simulation work is that
+of d2035cc, took 13,661 CPU s (36 min 39 s) in a run of its own at 08:19,
+13 % more than d2035cc an hour before. A single pair therefore decides
+little, which is why the second pair was run in the other order.
 
-The table below sums the wall times of each bench's runs in the pair,
-read from the run folders (first file to last file of each run, eight
-runs side by side).
+The table below sums the wall times of each bench's runs in the first
+pair, read from the run folders (first file to last file of each run,
+eight runs side by side).
 
 .. list-table::
    :header-rows: 1
@@ -1463,14 +1481,12 @@ unchanged or differ only in their circuit, and their sums move by up to
 32 % with what runs beside them, since the repaired conversion runs end
 earlier and leave other runs a different share of the machine.
 
-Three earlier runs on this machine gave a different ratio, because the
-machine's own speed moved between them. The landed receiver took
-14,819.9 s user and 343.6 s sys (43 min 21 s) at 00:57, and the repaired
-receiver 16,674.5 and 406.6 s (50 min 20 s, commit 97f82a4) and 16,724.9
-and 408.7 s (51 min 21 s, commit 7d39690) about three hours later, 1.13
-times. The same landed commit took 15,164 CPU s in the first run and
-12,175 in the pair, 20 % apart, which is more than the effect measured, so
-only runs made back to back are compared. The run of commit 97f82a4 ran
+Three earlier runs on this machine, not made back to back, gave 1.13.
+The landed receiver took 14,819.9 s user and 343.6 s sys (43 min 21 s) at
+00:57, and the repaired receiver 16,674.5 and 406.6 s (50 min 20 s,
+commit 97f82a4) and 16,724.9 and 408.7 s (51 min 21 s, commit 7d39690)
+about three hours later. They are kept as a record of the machine's
+drift, not as a measure of the design. The run of commit 97f82a4 ran
 every bench in full but failed the conversion rows, because the names of
 stage one's nodes in the deck's new operating-point prints did not match
 the extraction (section 1).

@@ -482,10 +482,11 @@ filter's work and are open.
        out of reach with its best figure; the separate clear I path goes;
        new work is held to a ratio of the landed receiver's CI
      - both CI runs timed on one machine
-     - run: back to back on clean clones on this machine, the landed
-       receiver's CI 12,175 CPU s (32 min 37 s) and the repaired
-       receiver's 12,047 CPU s (33 min 1 s), 0.989 times against at most 1
-       (met; design notes, section 12.5); cpu_budget stays in
+     - run: two back-to-back pairs on clean clones on this machine, in
+       both orders: landed 12,175 and repaired 12,047 CPU s (32 min 37 s
+       and 33 min 1 s), then repaired 13,092 and landed 17,193 CPU s
+       (35 min 41 s and 46 min 15 s), 0.989 and 0.761 times against at
+       most 1 (met; design notes, section 12.5); cpu_budget stays in
        signoff/pending, out of reach of the signed-off channel's budget
    * - R47
      - Splitting the conversion deck by path would judge the Q path where
