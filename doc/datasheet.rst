@@ -1147,10 +1147,10 @@ carrier, whose DC puts those pairs' inputs at VCM - 170 mV.
      - 133.3
      - 0.19
 
-Every row is met at every crossing, and the noise stays within 11 nV/rtHz
-under the carrier, where the carrier moves it by under 1 %. The smallest
-margin, 63.3 degrees, is stage one's common-mode loop with S1 closed
-under the carrier at ff, 85 C, 1.62 V.
+Every figure printed is met at every crossing, and the noise stays within
+11 nV/rtHz under the carrier, where the carrier moves it by under 1 %. The
+smallest margin, 63.3 degrees, is stage one's common-mode loop with S1
+closed under the carrier at ff, 85 C, 1.62 V.
 The power bench prints no power at two crossings, because the output
 common mode there takes 130.2 and 133.3 us to come within 1 mV of its
 final value, past the bench's 130 us window. Stage two's common-mode

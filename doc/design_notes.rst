@@ -1426,6 +1426,14 @@ of d2035cc, took 13,661 CPU s (36 min 39 s) in a run of its own at 08:19,
 13 % more than d2035cc an hour before. A single pair therefore decides
 little, which is why the second pair was run in the other order.
 
+The last clean-clone run, of commit 0608e62 (which adds only this
+section's second pair to the documents), started at 10:19 after the
+second pair and took 14,247.4 s user and 336.6 s sys, 14,584 CPU s
+(40 min 46 s), with SIGNOFF PASS on both configurations and the same
+figures. It is not part of a pair: against the landed runs it lies
+between 0.85 and 1.20 times, inside the machine's drift, so it decides
+nothing on its own.
+
 The table below sums the wall times of each bench's runs in the first
 pair, read from the run folders (first file to last file of each run,
 eight runs side by side).
