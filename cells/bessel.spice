@@ -1,0 +1,117 @@
+* ============================================================================
+* bessel.spice : fourth-order Bessel low-pass filter, 2.85 MHz
+* ============================================================================
+* Two fully differential Akerberg-Mossberg biquads in cascade, the Q = 0.522
+* pair first. In the differential loop the inverter becomes a crossing of
+* the feedback wires. The damping resistor sits on the output integrator, so
+* that at baseband only the input and feedback resistors and the first
+* op-amp reach the low-pass output.
+* Leaf cells come from the bench's includes.
+
+* ----------------------------------------------------------------------------
+* Biquad A, 4.08 MHz, Q 0.522
+* ----------------------------------------------------------------------------
+* H(s) = 1 / (1 + s R2 R3 C1 / RQ + s^2 R2 R3 C1 C2). With every resistor
+* at 10 kohm, f0 = 1 / (2 pi R sqrt(C1 C2)) and Q = sqrt(C2 / C1) RQ / R.
+* The capacitors hold the ideal ratio C1 / C2 = 1 / Q^2, scaled by 0.80,
+* and RQ is 9.69 kohm. These predistort f0 and Q at tt for the op-amps'
+* lag, which no inverter cancels in the differential loop; the values
+* minimize the group-delay error with the -3 dB point at 2.85 MHz.
+
+.subckt bessel_biquad_a INP INN A1P A1N F1P F1N A2P A2N F2P F2N VCM IB VDD VSS
+
+* lossless integrator, feedback from the output crossed
+XR1P  INP   S1M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR1N  INN   S1P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR3P  F2N   S1M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR3N  F2P   S1P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XC1P  S1M   F1P        sky130_fd_pr__cap_mim_m3_1 w=54.53 l=54.53
+XC1N  S1P   F1N        sky130_fd_pr__cap_mim_m3_1 w=54.53 l=54.53
+X1    S1P   S1M   A1P  A1N  F1P  F1N  VCM  IB  VDD  VSS  opamp_fd
+
+* damped integrator
+XR2P  F1P   S2M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR2N  F1N   S2P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XRQP  F2P   S2M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=8.77
+XRQN  F2N   S2P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=8.77
+XC2P  S2M   F2P        sky130_fd_pr__cap_mim_m3_1 w=28.39 l=28.39
+XC2N  S2P   F2N        sky130_fd_pr__cap_mim_m3_1 w=28.39 l=28.39
+X2    S2P   S2M   A2P  A2N  F2P  F2N  VCM  IB  VDD  VSS  opamp_fd
+
+* bottom plates on the op-amp outputs, 12.4 aF/um2
+CB1P  F1P   VSS   37f
+CB1N  F1N   VSS   37f
+CB2P  F2P   VSS   10f
+CB2N  F2N   VSS   10f
+
+* wire load estimate
+CWS1P S1P   VSS   5f
+CWS1M S1M   VSS   5f
+CWS2P S2P   VSS   5f
+CWS2M S2M   VSS   5f
+
+.ends bessel_biquad_a
+
+* ----------------------------------------------------------------------------
+* Biquad B, 4.57 MHz, Q 0.806
+* ----------------------------------------------------------------------------
+* predistorted as biquad A: capacitors scaled by 0.92, RQ 7.46 kohm
+
+.subckt bessel_biquad_b INP INN A1P A1N F1P F1N A2P A2N F2P F2N VCM IB VDD VSS
+
+* lossless integrator, feedback from the output crossed
+XR1P  INP   S1M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR1N  INN   S1P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR3P  F2N   S1M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR3N  F2P   S1P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XC1P  S1M   F1P        sky130_fd_pr__cap_mim_m3_1 w=44.45 l=44.45
+XC1N  S1P   F1N        sky130_fd_pr__cap_mim_m3_1 w=44.45 l=44.45
+X1    S1P   S1M   A1P  A1N  F1P  F1N  VCM  IB  VDD  VSS  opamp_fd
+
+* damped integrator
+XR2P  F1P   S2M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR2N  F1N   S2P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XRQP  F2P   S2M   VSS  sky130_fd_pr__res_high_po  w=0.35 l=6.53
+XRQN  F2N   S2P   VSS  sky130_fd_pr__res_high_po  w=0.35 l=6.53
+XC2P  S2M   F2P        sky130_fd_pr__cap_mim_m3_1 w=35.80 l=35.80
+XC2N  S2P   F2N        sky130_fd_pr__cap_mim_m3_1 w=35.80 l=35.80
+X2    S2P   S2M   A2P  A2N  F2P  F2N  VCM  IB  VDD  VSS  opamp_fd
+
+* bottom plates on the op-amp outputs, 12.4 aF/um2
+CB1P  F1P   VSS   25f
+CB1N  F1N   VSS   25f
+CB2P  F2P   VSS   16f
+CB2N  F2N   VSS   16f
+
+* wire load estimate
+CWS1P S1P   VSS   5f
+CWS1M S1M   VSS   5f
+CWS2P S2P   VSS   5f
+CWS2M S2M   VSS   5f
+
+.ends bessel_biquad_b
+
+* ----------------------------------------------------------------------------
+* Filter
+* ----------------------------------------------------------------------------
+
+.subckt bessel INP INN OUTP OUTN VCM IB VDD VSS
+XA    INP   INN   A1P  A1N  A1P  A1N  A2P  A2N  A2P  A2N  VCM IB VDD VSS  bessel_biquad_a
+XB    A2P   A2N   B1P  B1N  B1P  B1N  OUTP OUTN OUTP OUTN VCM IB VDD VSS  bessel_biquad_b
+
+* wire load estimate, biquad A to biquad B
+CWAP  A2P   VSS   10f
+CWAN  A2N   VSS   10f
+.ends bessel
+
+* ----------------------------------------------------------------------------
+* Input network alone
+* ----------------------------------------------------------------------------
+* The load that the filter puts on stage two, for benches without the
+* filter's transistors: biquad A's input resistors, whose far ends the
+* op-amp holds at VCM.
+
+.subckt bessel_load INP INN VCM VSS
+XR1P  INP   VCM   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR1N  INN   VCM   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+.ends bessel_load
