@@ -8,7 +8,7 @@
 * nulling resistors. FBP and FBN are the network side of the outputs, where
 * the common-mode loop senses them.
 
-.subckt opamp_fd INP INM OUTP OUTN FBP FBN CMREF IB VDD VSS
+.subckt opamp_fd INP INM OUTP OUTN FBP FBN CMREF IB BT VDD VSS
 
 * Multi-finger devices repeat m as mult, because the kit scales mismatch
 * by 1/sqrt(l w mult) and m leaves mult at 1.
@@ -16,14 +16,20 @@
 * ----------------------------------------------------------------------------
 * Current sources
 * ----------------------------------------------------------------------------
-* tail 40 uA, common-mode amplifier 20 uA
-XM0   TAIL  IB    VDD   VDD sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=8 mult=8
-XM11  CTAIL IB    VDD   VDD sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=4 mult=4
+* Tail 40 uA, common-mode amplifier 20 uA, each half from IB and half from
+* BT. BT's current follows VDD and the poly resistors, so the gain-bandwidth
+* tracks the filter's RC over the corners instead of falling at ff_hot,
+* where gm drops with temperature while RC is lowest. Both tails split
+* alike, which keeps the common-mode loop's mirror ratio exact.
+XM0   TAIL  IB    VDD   VDD sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=4 mult=4
+XM0T  TAIL  BT    VDD   VDD sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=4 mult=4
+XM11  CTAIL IB    VDD   VDD sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=2 mult=2
+XM11T CTAIL BT    VDD   VDD sky130_fd_pr__pfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=2 mult=2
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-* gm 0.35 mS at 20 uA, wide for flicker noise
+* gm 0.32 mS at 20 uA, wide for flicker noise
 XM1   D1    INM   TAIL  VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1   ad=8.7  as=8.7  pd=60.58 ps=60.58 m=4 mult=4
 XM2   D2    INP   TAIL  VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1   ad=8.7  as=8.7  pd=60.58 ps=60.58 m=4 mult=4
 
@@ -54,7 +60,7 @@ XRB8  IB    G8    VSS           sky130_fd_pr__res_high_po   w=0.35 l=502
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 0.53 pF and 3.9 kohm: 66 MHz at tt, and at least 60 degrees in every loop
+* 0.53 pF and 3.9 kohm: 68 MHz at tt, and at least 60 degrees in every loop
 * of the filter at every corner
 XRZ1  D1    CZ1   VSS           sky130_fd_pr__res_high_po   w=0.35 l=3
 XRZ2  D2    CZ2   VSS           sky130_fd_pr__res_high_po   w=0.35 l=3
