@@ -13,6 +13,9 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/rxfront.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 .include cells/receiver.spice
 
 VDD      vdd 0 {vdd}
@@ -53,18 +56,20 @@ set wr_vecnames
 * settle the IF nodes, so it gets one of 3 ms, as in the noise bench
 optran 1 1 1 1u 3m 0
 op
-let ifp_v  = v(xrx.xi.ifp)
-let ifn_v  = v(xrx.xi.ifn)
+let ifp_v  = v(xrx.xfront.xi.ifp)
+let ifn_v  = v(xrx.xfront.xi.ifn)
 let vcm_v  = v(xrx.vcm)
-let out1p_v = v(xrx.xi.out1p)
-let out1n_v = v(xrx.xi.out1n)
+let out1p_v = v(xrx.xfront.xi.out1p)
+let out1n_v = v(xrx.xfront.xi.out1n)
 let outp_v = v(outp)
 let outn_v = v(outn)
 print ifp_v ifn_v vcm_v out1p_v out1n_v outp_v outn_v
 * checked by the measurement, IF nodes at VCM
 echo quiet $&ifp_v $&ifn_v $&vcm_v $&vcm_v > ac_points.txt
-save v(outp) v(outn)
+* stage two's outputs, where the specification defines the channel, and
+* the receiver's pins after the filter
+save v(xrx.i2p) v(xrx.i2n) v(outp) v(outn)
 ac dec 40 1k 20meg
-wrdata ac.txt v(outp) v(outn)
+wrdata ac.txt v(xrx.i2p) v(xrx.i2n) v(outp) v(outn)
 .endc
 .end

@@ -17,7 +17,9 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
-.include cells/receiver.spice
+.include cells/rxfront.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 
 * The reset's window ends on the first clock edge after release (0.375 us).
 * The tone then runs alone from clear_on, and an equal and opposite source
@@ -85,14 +87,12 @@ IBIAS    ibias 0 10u
 RIB      ibias 0 10meg
 
 * ----------------------------------------------------------------------------
-* Receiver, each path loaded by the next stage's input
+* Paths to stage two, each loaded by its filter's input network
 * ----------------------------------------------------------------------------
-XRX      rf loip loin loqp loqn ioutp ioutn qoutp qoutn speedup_cell ibias vdd 0
-+        receiver
-CLIP     ioutp 0 1p
-CLIN     ioutn 0 1p
-CLQP     qoutp 0 1p
-CLQN     qoutn 0 1p
+XRX      rf loip loin loqp loqn ioutp ioutn qoutp qoutn speedup_cell ibias vcm
++        ibi ibq vdd 0 rxfront
+XLI      ioutp ioutn vcm 0 bessel_load
+XLQ      qoutp qoutn vcm 0 bessel_load
 
 * stimulus for the measurement
 .csparam stimulus_tone = {tone}

@@ -13,6 +13,9 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/rxfront.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 .include cells/receiver.spice
 
 * With no carrier there is nothing to settle, so SU_LEN stays zero: the
@@ -66,14 +69,14 @@ echo tone $&stimulus_tone > stimulus.txt
 echo tone_offset $&stimulus_tone_offset >> stimulus.txt
 echo tone_on $&stimulus_tone_on >> stimulus.txt
 echo fit_end $&stimulus_fit_end >> stimulus.txt
-save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xrx.su) v(vdd)
+save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xrx.xfront.su) v(vdd)
 * the conversion bench's step limit
 tran 2n $&run_end 0 25p
 
 * speed-up line's closing edge, with both paths' switches on it
 let su_high = 0.9 * v(vdd)[0]
 let su_low  = 0.1 * v(vdd)[0]
-meas tran su_fall_s trig v(xrx.su) val=$&su_high fall=1 targ v(xrx.su) val=$&su_low fall=1
+meas tran su_fall_s trig v(xrx.xfront.su) val=$&su_high fall=1 targ v(xrx.xfront.su) val=$&su_low fall=1
 let su_fall_ns = su_fall_s * 1e9
 print su_fall_ns
 

@@ -388,11 +388,13 @@ def bench_ac(folder):
     check_points(os.path.join(folder, "ac_points.txt"), cases=("quiet",))
     data = read_wrdata(os.path.join(folder, "ac.txt"))
     frequency = np.real(column(data, "frequency"))
-    gain = column(data, "v(outp)") - column(data, "v(outn)")
+    gain = column(data, "v(xrx.i2p)") - column(data, "v(xrx.i2n)")
+    pins = column(data, "v(outp)") - column(data, "v(outn)")
     level = interpolate_log(frequency, 20 * np.log10(np.abs(gain)), 500e3)
     return {
         "gain_500k_db": level,
         "flatness_db": flatness_db(frequency, gain, 500e3, 20e3, 2e6),
+        "pins_flatness_db": flatness_db(frequency, pins, 500e3, 20e3, 2e6),
     }
 
 
@@ -469,7 +471,8 @@ def bench_noise(folder):
 # Loops by name and mode that must reach unity gain in every state. The
 # common-mode halves of the DC cancellation (dc_cm) and of the servo (sv_cm)
 # stay below one and print their peak gain.
-CROSSING_LOOPS = ("s1_cm", "s1_dm", "a2_cm", "a2_dm", "dc_dm", "sv_dm", "sc_cm")
+CROSSING_LOOPS = ("s1_cm", "s1_dm", "a2_cm", "a2_dm", "dc_dm", "sv_dm", "sc_cm",
+                  "f1_cm", "f1_dm", "f2_cm", "f2_dm", "f3_cm", "f3_dm", "f4_cm", "f4_dm")
 PEAK_LOOPS     = ("dc_cm", "sv_cm")
 
 

@@ -17,6 +17,8 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 
 VDD      vdd 0 {vdd}
 
@@ -53,13 +55,11 @@ XS1      ifp ifn out1p out1n out1p out1n su ib vdd 0 stage1
 XS2      out1p out1n outp outn outp outn yp yn yp yn yp yn cmfb cmfb su ib vdd 0
 +        stage2
 XDRV     speedup su vdd 0 swdrv
-CLP      outp 0 1p
-CLN      outn 0 1p
+XLOAD    outp outn vcm 0 bessel_load
 
 * Q path, idle, as in the receiver
 XQ       rf loqp loqn qoutp qoutn su ibq vcm vdd 0 channel
-CLQP     qoutp 0 1p
-CLQN     qoutn 0 1p
+XLOADQ   qoutp qoutn vcm 0 bessel_load
 CWRF     rf 0 30f
 
 * wire load estimate, as in the channel cell

@@ -13,6 +13,9 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/rxfront.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 .include cells/receiver.spice
 
 .param lo_frequency = 900meg

@@ -13,6 +13,8 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 
 .param rx_start  = 0.5u
 .param run_end   = {rx_start + 8.05u}
@@ -44,8 +46,7 @@ XI       rf loip loin outp outn su ibi vcm vdd 0        channel
 XMQ      rf loqp loqn qifp qifn vcm vdd 0               mixer
 CWRF     rf 0 30f
 CWSU     su 0 50f
-CLP      outp 0 1p
-CLN      outn 0 1p
+XLOAD    outp outn vcm 0 bessel_load
 
 * Stage one loads the Q hold capacitors with a gate alone, so each Q IF
 * node takes a device of stage one's input pair size instead of the whole

@@ -18,6 +18,8 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
+.include cells/opamp_fd.spice
+.include cells/bessel.spice
 
 VDD      vdd 0 {vdd}
 
@@ -52,13 +54,27 @@ XDRV     speedup su vdd 0 swdrv
 XS1      ifp ifn s1_ap s1_an s1_bp s1_bn su ib vdd 0 stage1
 XS2      s1_ap s1_an a2_ap a2_an a2_bp a2_bn dc_ap dc_an dc_bp dc_bn
 +        sv_bp sv_bn cm_a cm_b su ib vdd 0 stage2
-CLP      a2_ap 0 1p
-CLN      a2_an 0 1p
+* filter, built from its biquads so that each op-amp's loop opens at its
+* output pins
+XFA      a2_ap a2_an f1_ap f1_an f1_bp f1_bn f2_ap f2_an f2_bp f2_bn vcm ib fbt
++        vdd 0 bessel_biquad_a
+XFB      f2_ap f2_an f3_ap f3_an f3_bp f3_bn f4_ap f4_an f4_bp f4_bn vcm ib fbt
++        vdd 0 bessel_biquad_b
+XFBT     fbt vdd 0 bessel_bias
+CWFAP    f2_ap 0 10f
+CWFAN    f2_an 0 10f
+
+* output pole and the pins' load, as in the filter cell
+XFROP    f4_ap foutp 0 sky130_fd_pr__res_high_po w=0.35 l=2.05
+XFRON    f4_an foutn 0 sky130_fd_pr__res_high_po w=0.35 l=2.05
+XFCOP    foutp foutn sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
+XFCON    foutn foutp sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
+CLP      foutp 0 1p
+CLN      foutn 0 1p
 
 * Q path, idle, as in the receiver
 XQ       rf loqp loqn qoutp qoutn su ibq vcm vdd 0 channel
-CLQP     qoutp 0 1p
-CLQN     qoutn 0 1p
+XLOADQ   qoutp qoutn vcm 0 bessel_load
 CWRF     rf 0 30f
 
 * wire load estimate
@@ -108,6 +124,43 @@ VASCP    cm_a scp_x 0
 VISCP    scp_y scp_x dc 0 ac 0
 IISCP    0 scp_y dc 0 ac 0
 VBSCP    scp_y cm_b 0
+
+* filter: f1 and f2 biquad A's op-amps, f3 and f4 biquad B's
+VAF1P    f1_ap f1p_x 0
+VIF1P    f1p_y f1p_x dc 0 ac 0
+IIF1P    0 f1p_y dc 0 ac 0
+VBF1P    f1p_y f1_bp 0
+VAF1N    f1_an f1n_x 0
+VIF1N    f1n_y f1n_x dc 0 ac 0
+IIF1N    0 f1n_y dc 0 ac 0
+VBF1N    f1n_y f1_bn 0
+
+VAF2P    f2_ap f2p_x 0
+VIF2P    f2p_y f2p_x dc 0 ac 0
+IIF2P    0 f2p_y dc 0 ac 0
+VBF2P    f2p_y f2_bp 0
+VAF2N    f2_an f2n_x 0
+VIF2N    f2n_y f2n_x dc 0 ac 0
+IIF2N    0 f2n_y dc 0 ac 0
+VBF2N    f2n_y f2_bn 0
+
+VAF3P    f3_ap f3p_x 0
+VIF3P    f3p_y f3p_x dc 0 ac 0
+IIF3P    0 f3p_y dc 0 ac 0
+VBF3P    f3p_y f3_bp 0
+VAF3N    f3_an f3n_x 0
+VIF3N    f3n_y f3n_x dc 0 ac 0
+IIF3N    0 f3n_y dc 0 ac 0
+VBF3N    f3n_y f3_bn 0
+
+VAF4P    f4_ap f4p_x 0
+VIF4P    f4p_y f4p_x dc 0 ac 0
+IIF4P    0 f4p_y dc 0 ac 0
+VBF4P    f4p_y f4_bp 0
+VAF4N    f4_an f4n_x 0
+VIF4N    f4n_y f4n_x dc 0 ac 0
+IIF4N    0 f4n_y dc 0 ac 0
+VBF4N    f4n_y f4_bn 0
 
 * ----------------------------------------------------------------------------
 * Carrier's IF DC
@@ -217,6 +270,8 @@ alter ipin dc = 0
 save v(ifp) v(ifn) v(vcm) v(s1_ap) v(s1_an) v(dc_ap) v(dc_an)
 save v(s1p_y) v(s1p_x) i(vbs1p) i(vas1p) v(a2p_y) v(a2p_x) i(vba2p) i(vaa2p) v(dcp_y) v(dcp_x) i(vbdcp) i(vadcp) v(svp_y) v(svp_x) i(vbsvp) i(vasvp) v(scp_y) v(scp_x) i(vbscp) i(vascp)
 save v(s1n_y) v(s1n_x) i(vbs1n) i(vas1n) v(a2n_y) v(a2n_x) i(vba2n) i(vaa2n) v(dcn_y) v(dcn_x) i(vbdcn) i(vadcn) v(svn_y) v(svn_x) i(vbsvn) i(vasvn)
+save v(f1p_y) v(f1p_x) i(vbf1p) i(vaf1p) v(f2p_y) v(f2p_x) i(vbf2p) i(vaf2p) v(f3p_y) v(f3p_x) i(vbf3p) i(vaf3p) v(f4p_y) v(f4p_x) i(vbf4p) i(vaf4p)
+save v(f1n_y) v(f1n_x) i(vbf1n) i(vaf1n) v(f2n_y) v(f2n_x) i(vbf2n) i(vaf2n) v(f3n_y) v(f3n_x) i(vbf3n) i(vaf3n) v(f4n_y) v(f4n_x) i(vbf4n) i(vaf4n)
 
 * sc is the servo's single common-mode loop; every other loop is a pair
 foreach point quiet carrier
@@ -252,7 +307,13 @@ foreach point quiet carrier
       print yp_{$state}_carrier_v yn_{$state}_carrier_v
     end
 
-    foreach loop s1 a2 dc sv sc
+    * The filter's loops do not see the speed-up switches, so they run in
+    * the open state alone.
+    set loops = ( s1 a2 dc sv sc f1 f2 f3 f4 )
+    if $unequal = 0
+      set loops = ( s1 a2 dc sv sc )
+    end
+    foreach loop $loops
       strcmp single $loop sc
       foreach mode cm dm
         strcmp differential $mode dm

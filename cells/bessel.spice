@@ -93,6 +93,20 @@ CWS2M S2M   VSS   5f
 .ends bessel_biquad_b
 
 * ----------------------------------------------------------------------------
+* Tail bias
+* ----------------------------------------------------------------------------
+.subckt bessel_bias BT VDD VSS
+
+* 5 uA at tt through 126 kohm, (VDD - VSG) / R, for half of each tail
+XMBT  BT    BT    VDD  VDD  sky130_fd_pr__pfet_01v8   w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+XRBT  BT    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35 l=125.7
+
+* wire load estimate
+CWBT  BT    VSS   20f
+.ends bessel_bias
+
+
+* ----------------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------------
 
@@ -109,12 +123,8 @@ XRON  B2N   OUTN  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.05
 XCOP  OUTP  OUTN       sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
 XCON  OUTN  OUTP       sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
 
-* ----------------------------------------------------------------------------
-* Tail bias
-* ----------------------------------------------------------------------------
-* 5 uA at tt through 126 kohm, (VDD - VSG) / R, for half of each tail
-XMBT  BT    BT    VDD  VDD  sky130_fd_pr__pfet_01v8   w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
-XRBT  BT    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35 l=125.7
+* tail bias
+XBT   BT    VDD   VSS  bessel_bias
 
 * bottom plates of the output capacitors, one on each side
 CBOP  OUTP  VSS   8f
@@ -123,7 +133,6 @@ CBON  OUTN  VSS   8f
 * wire load estimate
 CWAP  A2P   VSS   10f
 CWAN  A2N   VSS   10f
-CWBT  BT    VSS   20f
 .ends bessel
 
 * ----------------------------------------------------------------------------
@@ -134,6 +143,10 @@ CWBT  BT    VSS   20f
 * op-amp holds at VCM.
 
 .subckt bessel_load INP INN VCM VSS
-XR1P  INP   VCM   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
-XR1N  INN   VCM   VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR1P  INP   VG    VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+XR1N  INN   VG    VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
+
+* Ideal buffer for the virtual ground. The op-amp holds it at VCM with no
+* current from the VCM line, which has 34 kohm of source resistance.
+EVG   VG    VSS   VCM  VSS  1
 .ends bessel_load

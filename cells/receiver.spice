@@ -6,19 +6,18 @@
 .subckt receiver RF LOIP LOIN LOQP LOQN IOUTP IOUTN QOUTP QOUTN SPEEDUP IBIAS
 +                VDD VSS
 
-* shared references
-XBIAS    IBIAS IBI IBQ VCM VDD VSS                  bias
-XRFB     RF VDD VSS                                 rfbias
+* paths to stage two
+XFRONT   RF LOIP LOIN LOQP LOQN I2P I2N Q2P Q2N SPEEDUP IBIAS VCM IBI IBQ VDD VSS
++        rxfront
 
-* speed-up drive for both paths
-XDRV     SPEEDUP SU VDD VSS                         swdrv
+* Bessel filters, the receiver's outputs
+XFI      I2P I2N IOUTP IOUTN VCM IBI VDD VSS        bessel
+XFQ      Q2P Q2N QOUTP QOUTN VCM IBQ VDD VSS        bessel
 
-* paths
-XI       RF LOIP LOIN IOUTP IOUTN SU IBI VCM VDD VSS channel
-XQ       RF LOQP LOQN QOUTP QOUTN SU IBQ VCM VDD VSS channel
-
-* wire load estimate, RF and SU run between the paths
-CWRF     RF    VSS 30f
-CWSU     SU    VSS 50f
+* wire load estimate, stage two to the filter
+CWI2P    I2P   VSS 20f
+CWI2N    I2N   VSS 20f
+CWQ2P    Q2P   VSS 20f
+CWQ2N    Q2N   VSS 20f
 
 .ends receiver

@@ -667,8 +667,8 @@ def test_ac_checks_its_operating_point(tmp_path):
     frequency = np.logspace(3, 8, 401)
     s = 1j * frequency
     gain = 20 * (s / 10e3) / (1 + s / 10e3) / (1 + s / 10e6)
-    write_columns(str(tmp_path / "ac.txt"), ["frequency", "v(outp)", "v(outn)"],
-                  [frequency, gain / 2, -gain / 2])
+    write_columns(str(tmp_path / "ac.txt"), ["frequency", "v(xrx.i2p)", "v(xrx.i2n)", "v(outp)", "v(outn)"],
+                  [frequency, gain / 2, -gain / 2, gain / 2, -gain / 2])
     points = tmp_path / "ac_points.txt"
     points.write_text("quiet 0.45 0.44995 0.45 0.45\n")
     assert measure.bench_ac(str(tmp_path))["gain_500k_db"] == pytest.approx(26.02, abs=0.02)
@@ -679,6 +679,22 @@ def test_ac_checks_its_operating_point(tmp_path):
     os.remove(points)
     with pytest.raises(measure.MeasureError):
         measure.bench_ac(str(tmp_path))
+
+
+def test_ac_reads_stage_two_and_the_pins_apart(tmp_path):
+    frequency = np.logspace(3, 8, 801)
+    s = 1j * frequency
+    # stage two: 10 kHz high-pass, -0.97 dB at 20 kHz against -0.002 dB at
+    # 500 kHz. Pins: the same through a 2 MHz low-pass with Q = 1, +0.26 dB
+    # at 500 kHz, so its 20 kHz point sits 1.23 dB under the reference.
+    gain = 20 * (s / 10e3) / (1 + s / 10e3)
+    low_pass = 1 / (1 + (s / 2e6) + (s / 2e6) ** 2)
+    write_columns(str(tmp_path / "ac.txt"), ["frequency", "v(xrx.i2p)", "v(xrx.i2n)", "v(outp)", "v(outn)"],
+                  [frequency, gain / 2, -gain / 2, gain * low_pass / 2, -gain * low_pass / 2])
+    (tmp_path / "ac_points.txt").write_text("quiet 0.45 0.45 0.45 0.45\n")
+    figures = measure.bench_ac(str(tmp_path))
+    assert figures["flatness_db"] == pytest.approx(0.967, abs=0.01)
+    assert figures["pins_flatness_db"] == pytest.approx(1.228, abs=0.01)
 
 
 def test_command_fails_on_missing_data(tmp_path):
