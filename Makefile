@@ -162,6 +162,28 @@ plots: picture
 	$(PYTHON) doc/plots.py settling $(RECORDS)/settling $(SETTLE_CORNER) doc/settling.png
 
 # ----------------------------------------------------------------------------
+# Model against the iq bench, and the channel's recorded residual
+# ----------------------------------------------------------------------------
+# agreement prints, corner by corner, the iq bench's gains at the receiver's
+# pins less the model's, from the values.csv of any run that holds both
+# (CI's, or `signoff sim signoff/isar.toml model iq --corner
+# tt,ss_cold,ff_hot --out DIR` with VALUES=DIR/spec/values.csv). It fails
+# above 1 dB. residual writes the settle samples of a sign-off run into
+# model/channel_residual.csv for the offset bench, with RUN naming that run
+# (for example RUN="the sign-off run of commit 0608e62").
+
+VALUES ?= build/signoff/isar/spec/values.csv
+
+.PHONY: agreement residual
+
+agreement:
+	$(PYTHON) model/agreement.py $(VALUES)
+
+residual:
+	@test -n "$(RUN)" || { echo "residual: RUN must name the sign-off run" >&2; exit 1; }
+	$(PYTHON) model/residual.py $(VALUES) --run "$(RUN)"
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 

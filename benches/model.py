@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 
 import measure                                  # noqa: E402
 from measure import MeasureError                # noqa: E402
-from model import channel                       # noqa: E402
+from model import channel, residual             # noqa: E402
 from model.channel import ModelError            # noqa: E402
 
 # the model's own tag tone: -40 dBm (peak volts at the pin), 500 kHz from the LO
@@ -47,7 +47,18 @@ DECKS = {
                    "mixer_noise.txt", "stages_opening.txt"]),
     "reference": (["cells/stage2.spice", "cells/channel.spice", "benches/lo.inc"],
                   ["reference.txt"]),
+    "filter":    ([],
+                  ["filter_op.txt", "filter_ac.txt", "filter_noise.txt"]),
 }
+
+# The filter cell, included from the project where it is not a listed cell,
+# and its ideal stand-in while neither is there
+FILTER_CELL     = "bessel"
+FILTER_FILE     = "cells/bessel.spice"
+FILTER_STAND_IN = "tests/cases/bessel_ideal.spice"
+
+# the channel's settling residual under mismatch, from a sign-off run
+RESIDUAL_FILE = "model/channel_residual.csv"
 
 
 class BenchError(Exception):
@@ -87,10 +98,16 @@ def environment(name):
     return value
 
 
-def simulate(name, work, parameters):
-    """Write one deck in front of its body, run ngspice, check its files."""
+def simulate(name, work, parameters, extras=(), outputs=None):
+    """Write one deck in front of its body, run ngspice, check its files.
+
+    extras are further files to include, and outputs, where given, the
+    files that this run must write in place of the deck's whole list.
+    """
     root = os.getcwd()
-    extras, outputs = DECKS[name]
+    includes, written = DECKS[name]
+    extras = list(includes) + list(extras)
+    outputs = written if outputs is None else outputs
     body = os.path.join(root, "benches", "model", f"{name}.sp")
     with open(body) as handle:
         title, *lines = handle.read().splitlines(keepends=True)
@@ -149,26 +166,70 @@ def read_mixer(work, path=""):
             for k in range(3)]
 
 
-def read_op(path, point):
-    """Output DC of one operating point, as echoed by the stages deck."""
+def read_line(path, label, count):
+    """The count numbers after label on the one line that a deck echoed."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no such file")
     with open(path) as handle:
         fields = handle.read().split()
-    if len(fields) != 4 or fields[0] != point:
-        raise BenchError(f"{path}: not an operating-point line")
+    if len(fields) != count + 1 or fields[0] != label:
+        raise BenchError(f"{path}: not a {label} line of {count} values")
     try:
         values = [float(field) for field in fields[1:]]
     except ValueError:
         raise BenchError(f"{path}: not a number") from None
     if not all(math.isfinite(value) for value in values):
         raise BenchError(f"{path}: non-finite value")
-    return values[0]
+    return values
+
+
+def read_op(path, point):
+    """Output DC of one operating point, as echoed by the stages deck."""
+    return read_line(path, point, 3)[0]
+
+
+def read_filter_op(path):
+    """The filter's output offset and DC gain, from its two operating points."""
+    offset, stepped, step, _ = read_line(path, "filter", 4)
+    if step <= 0:
+        raise BenchError(f"{path}: input step must be positive")
+    gain = (stepped - offset) / step
+    if gain <= 0:
+        raise BenchError(f"{path}: filter DC gain {gain:.3g} is not positive")
+    return offset, gain
+
+
+def filter_includes(netlist, root):
+    """What the filter's deck must include beside the cell netlist."""
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == FILTER_CELL:
+                return []
+    if os.path.isfile(os.path.join(root, FILTER_FILE)):
+        return [FILTER_FILE]
+    return [FILTER_STAND_IN]
 
 
 def read_spectrum(work, name, column="inoise_spectrum"):
     data = measure.read_wrdata(os.path.join(work, name))
     return np.real(measure.column(data, "frequency")), np.real(measure.column(data, column))
+
+
+def read_filter(work):
+    """Response, output noise, DC gain and offset of the filter alone."""
+    offset, dc_gain = read_filter_op(os.path.join(work, "filter_op.txt"))
+    data = measure.read_wrdata(os.path.join(work, "filter_ac.txt"))
+    frequency = np.real(measure.column(data, "frequency"))
+    response = measure.column(data, "h")
+    if not np.iscomplexobj(response):
+        raise BenchError("filter_ac.txt: the response is not complex")
+    noise_frequency, noise = read_spectrum(work, "filter_noise.txt", "onoise_spectrum")
+    return {
+        "filter_frequency": frequency, "filter_response": response,
+        "filter_noise_frequency": noise_frequency, "filter_noise": noise,
+        "filter_dc_gain": dc_gain, "filter_offset": offset,
+    }
 
 
 def read_blocks(work):
@@ -214,6 +275,7 @@ def read_blocks(work):
         servo_residual=read_op(os.path.join(work, "stages_quiet_op.txt"), "quiet"),
         opening_step=step,
         q_if_no_tone=q_no_tone, q_if_in_phase=q_in_phase, q_if_quadrature=q_quadrature,
+        **read_filter(work),
     )
 
 
@@ -254,11 +316,40 @@ def write_curves(work, blocks, figures):
 # Bench
 # ----------------------------------------------------------------------------
 
+def offset_bench(work, filter_extras):
+    """Offset at the receiver's pins for this run's mismatch sample.
+
+    The filter's operating point runs under the sample's seed. The channel's
+    residual is the worst of the settle samples recorded from a sign-off
+    run, whose sign is not kept, so the two add as magnitudes.
+    """
+    samples = residual.read_residual(RESIDUAL_FILE)
+    simulate("filter", work, {"dc_only": 1}, extras=filter_extras, outputs=["filter_op.txt"])
+    offset, dc_gain = read_filter_op(os.path.join(work, "filter_op.txt"))
+    worst = max(samples) * 1e-3
+    return {
+        "channel_residual_mv": worst * 1e3,
+        "filter_offset_mv": abs(offset) * 1e3,
+        "filter_dc_gain_db": 20 * math.log10(dc_gain),
+        "receiver_offset_mv": channel.offset_bound(worst, dc_gain, offset) * 1e3,
+    }
+
+
 def main(argv):
-    blocks_only = argv[1:] == ["blocks"]
-    if argv[1:] and not blocks_only:
+    mode = argv[1] if len(argv) == 2 else ""
+    if len(argv) > 2 or mode not in ("", "blocks", "offset"):
         raise BenchError(f"unknown arguments {argv[1:]}")
     work = environment("SIGNOFF_DIR")
+    filter_extras = filter_includes(environment("SIGNOFF_NETLIST"), os.getcwd())
+    stand_in = int(filter_extras == [FILTER_STAND_IN])
+
+    if mode == "offset":
+        figures = offset_bench(work, filter_extras)
+        figures["filter_stand_in"] = stand_in
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
     # carrier peak volts at the pin, from a sweep's parameter where there is one
     level = os.environ.get("SIGNOFF_CARRIER")
     carrier = spice_number(level) if level else channel.peak_from_dbm(channel.CARRIER_DBM)
@@ -271,16 +362,18 @@ def main(argv):
 
     # the carrier's DC at each IF node, at the phase that gives the most
     simulate("stages", work, {"carrier_if": gmix * carrier / 2})
+    simulate("filter", work, {"dc_only": 0}, extras=filter_extras)
     blocks = read_blocks(work)
     figures = channel.evaluate(blocks, carrier=carrier)
     write_curves(work, blocks, figures)
 
-    if not blocks_only:
+    if not mode:
         simulate("reference", work, {"tone": TONE, "tone_offset": TONE_OFFSET})
         figures["transistor_gain_db"] = read_reference(work)
         figures["gain_error_db"] = abs(figures["gain_db"] - figures["transistor_gain_db"])
 
     figures["carrier_dbm"] = channel.dbm_from_peak(carrier)
+    figures["filter_stand_in"] = stand_in
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -32,8 +32,11 @@ GAIN_SPOT     = 500e3
 PHASE_NOISE = ((60e3, -80.0), (1e6, -110.0), (10e6, -132.0))
 
 # The leaked carrier reaches the mixer 2 ns after the LO that made it, so
-# its phase noise is mostly common to both and cancels at baseband.
-LEAKAGE_DELAY = 2e-9
+# its phase noise is mostly common to both and cancels at baseband. A
+# reflection from an antenna a metre of cable away returns about 10 ns late,
+# so the sensitivity is also given at the longer delays.
+LEAKAGE_DELAY  = 2e-9
+LEAKAGE_DELAYS = (2e-9, 5e-9, 10e-9, 20e-9)
 
 
 def dbm_from_peak(volts):
@@ -188,6 +191,11 @@ def band_power(frequency, density, band=CHANNEL_BAND):
     return float(np.trapezoid(values, grid))
 
 
+def with_carrier(frequency, density, carrier, delay=LEAKAGE_DELAY):
+    """Pin-referred density with the carrier's reciprocal-mixing noise added."""
+    return np.sqrt(np.asarray(density) ** 2 + reciprocal_noise(frequency, carrier, delay) ** 2)
+
+
 def sensitivity_dbm(frequency, density, snr_db=SNR_DB, band=CHANNEL_BAND):
     """Tone level whose converted power stands snr_db above the noise in the band.
 
@@ -199,6 +207,55 @@ def sensitivity_dbm(frequency, density, snr_db=SNR_DB, band=CHANNEL_BAND):
         raise ModelError("no noise in the channel band")
     amplitude = math.sqrt(2 * 10 ** (snr_db / 10) * noise)
     return dbm_from_peak(amplitude)
+
+
+def sensitivity_against_delay(frequency, density, carrier, delays=LEAKAGE_DELAYS):
+    """Sensitivity in dBm at each leakage delay, in the order given.
+
+    density is the pin-referred noise without the carrier's phase noise.
+    """
+    if any(delay <= 0 for delay in delays):
+        raise ModelError("leakage delays must be positive")
+    return [sensitivity_dbm(frequency, with_carrier(frequency, density, carrier, delay))
+            for delay in delays]
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def at_each(frequency, values, points):
+    """Values at every point of points, linear in log frequency."""
+    return np.array([at_frequency(frequency, values, at) for at in points])
+
+
+def receiver_noise(density, filter_noise, path_gain):
+    """Pin-referred density at the receiver's pins.
+
+    The filter's own output noise is referred to the RF pin through the
+    whole path's gain G(f) H(f) and added in power to the channel's.
+    """
+    magnitude = np.abs(np.asarray(path_gain))
+    if np.any(magnitude <= 0):
+        raise ModelError("path gain of zero where the filter's noise is referred")
+    return np.sqrt(np.asarray(density) ** 2 + (np.asarray(filter_noise) / magnitude) ** 2)
+
+
+def receiver_offset(channel_offset, filter_dc_gain, filter_offset):
+    """Differential offset at the receiver's pins, signed.
+
+    The channel's residual passes the filter at its DC gain, and the
+    filter's own output offset adds to it.
+    """
+    return channel_offset * filter_dc_gain + filter_offset
+
+
+def offset_bound(channel_magnitude, filter_dc_gain, filter_offset):
+    """Largest offset at the receiver's pins for a channel residual known
+    only by its magnitude: both parts add with the same sign."""
+    if channel_magnitude < 0:
+        raise ModelError("the channel's residual is a magnitude")
+    return channel_magnitude * abs(filter_dc_gain) + abs(filter_offset)
 
 
 # ----------------------------------------------------------------------------
@@ -243,6 +300,12 @@ class Blocks:
     q_if_no_tone: float = None   # the Q mixer's differential IF DC on the
     q_if_in_phase: float = None  # same pins, where the receiver has one
     q_if_quadrature: float = None
+    filter_frequency: np.ndarray = None  # the filter alone, differential
+    filter_response: np.ndarray = None   # complex H(f)
+    filter_noise_frequency: np.ndarray = None
+    filter_noise: np.ndarray = None      # output density
+    filter_dc_gain: float = None
+    filter_offset: float = None          # output DC, signed
 
 
 def evaluate(blocks, carrier=None):
@@ -262,7 +325,7 @@ def evaluate(blocks, carrier=None):
     mixer_density = mixer_noise(blocks.held, duty, gmix)
     density_quiet = input_noise(mixer_density, blocks.chain_noise_quiet, gmix)
     density_carrier = input_noise(mixer_density, blocks.chain_noise_carrier, gmix)
-    total = np.sqrt(density_carrier ** 2 + reciprocal_noise(frequency, carrier) ** 2)
+    channel_offset = output_offset(blocks.servo_residual, blocks.opening_step)
 
     stage1_at_noise = np.array([at_frequency(blocks.ac_frequency, blocks.stage1_quiet, f)
                                 for f in frequency])
@@ -287,9 +350,7 @@ def evaluate(blocks, carrier=None):
         "stage1_noise_nv": spot(blocks.stage1_noise_quiet),
         "stage2_noise_nv": spot(stage2_density),
         "reciprocal_noise_nv": spot(reciprocal_noise(frequency, carrier)),
-        "offset_mv": abs(output_offset(blocks.servo_residual, blocks.opening_step)) * 1e3,
-        "sensitivity_dbm": sensitivity_dbm(frequency, total),
-        "sensitivity_clean_dbm": sensitivity_dbm(frequency, density_carrier),
+        "offset_mv": abs(channel_offset) * 1e3,
     }
 
     # Q path: its own mixer on the same pin, the same stages
@@ -302,4 +363,42 @@ def evaluate(blocks, carrier=None):
         figures["q_mixer_gain_db"] = 20 * math.log10(gmix_q)
         figures["q_gain_db"] = 20 * math.log10(q_gain)
         figures["iq_imbalance_db"] = abs(figures["gain_db"] - figures["q_gain_db"])
+
+    # filter at the end of each path, whose outputs are the receiver's pins
+    receiver_carrier = density_carrier
+    if blocks.filter_response is not None:
+        parts = (blocks.filter_frequency, blocks.filter_noise_frequency, blocks.filter_noise,
+                 blocks.filter_dc_gain, blocks.filter_offset)
+        if any(part is None for part in parts):
+            raise ModelError("filter response without its noise, DC gain or offset")
+        response = blocks.filter_response
+        response_500k = abs(at_frequency(blocks.filter_frequency, response, GAIN_SPOT))
+        filter_noise = at_each(blocks.filter_noise_frequency, blocks.filter_noise, frequency)
+        path_gain = (at_each(blocks.ac_frequency, loaded, frequency)
+                     * at_each(blocks.filter_frequency, response, frequency))
+        receiver_carrier = receiver_noise(density_carrier, filter_noise, path_gain)
+        offset = receiver_offset(channel_offset, blocks.filter_dc_gain, blocks.filter_offset)
+        figures.update({
+            "filter_dc_gain_db": 20 * math.log10(abs(blocks.filter_dc_gain)),
+            "filter_gain_db": 20 * math.log10(response_500k),
+            "receiver_gain_db": figures["gain_db"] + 20 * math.log10(response_500k),
+            "filter_noise_nv": spot(filter_noise),
+            "filter_noise_input_nv": spot(filter_noise / np.abs(path_gain)),
+            "vn_200k_receiver_nv": spot(receiver_carrier),
+            "filter_offset_mv": abs(blocks.filter_offset) * 1e3,
+            "receiver_offset_mv": abs(offset) * 1e3,
+        })
+        if "q_gain_db" in figures:
+            figures["q_receiver_gain_db"] = figures["q_gain_db"] + 20 * math.log10(response_500k)
+        figures["sensitivity_channel_dbm"] = sensitivity_dbm(
+            frequency, with_carrier(frequency, density_carrier, carrier))
+
+    # sensitivity at the receiver's pins, with the delay that it assumes
+    figures["sensitivity_dbm"] = sensitivity_dbm(frequency, with_carrier(frequency, receiver_carrier,
+                                                                         carrier))
+    figures["sensitivity_clean_dbm"] = sensitivity_dbm(frequency, receiver_carrier)
+    figures["sensitivity_delay_ns"] = LEAKAGE_DELAY * 1e9
+    for delay, value in zip(LEAKAGE_DELAYS,
+                            sensitivity_against_delay(frequency, receiver_carrier, carrier)):
+        figures[f"sensitivity_{delay * 1e9:g}ns_dbm"] = value
     return figures

@@ -192,6 +192,25 @@ def test_conversion_clear_and_loaded_gain_of_one_path(tmp_path):
         assert figures["settle_mv"] == pytest.approx(6.0, rel=1e-3)
 
 
+def test_conversion_reads_each_figure_from_its_own_window(tmp_path):
+    # the clear burst and the loaded tone differ in offset and in gain, so
+    # a figure read from the other window reads another value; both orders
+    cases = (((27.0, 3e-3), (28.5, -6e-3)), ((28.5, -6e-3), (27.0, 3e-3)))
+    for (clear_db, clear_offset), (loaded_db, loaded_offset) in cases:
+        time, unit = tone_record(1.0)
+        burst = (time >= CLEAR_ON) & (time < CLEAR_OFF + PATH_DELAY)
+        back = time >= TONE_ON
+        step = (time >= CLEAR_OFF + PATH_DELAY) & ~back
+        output = (burst * (clear_offset + TONE * 10 ** (clear_db / 20) * unit)
+                  + back * (loaded_offset + TONE * 10 ** (loaded_db / 20) * unit) + 0.4 * step)
+        write_conversion(tmp_path, output, time)
+        figures = measure.bench_conversion(str(tmp_path))
+        assert figures["gain_db"] == pytest.approx(loaded_db, abs=0.01)
+        assert figures["gain_clear_db"] == pytest.approx(clear_db, abs=0.01)
+        assert figures["gain_drop_db"] == pytest.approx(1.5, abs=0.01)
+        assert figures["settle_mv"] == pytest.approx(abs(loaded_offset) * 1e3, rel=1e-3)
+
+
 def test_conversion_halved_clear_tone_drops_6db(tmp_path):
     time, output = receive_record(TONE * 10, TONE * 10)
     write_conversion(tmp_path, output, time)
@@ -661,6 +680,23 @@ def test_noise_takes_the_larger_case_in_both_orders(tmp_path):
         write_columns(str(tmp_path / "noise_carrier.txt"), ["frequency", "inoise_spectrum"],
                       [frequency, np.full_like(frequency, carrier)])
         assert measure.bench_noise(str(tmp_path))["vn_200k_nv"] == pytest.approx(9.0)
+
+
+def test_noise_reads_200k_on_sloped_densities(tmp_path):
+    # a falling and a rising density, 9 and 8 nV/rtHz at 200 kHz; at 2 MHz
+    # the rising one would read 16 nV/rtHz and the falling one 2.8
+    shutil.copy(os.path.join(CASES, "points_noise.txt"), tmp_path / "noise_points.txt")
+    frequency = np.logspace(3, 7, 81)
+    falling = 9e-9 * (200e3 / frequency) ** 0.5
+    rising = 8e-9 * (frequency / 200e3) ** 0.3
+    for quiet, carrier in ((falling, rising), (rising, falling)):
+        write_columns(str(tmp_path / "noise_quiet.txt"), ["frequency", "inoise_spectrum"],
+                      [frequency, quiet])
+        write_columns(str(tmp_path / "noise_carrier.txt"), ["frequency", "inoise_spectrum"],
+                      [frequency, carrier])
+        figures = measure.bench_noise(str(tmp_path))
+        assert figures["vn_200k_nv"] == pytest.approx(9.0, rel=1e-3)
+        assert figures["vn_200k_quiet_nv"] == pytest.approx(9.0 if quiet is falling else 8.0, rel=1e-3)
 
 
 def test_ac_checks_its_operating_point(tmp_path):
