@@ -381,5 +381,5 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (BenchError, MeasureError, ModelError) as error:
+    except (BenchError, MeasureError, ModelError, residual.ResidualError) as error:
         sys.exit(f"model: {error}")

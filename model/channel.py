@@ -31,10 +31,11 @@ GAIN_SPOT     = 500e3
 # -132 dBc/Hz at 10 MHz, interpolated in log frequency.
 PHASE_NOISE = ((60e3, -80.0), (1e6, -110.0), (10e6, -132.0))
 
-# The leaked carrier reaches the mixer 2 ns after the LO that made it, so
-# its phase noise is mostly common to both and cancels at baseband. A
-# reflection from an antenna a metre of cable away returns about 10 ns late,
-# so the sensitivity is also given at the longer delays.
+# The leaked carrier is the transmitted LO, delayed, so its phase noise is
+# mostly common to both and cancels at baseband, as the same paper notes in
+# Section 2. The 2 ns delay is assumed for a leak close to the chip. A
+# reflection from an antenna a metre of cable away returns about 10 ns
+# late, so the sensitivity is also given at the longer delays.
 LEAKAGE_DELAY  = 2e-9
 LEAKAGE_DELAYS = (2e-9, 5e-9, 10e-9, 20e-9)
 

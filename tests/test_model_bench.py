@@ -254,3 +254,9 @@ def test_offset_mode_with_extra_arguments_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(bench.BenchError):
         bench.main(["model.py", "offset", "16"])
+
+
+def test_offset_without_the_recorded_residual_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "RESIDUAL_FILE", str(tmp_path / "none.csv"))
+    with pytest.raises(bench.residual.ResidualError):
+        bench.offset_bench(str(tmp_path), [])
