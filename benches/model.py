@@ -51,8 +51,8 @@ DECKS = {
                   ["filter_op.txt", "filter_ac.txt", "filter_noise.txt"]),
 }
 
-# The filter cell, included from the project where it is not a listed cell,
-# and its ideal stand-in while neither is there
+# The filter cell, included from the project where it is not a listed cell.
+# The ideal stand-in serves the tests alone.
 FILTER_CELL     = "bessel"
 FILTER_FILE     = "cells/bessel.spice"
 FILTER_STAND_IN = "tests/cases/bessel_ideal.spice"
@@ -208,7 +208,7 @@ def filter_includes(netlist, root):
                 return []
     if os.path.isfile(os.path.join(root, FILTER_FILE)):
         return [FILTER_FILE]
-    return [FILTER_STAND_IN]
+    raise BenchError(f"no {FILTER_CELL} cell in the netlist and no {FILTER_FILE}")
 
 
 def read_spectrum(work, name, column="inoise_spectrum"):
@@ -341,11 +341,9 @@ def main(argv):
         raise BenchError(f"unknown arguments {argv[1:]}")
     work = environment("SIGNOFF_DIR")
     filter_extras = filter_includes(environment("SIGNOFF_NETLIST"), os.getcwd())
-    stand_in = int(filter_extras == [FILTER_STAND_IN])
 
     if mode == "offset":
         figures = offset_bench(work, filter_extras)
-        figures["filter_stand_in"] = stand_in
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
@@ -373,7 +371,6 @@ def main(argv):
         figures["gain_error_db"] = abs(figures["gain_db"] - figures["transistor_gain_db"])
 
     figures["carrier_dbm"] = channel.dbm_from_peak(carrier)
-    figures["filter_stand_in"] = stand_in
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

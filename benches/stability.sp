@@ -221,8 +221,13 @@ set carrier_dc_low = $&carrier_dc_ifn_v
 delete all
 
 
-* fallback transient long enough for the 0.2 ms IF nodes, as in the noise bench
-optran 1 1 1 1u 3m 0
+* Fallback transient long enough for the 0.2 ms IF nodes, as in the noise
+* bench. Every ac sweep starts with an operating point, where Newton's
+* method alone fails, so gmin stepping is skipped: it took about 4,600
+* iterations where source stepping takes about 770 to the same point (four
+* times the bench's CPU at tt), which the measurement checks against its
+* targets.
+optran 1 0 1 1u 3m 0
 echo "" > stability_loops.txt
 echo "" > stability_points.txt
 echo carrier_dc $carrier_dc_high $carrier_dc_low >> stability_points.txt

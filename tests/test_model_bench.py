@@ -193,14 +193,18 @@ def test_filter_block_run_with_a_real_response_fails(tmp_path):
     (".subckt bessel_load INP INN VCM VSS\n.ends\n", None),
     ("* .subckt bessel INP INN OUTP OUTN VCM IB VDD VSS\n", None),
 ])
-def test_filter_from_the_netlist_the_project_or_the_stand_in(tmp_path, text, include):
-    # a listed cell comes with the netlist; else the project's file, else the stand-in
+def test_filter_from_the_netlist_or_the_project(tmp_path, text, include):
+    # a listed cell comes with the netlist, else the project's file; with
+    # neither the bench fails
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
     root = tmp_path / "project"
     (root / "cells").mkdir(parents=True)
-    expected = [bench.FILTER_STAND_IN] if include is None else include
-    assert bench.filter_includes(str(netlist), str(root)) == expected
+    if include is None:
+        with pytest.raises(bench.BenchError):
+            bench.filter_includes(str(netlist), str(root))
+    else:
+        assert bench.filter_includes(str(netlist), str(root)) == include
     (root / bench.FILTER_FILE).write_text(".subckt bessel INP INN OUTP OUTN VCM IB VDD VSS\n.ends\n")
     expected = [bench.FILTER_FILE] if include is None else include
     assert bench.filter_includes(str(netlist), str(root)) == expected
