@@ -15,8 +15,10 @@
 * ----------------------------------------------------------------------------
 * tail 75 uA
 XM0   TAIL IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=15  mult=15
-* output 35 uA
-XM7   OUT  IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=7   mult=7
+* Output 70 uA. Under the carrier the N side sources 9 uA into R6, and a
+* -30 dBm tag adds up to 25 uA peak into R6 and the filter's 10 kohm input.
+* With 35 uA, stage two alone gave -41 dBc of third harmonic there at ff_hot.
+XM7   OUT  IB   VDD  VDD sky130_fd_pr__pfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=14  mult=14
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -38,9 +40,10 @@ XRS4  S4   VSS  VSS      sky130_fd_pr__res_high_po   w=0.35 l=1.25
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-* Short rather than wide, so that D2 sits below D1 with no more gate
-* capacitance on D2, whose pole sets the common-mode loop's margin.
-XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+* Short rather than wide, so that D2 sits below D1 with little gate
+* capacitance on D2, whose pole sets the common-mode loop's margin. Two
+* fingers carry twice the current at the same gate voltage.
+XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2   mult=2
 
 * ----------------------------------------------------------------------------
 * Compensation
@@ -48,7 +51,7 @@ XM6   OUT  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd
 * 8 kohm nulling resistor, 2.6 pF Miller capacitor. Stage two's feedback
 * factor of 0.27 (gain 3.7) and the carrier's 170 mV of input common mode
 * left 47.6 degrees at ff_hot with 4 kohm and 1.85 pF; these give at least
-* 81 degrees at every corner with the short M6.
+* 94 degrees at every corner with the filter's 10 kohm input as the load.
 XRZ   D2   CZ   VSS      sky130_fd_pr__res_high_po   w=0.35 l=6
 XCC   CZ   OUT           sky130_fd_pr__cap_mim_m3_1  w=36 l=36
 

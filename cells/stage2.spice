@@ -26,25 +26,15 @@ XR5N   MN    FYN   VSS  sky130_fd_pr__res_high_po w=0.35 l=5.81
 XSV    FBP   FBN   YP    YN    SFP   SFN   CMO   CMC   CMREF SU IB VDD VSS  servo
 
 * ----------------------------------------------------------------------------
-* Common-mode reference, 2 x 2 Mohm from the inputs
+* Common-mode reference, 250 kohm from each input
 * ----------------------------------------------------------------------------
-* Five sections a side, since the reference carries only the slow common
-* mode and every inner node costs the 900 MHz transients time. With two a
-* side the model's stage runs found no operating point at ff_hot.
-XRFP1  INP   RFP1  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFP2  RFP1  RFP2  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFP3  RFP2  RFP3  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFP4  RFP3  RFP4  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFP5  RFP4  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-
-XRFN1  INN   RFN1  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFN2  RFN1  RFN2  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFN3  RFN2  RFN3  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFN4  RFN3  RFN4  VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-XRFN5  RFN4  CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=400
-
-* 10 pF puts the reference pole near 16 kHz
-XCF    CMREF VSS   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* The midpoint of the inputs follows their common mode within 0.3 us
+* (125 kohm and 1 pF), so the outputs keep unity common-mode gain through a
+* supply step and power-up. It loads stage one's outputs by 500 kohm
+* differential, 0.7 uA under the carrier.
+XRFP   INP   CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=250
+XRFN   INN   CMREF VSS  sky130_fd_pr__res_high_po w=0.35 l=250
+XCF    CMREF VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire load estimate
 CWMP   MP    VSS   3f
