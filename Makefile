@@ -7,7 +7,7 @@ KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := conversion iq ac noise stability power
+TYPICAL := conversion iq ac noise stability power filter
 
 .PHONY: all rtl layout picture typical carrier test unit signoff clean
 
@@ -74,7 +74,7 @@ space := $(empty) $(empty)
 crossed: rtl layout
 	mkdir -p build/crossed
 	status=0; \
-	signoff sim sweeps/crossed.toml ac noise stability power \
+	signoff sim sweeps/crossed.toml ac noise stability power filter \
 	    --corner $(subst $(space),$(comma),$(CROSSED)) \
 	    --out build/crossed/benches -j $(CROSSED_JOBS) > build/crossed/crossed.log 2>&1 || status=1; \
 	signoff sim sweeps/crossed.toml settle --corner $(subst $(space),$(comma),$(CROSSED_SETTLE)) \
@@ -121,8 +121,9 @@ iq: rtl layout
 # ----------------------------------------------------------------------------
 # The model's block runs at the three corners (curves), with the carrier
 # from -20 to +1 dBm (sensitivity) and over 16 mismatch samples (offsets),
-# and the settle bench at its worst corner. Each log in build/records keeps
-# the figures, failures too. The plots need matplotlib.
+# the settle bench at its worst corner, and the ac bench's response at the
+# receiver's pins at the three corners (path). Each log in build/records
+# keeps the figures, failures too. The plots need matplotlib.
 
 RECORDS       := build/records
 RECORD_JOBS   ?= 8
@@ -132,6 +133,7 @@ CURVES        := sweeps/model.toml model_blocks --corner tt,ss_cold,ff_hot
 SENSITIVITY   := $(CURVES) --at carrier=$(CARRIER_SWEEP)
 OFFSETS       := sweeps/model.toml model_blocks --corner tt --samples 16
 SETTLING      := signoff/isar.toml settle --corner $(SETTLE_CORNER) --samples 0
+PATH_RESPONSE := signoff/isar.toml ac --corner tt,ss_cold,ff_hot
 
 define record
 	mkdir -p $(RECORDS)
@@ -139,9 +141,9 @@ define record
 	status=$$?; cat $(RECORDS)/$(2).log; exit $$status
 endef
 
-.PHONY: records curves sensitivity offsets settling plots
+.PHONY: records curves sensitivity offsets settling path plots
 
-records: curves sensitivity offsets settling
+records: curves sensitivity offsets settling path
 
 curves: rtl layout
 	$(call record,$(CURVES),curves)
@@ -155,11 +157,15 @@ offsets: rtl layout
 settling: rtl layout
 	$(call record,$(SETTLING),settling)
 
+path: rtl layout
+	$(call record,$(PATH_RESPONSE),path)
+
 # committed curves, from the records above
 plots: picture
 	$(PYTHON) doc/plots.py gain-noise $(RECORDS)/curves doc/gain_noise.png
 	$(PYTHON) doc/plots.py sensitivity $(RECORDS)/sensitivity doc/sensitivity.png
 	$(PYTHON) doc/plots.py settling $(RECORDS)/settling $(SETTLE_CORNER) doc/settling.png
+	$(PYTHON) doc/plots.py path $(RECORDS)/path doc/path.png
 
 # ----------------------------------------------------------------------------
 # Model against the iq bench, and the channel's recorded residual
@@ -193,11 +199,14 @@ test: unit signoff
 unit: layout
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole; the open items are printed before the
+# Every configuration runs whole, then the model's gain at the pins is held
+# to the iq bench's of the same run; the open items are printed before the
 # verdict decides the exit status.
 signoff: rtl layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== model against the iq bench"; \
+	$(PYTHON) model/agreement.py build/signoff/isar/spec/values.csv || status=1; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 

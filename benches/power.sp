@@ -87,27 +87,33 @@ CLQN     qoutn 0 1p
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(ioutp) v(ioutn) v(xrx.vcm)
+save i(vdd) v(vdd) v(ioutp) v(ioutn) v(xrx.vcm) v(xrx.i2p) v(xrx.i2n)
 tran 10n 150.3u 0 10n uic
 
 * final values at the end of the power-up, and the same with the LO running
 let output_cm = (v(ioutp) + v(ioutn)) / 2
+let stage2_cm = (v(xrx.i2p) + v(xrx.i2n)) / 2
 let supply_power = -v(vdd) * i(vdd)
 meas tran vcm_v avg v(xrx.vcm) from=148u to=150u
 meas tran output_cm_v avg output_cm from=148u to=150u
+meas tran stage2_cm_v avg stage2_cm from=148u to=150u
 meas tran vcm_lo_v avg v(xrx.vcm) from=150.1u to=150.3u
 meas tran output_cm_lo_v avg output_cm from=150.1u to=150.3u
 
-* power-up time: the last instant at which VCM or the output common mode is
-* more than 1 mV from its final value
+* power-up time: the last instant at which VCM, the common mode of the I
+* path's stage two or of the receiver's outputs is more than 1 mV from its
+* final value. The filter sets the outputs' common mode to VCM on its own,
+* so stage two's is watched as well.
 let off_vcm = abs(v(xrx.vcm) - vcm_v) gt 1m
 let off_cm = abs(output_cm - output_cm_v) gt 1m
-let off = (off_vcm + off_cm) gt 0
+let off_stage2 = abs(stage2_cm - stage2_cm_v) gt 1m
+let off = (off_vcm + off_cm + off_stage2) gt 0
 let before_lo = time lt 150u
 let power_up = vecmax(time * off * before_lo)
 let power_up_us = power_up * 1e6
 let vcm_up_us = vecmax(time * off_vcm * before_lo) * 1e6
-print power_up_us vcm_up_us
+let stage2_up_us = vecmax(time * off_stage2 * before_lo) * 1e6
+print power_up_us vcm_up_us stage2_up_us
 
 * supply power over the last 180 LO periods; a receiver still moving 20 us
 * before the LO starts gives no power figure. The paths are equal and share

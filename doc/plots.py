@@ -1,9 +1,9 @@
 # ============================================================================
 # plots.py : datasheet curves from the record runs
 # ============================================================================
-# Generator of doc/gain_noise.png, doc/sensitivity.png and doc/settling.png;
-# the Makefile's plots target runs it on the folders that its record
-# targets leave in build/records.
+# Generator of doc/gain_noise.png, doc/sensitivity.png, doc/settling.png and
+# doc/path.png; the Makefile's plots target runs it on the folders that its
+# record targets leave in build/records.
 
 import csv
 import glob
@@ -149,6 +149,37 @@ def settling(folder, corner, output):
     figure.savefig(output, dpi=80, metadata=STAMP)
 
 
+def group_delay(frequency, response):
+    """Group delay in seconds, -d(phase)/d(omega), at the sweep's midpoints."""
+    phase = np.unwrap(np.angle(response))
+    omega = 2 * np.pi * frequency
+    middle = np.sqrt(frequency[1:] * frequency[:-1])
+    return middle, -np.diff(phase) / np.diff(omega)
+
+
+def path(folder, output):
+    """Whole path's gain and group delay at the receiver's pins."""
+    plt, figure, (top, bottom) = axes(2)
+    for corner in CORNERS:
+        data = measure.read_wrdata(os.path.join(folder, "spec", "ac", corner, "ac.txt"))
+        frequency = np.real(measure.column(data, "frequency"))
+        pins = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
+        band = (frequency >= 1e3) & (frequency <= 20e6)
+        top.semilogx(frequency[band], 20 * np.log10(np.abs(pins[band])), label=corner)
+        middle, delay = group_delay(frequency[band], pins[band])
+        inside = middle >= 100e3
+        bottom.semilogx(middle[inside], delay[inside] * 1e9, label=corner)
+    top.set_ylabel("gain (dB)")
+    top.set_title("Receiver's pins through the filter, P switch held on")
+    bottom.set_ylabel("group delay (ns)")
+    bottom.set_xlabel("frequency (Hz)")
+    for panel in (top, bottom):
+        panel.grid(True, which="both", alpha=0.3)
+        panel.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=80, metadata=STAMP)
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "gain-noise":
         gain_noise(argv[2], argv[3])
@@ -156,8 +187,10 @@ def main(argv):
         sensitivity(argv[2], argv[3])
     elif len(argv) == 5 and argv[1] == "settling":
         settling(argv[2], argv[3], argv[4])
+    elif len(argv) == 4 and argv[1] == "path":
+        path(argv[2], argv[3])
     else:
-        raise PlotError("usage: plots.py gain-noise|sensitivity FOLDER PNG, "
+        raise PlotError("usage: plots.py gain-noise|sensitivity|path FOLDER PNG, "
                         "or settling FOLDER CORNER PNG")
 
 

@@ -5,6 +5,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -43,3 +44,13 @@ def test_sweep_points_sorted_by_carrier(tmp_path):
 def test_sweep_without_runs_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.sweep_points(str(tmp_path), "tt")
+
+
+def test_group_delay_of_a_first_order_low_pass():
+    # 1 / (1 + s tau) delays by tau at low frequency and tau / 2 at its pole
+    frequency = np.logspace(3, 8, 2001)
+    tau = 1 / (2 * np.pi * 1e6)
+    middle, delay = plots.group_delay(frequency, 1 / (1 + 2j * np.pi * frequency * tau))
+    assert np.interp(10e3, middle, delay) == pytest.approx(tau, rel=1e-3)
+    assert np.interp(1e6, middle, delay) == pytest.approx(tau / 2, rel=1e-2)
+    assert np.all(delay > 0)
