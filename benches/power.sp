@@ -20,11 +20,11 @@
 
 .param lo_frequency = 900meg
 .param lo_start     = 150u
-* LO during the power-up, 10 times slower, for 10 us from the end of the
+* LO during the power-up, 100 times slower, for 38 us from the end of the
 * supply ramp
-.param slow_frequency = 90meg
+.param slow_frequency = 9meg
 .param slow_start     = 2u
-.param slow_periods   = 900
+.param slow_periods   = 342
 * each phase 22 % of its period wide at half swing, as in lo.inc
 .param lo_width       = 0.22
 
@@ -33,13 +33,15 @@ VDD      vdd 0 pwl(0 0 1u {vdd})
 
 * LO
 * All phases stay low, the LO's idle state, until the supply is up. The LO
-* then runs at 90 MHz for 10 us, idles again, and runs at 900 MHz from
+* then runs at 9 MHz until 40 us, idles again, and runs at 900 MHz from
 * lo_start for the last 0.3 us, where the supply power is read. Only a
 * running LO ties the IF nodes to RF's divider: with every phase low they
 * charge through 11 Mohm (213 us) and the power-up took 145 us. Once they
-* sit at RF's DC, which is VCM, they stay there with the LO idle. A 900 MHz
-* LO over the whole power-up would need 150 us of steps of a few
-* picoseconds, and a 90 MHz one over 150 us cost 450 CPU seconds. Pulse
+* sit at RF's DC, which is VCM, they stay there with the LO idle. The RF
+* pin's divider and its 82 pF settle with about 2.2 us, and a 10 us slow LO
+* left the IF nodes 7 mV short, from where they crept through 11 Mohm past
+* 130 us at fs_tt. A 900 MHz LO over the whole power-up would need 150 us
+* of steps of a few picoseconds. Pulse
 * sources are used here, not lo.inc, because their breakpoints keep the
 * 10 ns step limit from skipping LO edges. Each phase is the sum of its
 * slow and fast parts, and the phases follow one another by a quarter period
