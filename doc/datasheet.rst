@@ -18,7 +18,9 @@ unity gain. Stage two has a resistive gain of 3.7, and a fully differential
 Miller-integrator servo returns to its R5 resistors and cancels the DC.
 Speed-up switches S1 and S2 put smaller resistors across the large ones for
 5 us at the start of the receive phase, timed by a small SystemVerilog
-counter, so the carrier's DC step settles before a tag answers.
+counter, so the carrier's DC step settles before a tag answers. A
+fourth-order Bessel low-pass filter with its -3 dB point near 2.85 MHz
+ends each path and drives the receiver's pins (section 7).
 
 The op-amps are plain two-stage Miller OTAs (opamp_ln for stage one, opamp
 for stage two) and the servo is a fully differential two-stage Miller OTA
@@ -31,17 +33,19 @@ while stage two's lower gain costs 27 mV of the servo's swing at ss_cold
 (YN at 0.163 V under the -5 dBm carrier).
 
 The block diagram below shows the receiver. Names in capitals are pins of
-the top cell ``receiver``; each path is the cell ``channel``.
+the top cell ``receiver``. Each path is the cell ``channel`` followed by
+the cell ``bessel``, and ``rxfront`` holds both channels with the shared
+bias, the RF divider and the switch driver.
 
 .. code-block:: text
 
                  LOIP  LOIN
                    |     |
-    RF --+------ mixer I --- stage one --- stage two --- IOUTP, IOUTN
-         |                   (gain 4)    (gain 3.7, servo)
+    RF --+------ mixer I --- stage one --- stage two --- bessel --- IOUTP, IOUTN
+         |                   (gain 4)    (gain 3.7, servo) (2.85 MHz)
        rfbias
        (VDD/4)
-         +------ mixer Q --- stage one --- stage two --- QOUTP, QOUTN
+         +------ mixer Q --- stage one --- stage two --- bessel --- QOUTP, QOUTN
                    |     |
                  LOQP  LOQN
 
@@ -92,10 +96,11 @@ the 10 uA bias reference come from outside the IP.
        period in that order (section 3)
    * - IOUTP, IOUTN
      - out
-     - I path's differential baseband output, DC cancelled
+     - I path's differential baseband output, DC cancelled and filtered,
+       common mode at VCM, 3 kohm per side with 2.7 pF across
    * - QOUTP, QOUTN
      - out
-     - Q path's differential baseband output, DC cancelled
+     - Q path's differential baseband output, the same
    * - SPEEDUP
      - in
      - speed-up window from the counter; high closes S1 and S2 of both
@@ -178,9 +183,9 @@ The receiver works from one supply over the conditions in the table below.
    * - RF coupling
      - 82 pF on the board (2.2 ohm at 900 MHz)
    * - power-up
-     - VCM settles within 1 mV in 5.8 us and the output common mode in
-       107 us at tt (power bench, scratch run of the final benches),
-       because of stage two's common-mode reference filter
+     - VCM settles within 1 mV in 6.0 us, and stage two's and the pins'
+       common mode by 40.2 us at tt, when the power bench's slow LO stops
+       (sign-off run of commit 50e4801)
 
 The width is set a few percent under 25 % so that adjacent phases never
 conduct together. The overlap bench (``signoff sim signoff/isar.toml overlap``)
@@ -230,13 +235,15 @@ The table below gives every row at its worst corner: the specification's
 rows, held on the I path under the carrier at I's worst phase, and the
 receiver's own rows for the Q path and the pair. Unless a row says
 otherwise, the figure comes from the sign-off run of ``.ci/run`` on a clean
-clone of commit 7d39690 at tt, ss_cold and ff_hot (section 12.5 of the
+clone of commit 50e4801 at tt, ss_cold and ff_hot (section 13.5 of the
 design notes), with 16 fixed-seed mismatch samples at tt for the
-settling row. In the last column, *extracted* means the whole receiver on
-transistors with the drawn stage-one core of each path as its extraction
-and the other blocks as schematics with estimated wire loads, *model* a
-figure of the Python model, and *logic* the counter's RTL or its routed
-layout.
+settling and offset rows. In the last column, *extracted* means the whole
+receiver on transistors with the drawn stage-one core of each path as its
+extraction and the other blocks, the filters included, as schematics with
+estimated wire loads (the conversion and settle benches load stage two
+with the filter's input network), *filter* the filter alone on its bias
+block, *model* a figure of the Python model, and *logic* the counter's RTL
+or its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -250,37 +257,37 @@ layout.
      - from
    * - conversion gain at 500 kHz, I path, -5 dBm carrier
      - 25 to 33
-     - 28.89
+     - 28.81
      - dB
-     - tt
+     - ff_hot
      - extracted
    * - main function at tt (I path's conversion gain)
      - 25 to 33
-     - 28.89
+     - 28.82
      - dB
      - tt
      - extracted
    * - small-signal gain drop under the -5 dBm carrier, I path
      - at most 1
-     - 0.0158
+     - 0.0225
      - dB
      - ff_hot
      - extracted
    * - I path's differential output 8 us after receive start
      - at most 20
-     - 0.437
+     - 0.454
      - mV
      - ff_hot
      - extracted
    * - the same under device mismatch (16 samples)
      - at most 20
-     - 3.25
+     - 3.26
      - mV
      - tt sample 12
      - extracted
-   * - passband flatness, 20 kHz to 2 MHz, I path
+   * - passband flatness, 20 kHz to 2 MHz, I path at stage two's outputs
      - at most 3
-     - 0.733
+     - 0.838
      - dB
      - ss_cold
      - extracted
@@ -290,77 +297,89 @@ layout.
      - nV/rtHz
      - ff_hot
      - extracted
-   * - smallest phase margin of every op-amp loop
+   * - smallest phase margin of every op-amp loop, filter's included
      - at least 55
-     - 64.88
+     - 62.39
      - deg
      - ff_hot
      - extracted
-   * - supply power per path (half the receiver's)
+   * - the same at tt alone (the Miller-capacitor fault's row)
+     - at least 55
+     - 62.73
+     - deg
+     - tt
+     - extracted
+   * - supply power per path with its filter (half the receiver's)
      - at most 4
-     - 2.06
+     - 3.08
      - mW
      - tt
      - extracted
    * - stage one's own loops (signoff/stage1.toml)
      - at least 55
-     - 64.88
+     - 65.07
      - deg
      - ff_hot
      - extracted
    * - Q path's conversion gain beside the carrier-loaded I path
      - 25 to 33
-     - 28.84
+     - 28.79
      - dB
      - ss_cold
      - extracted
    * - Q path's output 8 us after receive start
      - at most 20
-     - 1.62
+     - 1.60
      - mV
      - ff_hot
      - extracted
-   * - main function at tt, I path at the receiver's pins (iq)
+   * - main function at tt, I path at the receiver's pins through the filter (iq)
      - 25 to 33
-     - 28.88
+     - 28.58
      - dB
      - tt
      - extracted
-   * - main function at tt, Q path at the receiver's pins (iq)
+   * - main function at tt, Q path at the receiver's pins through the filter (iq)
      - 25 to 33
-     - 28.88
+     - 28.58
      - dB
      - tt
      - extracted
-   * - I path's gain without the carrier (iq)
+   * - I path's gain at the pins without the carrier (iq)
      - 25 to 33
-     - 28.88
+     - 28.55
      - dB
-     - tt
+     - ff_hot
      - extracted
-   * - Q path's gain without the carrier (iq)
+   * - Q path's gain at the pins without the carrier (iq)
      - 25 to 33
-     - 28.88
+     - 28.56
      - dB
-     - tt
+     - ff_hot
      - extracted
    * - gain imbalance of I and Q
      - at most 0.5
-     - 0.00051
+     - 0.0012
      - dB
      - ff_hot
      - extracted
    * - phase error of I and Q from 90 degrees
      - at most 3
-     - 0.014
+     - 0.022
      - deg
      - ff_hot
      - extracted
    * - the same at tt alone
      - at most 3
-     - 0.010
+     - 0.015
      - deg
      - tt
+     - extracted
+   * - whole path's flatness at the receiver's pins, 20 kHz to 2 MHz
+     - at most 3
+     - 2.91
+     - dB
+     - ss_cold
      - extracted
    * - conducting overlap of adjacent LO phases under the carrier
      - at most 0
@@ -370,10 +389,52 @@ layout.
      - extracted
    * - supply power of the whole receiver
      - at most 8
-     - 4.13
+     - 6.17
      - mW
      - tt
      - extracted
+   * - filter's -3 dB frequency, untrimmed
+     - 2.3 to 3.6
+     - 2.322
+     - MHz
+     - ss_cold
+     - filter
+   * - filter's rejection at 10 MHz
+     - at least 22
+     - 23.54
+     - dB
+     - ff_hot
+     - filter
+   * - filter's group-delay error, 100 kHz to 1.5 MHz
+     - at most 2
+     - 1.58
+     - %
+     - ff_hot
+     - filter
+   * - filter's output noise at 200 kHz
+     - at most 64
+     - 55.6
+     - nV/rtHz
+     - ff_hot
+     - filter
+   * - filter's output offset (16 samples)
+     - at most 10
+     - 8.27
+     - mV
+     - tt sample 10
+     - filter
+   * - filter's output common mode less VCM
+     - at most 10
+     - 6.07
+     - mV
+     - ff_hot
+     - filter
+   * - receiver's output offset at the pins (16 samples)
+     - at most 20
+     - 11.46
+     - mV
+     - tt sample 10
+     - model
    * - model against transistors, I path's gain at 500 kHz
      - at most 1
      - 0.023
@@ -382,57 +443,63 @@ layout.
      - model
    * - model gain at 500 kHz (the project's own row)
      - 25 to 33
-     - 28.90
+     - 28.93
      - dB
      - tt
      - model
-   * - model sensitivity, 10 dB SNR in 250 kHz, -5 dBm carrier (stretch)
+   * - model gain at the receiver's pins
+     - 25 to 33
+     - 28.67
+     - dB
+     - ss_cold
+     - model
+   * - model sensitivity at the pins, 10 dB SNR in 250 kHz, -5 dBm carrier, 2 ns leakage delay (stretch)
      - at most -70
-     - -78.99
+     - -78.92
      - dBm
      - ff_hot
      - model
    * - counter bench, failed checks
      - at most 0
      - 0
-     - 
-     - 
+     -
+     -
      - logic
    * - counter reset test, unknown outputs
      - at most 0
      - 0
-     - 
-     - 
+     -
+     -
      - logic
    * - counter flow, violations left
      - at most 0
      - 0
-     - 
-     - 
+     -
+     -
      - logic
    * - counter setup slack, slow corner
      - at least 0
      - 72.06
      - ns
-     - 
+     -
      - logic
    * - counter hold slack, slow corner
      - at least 0
      - 0.424
      - ns
-     - 
+     -
      - logic
    * - counter setup slack, fast corner
      - at least 0
      - 73.97
      - ns
-     - 
+     -
      - logic
    * - counter hold slack, fast corner
      - at least 0
      - 0.312
      - ns
-     - 
+     -
      - logic
    * - stage-one core DRC (KLayout and Magic) and LVS (netgen)
      - clean
@@ -449,10 +516,11 @@ notes, section 12.2), and two settle samples within 0.02 mV (section
 11.3). Both pairs of runs were made before the input pairs' repair. The noise row is a .noise
 estimate with the I path's P switch held on, because ngspice has no
 periodic noise analysis. Every loop is analysed at the quiescent point and
-at the carrier's operating point, both halves of every pair. The five
+at the carrier's operating point, both halves of every pair. The six
 planted faults (a missing via on a Cf unit, a Miller capacitor of the wrong
-size, stage two's R5 and R6 exchanged, the Q path's LO phases exchanged and
-a window one cycle short) are each caught by their row in the same run.
+size, stage two's R5 and R6 exchanged, the Q path's LO phases exchanged, a
+window one cycle short and the second biquad's damping resistor at the
+first one's length) are each caught by their row in the same run.
 
 The settling transient of the I path at ff_hot (settle bench without
 mismatch, 0.35 mV at the instant) is shown below. It was made by ``make
@@ -566,6 +634,94 @@ converts the tone with Gmix (about 1.9 with the 25 % LO) while the held-on
 bench passes it at unity, and because the held-off IF node's 11 Mohm bias
 element, which the bench sees, is shunted by the switches in operation.
 The carrier's residual phase noise sets the sensitivity.
+
+The model carries the channel through the filter with the filter's own
+block run at the same corner (operating points, an ac sweep and .noise of
+the filter on its bias block): the gain at the pins is the channel's gain
+times the filter's response at 500 kHz, the filter's output noise is
+referred to the pin through the loaded gain and added in power, and the
+filter's offset adds to the channel's. The table gives the figures of the
+sign-off run of commit 50e4801. The iq bench's gains at the pins differ
+from the model's by -0.10, -0.06 and -0.12 dB at tt, ss_cold and ff_hot
+(``make agreement``, which ``make test`` runs after the sign-off runs and
+holds to 1 dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - filter's gain at 500 kHz (dB)
+     - -0.250
+     - -0.249
+     - -0.283
+   * - gain at the pins, model, I path (dB)
+     - 28.676
+     - 28.672
+     - 28.677
+   * - gain at the pins, iq bench, I path (dB)
+     - 28.575
+     - 28.614
+     - 28.553
+   * - filter's output noise at 200 kHz (nV/rtHz)
+     - 53.5
+     - 49.4
+     - 55.6
+   * - the same referred to the pin (nV/rtHz)
+     - 1.93
+     - 1.77
+     - 2.01
+   * - noise at the pins referred to the RF pin, under the carrier (nV/rtHz)
+     - 5.23
+     - 4.37
+     - 6.01
+   * - sensitivity at the pins, -5 dBm carrier (dBm)
+     - -79.08
+     - -79.23
+     - -78.92
+
+The sensitivity rests on a model of the carrier's leakage. The leaked
+carrier is the transmitted LO delayed by the leakage path's delay tau, so
+at baseband its phase noise is that of the LO times 4 sin^2(pi f tau),
+because the transmitter and the receiver's LO share one synthesizer whose
+phase noise cancels where the two are alike ("A 1.8V CMOS Direct
+Conversion Receiver for a 900MHz RFID Reader Chip", Section 2). The
+reference gives no delay. The stretch row uses 2 ns, a leak close to the
+chip, which the model bench prints as sensitivity_delay_ns. A reflection
+from an antenna a metre of cable away returns about 10 ns late. The
+table gives the sensitivity at the pins against the delay from the same
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - leakage delay
+     - tt (dBm)
+     - ss_cold (dBm)
+     - ff_hot (dBm)
+   * - 2 ns (stretch row)
+     - -79.08
+     - -79.23
+     - -78.92
+   * - 5 ns
+     - -71.56
+     - -71.59
+     - -71.53
+   * - 10 ns
+     - -65.61
+     - -65.61
+     - -65.60
+   * - 20 ns
+     - -59.60
+     - -59.60
+     - -59.60
+
+Beyond about 5 ns the carrier's phase noise sets the sensitivity at every
+corner alike, and the -70 dBm target is missed at 10 and 20 ns.
 
 The curves below show the model's gain (without the carrier) and its
 pin-referred noise (under the -5 dBm carrier) from 1 kHz to 10 MHz, from
@@ -1166,7 +1322,164 @@ device M5 had eight fingers (design notes, section 12.1), met the same
 rows with at most 10.67 nV/rtHz and at least 69.5 degrees at ff, 85 C,
 1.62 V.
 
-7. Counter
+The table above is the receiver before the filter. With the filter in
+place and stage two's new drive and common-mode reference, the ac, noise,
+stability and filter benches were run again at the crossings (design
+notes, section 13.4). The specification's rows still hold where they ran
+(noise at most 10.83 nV/rtHz, stage two's flatness at most 1.19 dB,
+margin at least 58.7 degrees, the filter's common-mode loop at
+ss_cold_lv_rclow). The filter's own rows do not: its untrimmed cut-off
+spans 2.03 to 4.10 MHz over the crossings against 2.3 to 3.6 MHz, the
+rejection falls to 20.0 dB at -40 C with low passives, the group-delay
+error reaches 3.92 % at 85 C and 1.62 V, and the flatness at the pins
+reaches 3.45 and 4.00 dB at the two hot crossings with high passives.
+These stay open in signoff/pending. With the power bench's longer slow LO
+the power-up took 40.1 to 41.9 us at every locked and crossed corner in
+scratch runs with a stand-in for the filter's input network, where it
+ends when the slow LO stops. The power bench itself was not run at the
+crossings with the filter in place.
+
+7. Bessel filter
+================
+
+Each path ends in the cell ``bessel``, a fourth-order Bessel low-pass
+filter whose outputs are the receiver's pins. It is two fully differential
+Akerberg-Mossberg biquads in cascade, the Q = 0.522 section (4.08 MHz)
+ahead of the Q = 0.806 section (4.57 MHz), built from the kit's poly
+resistors and MIM capacitors without trim. Every resistor is near
+10 kohm, so the filter's noise stays within its tenth of the path's. In
+the differential loop the Akerberg-Mossberg inverter becomes a crossing of
+the feedback wires, and with it goes the inverter's cancellation of the
+integrators' lag. The capacitors and the damping resistors are therefore
+predistorted at tt: each section keeps the ideal capacitor ratio scaled
+by 0.789 and 0.926, with the damping resistors at 9.70 and 7.81 kohm, so
+that the whole response meets the Bessel group delay with the -3 dB point
+at 2.83 MHz, the middle of the corners' spread. The damping resistor sits
+on each section's output integrator, so that at baseband only the input
+and feedback resistors and the first op-amp reach the output, and a
+3 kohm and 2.7 pF output pole (10 MHz with the pins' 1 pF) keeps the
+rejection at 10 MHz where the output op-amp's impedance lets the damping
+capacitor feed through.
+
+The op-amp ``opamp_fd`` is a fully differential two-stage Miller OTA with
+a pfet_01v8_lvt input pair, continuous-time common-mode feedback that
+holds its outputs at VCM, and class-AB output stages whose PMOS gates
+follow the first stage through 2 pF. It has 16 transistors and draws
+about 122 uA at tt. Half of each tail comes from a line that follows VDD
+and the poly resistors, so that the op-amps' bandwidth tracks the
+filter's RC over the corners and the cut-off spread stays within the
+kit's RC spread (x0.80 at ff_hot, x1.23 at ss_cold). The filter's inputs
+and outputs sit at VCM, so no common-mode current flows from stage two.
+Stage two sees the filter's input resistors, 10 kohm from each output to
+a virtual ground at VCM. Benches that run the channel without the
+filter's transistors load it with the same resistors (``bessel_load``).
+
+The table below gives the filter bench's figures (``signoff sim
+signoff/isar.toml filter``, the filter alone on its own bias block, an
+ideal differential source at VCM and the pins' 1 pF), from the sign-off
+run named in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - -3 dB frequency (MHz)
+     - 2.829
+     - 2.322
+     - 3.569
+     - 2.3 to 3.6
+   * - rejection at 10 MHz (dB)
+     - 31.08
+     - 38.01
+     - 23.54
+     - at least 22
+   * - group-delay error to 1.5 MHz (%)
+     - 0.49
+     - 0.60
+     - 1.58
+     - at most 2
+   * - group delay at 100 kHz (ns)
+     - 144.6
+     - 172.0
+     - 117.4
+     -
+   * - output noise at 200 kHz (nV/rtHz)
+     - 53.5
+     - 49.4
+     - 55.6
+     - at most 64
+   * - output common mode less VCM (mV)
+     - 4.09
+     - 3.66
+     - 6.07
+     - at most 10
+   * - DC gain (dB)
+     - -0.23
+     - -0.18
+     - -0.32
+     -
+   * - supply power (mW)
+     - 0.892
+     - 0.703
+     - 1.123
+     -
+
+The group-delay error is the largest departure from the 100 kHz value up
+to 1.5 MHz. The op-amps' finite gain (37.5 to 41.3 dB) costs the 0.2 to
+0.3 dB of DC gain. Under 16 fixed-seed mismatch samples at each corner
+(``signoff sim signoff/isar.toml filter --samples 16`` on the filter of
+commit 50e4801, where the row itself runs at tt) the output offset
+reaches 8.28 mV (sigma 2.7 mV) against the filter_offset row's 10 mV, the cut-off moves with a sigma of 1.7 % (2.245 to 2.394 MHz at
+ss_cold and 3.448 to 3.685 MHz at ff_hot), and the common mode reaches
+21 mV. The cut-off row is held at the corners without mismatch, as the
+response rows of the specification are, and its margin (0.9 % at both
+ends) is smaller than that spread.
+
+Predistortion holds at tt only. Where the op-amps' bandwidth moves while
+the RC does not, each section's fitted Q moves by -1.2 % (first section)
+and -0.8 % (second) at ss_cold and by +1.4 % and +1.2 % at ff_hot, which
+is the group-delay error's rise to 1.58 % at ff_hot (scratch fits of the
+filter bench's response). The op-amp's own figures, from scratch ac runs
+in unity feedback with 5 kohm and 1 pF on each output, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - unity-gain bandwidth (MHz)
+     - 68.1
+     - 69.8
+     - 71.6
+   * - phase margin in unity feedback (deg)
+     - 66.4
+     - 76.5
+     - 55.9
+
+The stability bench opens every filter op-amp's loop at its outputs,
+both halves together, driven in differential and common mode, at the
+quiescent point and under the carrier. The lowest is the output op-amp's
+common-mode loop, 62.7, 65.1 and 62.4 degrees at tt, ss_cold and ff_hot,
+which is now the receiver's lowest margin (section 4, phase_margin). The
+filter's differential loops keep 84 degrees or more (scratch runs).
+
+The plot below shows the whole path's gain and group delay at the
+receiver's pins with the I path's P switch held on, from the ac bench at
+the three corners (``make path`` on the cells and benches of commit
+50e4801, 2026-12-21, drawn by doc/plots.py). The group delay's rise below
+200 kHz is the DC cancellation's high-pass.
+
+.. image:: path.png
+
+8. Counter
 ==========
 
 The counter is checked in Icarus by a self-checking testbench against a
@@ -1186,7 +1499,7 @@ the logic bench. The stock OpenROAD flow on sky130hd takes the RTL
 to a routed 60 x 60 um block, timed at the slow (ss, -40 C, 1.60 V) and
 fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate.
 
-8. Layout
+9. Layout
 =========
 
 The stage-one core (both opamp_ln, Cf, Cg, R1, R1s and S1) is drawn by
@@ -1201,8 +1514,8 @@ under a metal-3 roof. The picture is made by ``make picture``.
 
 .. image:: stage1_layout.png
 
-9. Design review
-================
+10. Design review
+=================
 
 The plan and the first cut of the channel were reviewed by working
 concrete cases through them. The table below sums up each finding on the

@@ -353,6 +353,67 @@ repository. The channel-level figures come from the benches in benches/.
      - Only start_q loaded the window that reset leaves open.
      - The counter also loads whenever SPEEDUP is high with nothing left
        to count (section 12.3).
+   * - The filter bench's operating point collapsed to about 0 V
+     - The ideal source sat on the bias block's VCM line, whose divider has
+       34 kohm of source resistance.
+     - The source stands on an ideal buffer of VCM. The filter's input
+       network as a load (``bessel_load``) returns to such a buffer too.
+   * - The filter op-amps' outputs sat 20 mV under VCM
+     - The common-mode amplifier's reference half drained to VSS, so it ran
+       1 uA above the sense half.
+     - A diode on the reference half like the one on the sense half.
+   * - The filter's common-mode loops had 42 to 53 degrees
+     - Long first-stage loads put a pole near 8 MHz in the loop.
+     - Loads of l = 0.5 um and 7 kohm of degeneration in the common-mode
+       pair (at least 62.4 degrees at the three corners and 58.7 degrees
+       at the seven crossings run, section 13.4).
+   * - The filter's noise reached 62.3 nV/rtHz at ff_hot
+     - The short loads' flicker noise.
+     - The input pair widened to 30 um fingers (55.6 nV/rtHz).
+   * - The filter sized from the Bessel table gave 4.9 % of group-delay
+       error
+     - The op-amps' lag moved f0 by -19 % and Q by +18 %, and fitting each
+       section to its own f0 and Q left 4.8 %.
+     - Capacitors and damping resistors chosen by a search on the whole
+       filter's delay error with the cut-off held (0.49 % at tt,
+       section 13.1).
+   * - The cut-off read 3.66 MHz at ff_hot
+     - With fixed tails the op-amps' bandwidth did not follow the RC, and
+       the spread (1.586) passed the window (1.565). A resistor feeding only
+       the main tail fixed the spread but moved the outputs' common mode
+       by 98 mV.
+     - Half of both tails from a line that follows VDD and the poly
+       resistors (spread 1.537).
+   * - The filter rejected 21.3 dB at 10 MHz at ff_hot
+     - The output op-amp's impedance lets the damping capacitor feed
+       biquad B's input through.
+     - A 3 kohm and 2.7 pF output pole, included in the predistortion
+       (23.5 dB).
+   * - Stage two alone reached -41 dBc of HD3 with a -30 dBm tag at ff_hot
+     - The 35 uA pull-up also sources the servo's 9 uA into R6 under the
+       carrier, and the filter's 10 kohm input takes up to 25 uA more.
+     - 70 uA pull-up and two M6 fingers (HD3 -67 dBc or lower at the three
+       corners, section 13.2).
+   * - The power bench's power-up stayed past 130 us at fs_tt with the
+       faster common-mode reference
+     - The bench's 10 us of slow LO left the IF nodes 7 mV short while the
+       RF pin's divider and 82 pF settled, and they crept through the
+       11 Mohm bias elements.
+     - The slow LO runs at 9 MHz until 40 us (power-up 40.2 us at tt).
+   * - The stability bench took 3.6 times its CPU with the filter (535 s
+       at tt)
+     - Every ac sweep redoes the operating point, and ngspice's gmin
+       stepping took 4,587 iterations for it.
+     - Gmin stepping is skipped: source stepping takes about 770, and
+       where it fails the bench's transient fallback finds the point
+       (130 s at tt, the same margins within 0.002 degrees).
+   * - The filter misses its cut-off, rejection and group delay at six of
+       the eight crossed corners, and the path's flatness at two
+     - Temperature crossed against the passives moves the untrimmed cut-off
+       by 2.0 times, beyond the row's window of 1.565, and the op-amps'
+       bias line lowers their bandwidth at 1.62 V and 85 C.
+     - Open (section 13.4): the cut-off needs a trim, and the bias line
+       one that does not follow VDD.
 
 2. Simulation time
 ==================
@@ -1498,3 +1559,348 @@ drift, not as a measure of the design. The run of commit 97f82a4 ran
 every bench in full but failed the conversion rows, because the names of
 stage one's nodes in the deck's new operating-point prints did not match
 the extraction (section 1).
+
+13. The Bessel filter
+=====================
+
+13.1 Filter
+-----------
+
+Each biquad was first sized from the Bessel table (pole pairs at 1.430
+and 1.603 times the cut-off, Q of 0.522 and 0.806) with every resistor at
+10 kohm, f0 = 1 / (2 pi R sqrt(C1 C2)) and Q = sqrt(C2 / C1) RQ / R. With
+the op-amps' lag left uncorrected, f0 fell by 19 % and Q rose by 18 %,
+for 4.9 % of group-delay error to 1.5 MHz. Fitting each section to its
+own f0 and Q gave 4.8 %, because each section's error also moves the
+other's share of the delay. A scratch search over the two capacitor
+scales and the two damping resistors, with the whole filter's response
+from the filter bench, minimized the group-delay error with the cut-off
+held at 2.83 MHz and gave 0.49 % at tt (capacitors x0.789 and x0.926,
+RQ 9.70 and 7.81 kohm). The sections' own Q values then sit off the table
+(0.585 and 0.685), and only the cascade is Bessel-like.
+
+The damping resistor sits on each section's output integrator, where the
+classic arrangement puts it on the input one. The loop is the same, but
+at baseband the output then sees only R1, R3 and the first op-amp, so the
+resistors' noise at the output fell from 48 to 64 nV/rtHz to 36.5 nV/rtHz
+(scratch .noise runs). Half of each op-amp tail is fed from a line of
+(VDD - VSG) / 126 kohm, which follows the poly resistors, so that the
+op-amps' bandwidth moves with the filter's RC and the cut-off spread over
+the corners (1.537) stays inside the row's window (1.565).
+
+13.2 Stage two's drive and common mode
+--------------------------------------
+
+Stage two's op-amp sources the servo's current in R6 under the carrier
+(9 uA on the N side) and, with the filter, up to 25 uA of tag current
+into R6 and the 10 kohm input. With the landed 35 uA pull-up, stage two
+alone reached -41 dBc of HD3 at ff_hot with a -30 dBm tag. The pull-up is
+now 70 uA (M7 m = 14) and M6 two fingers, which adds 0.13 mW per path.
+Class A was kept, since it adds no node and no loop to stage two.
+
+Stage two's common-mode reference is now 250 kohm from each input into
+1 pF (0.14 us), where it was 2 x 2 Mohm into 10 pF (16 kHz). It still
+takes only the common mode of stage two's inputs, so it stays out of
+stage two's loops, and it loads stage one by 500 kohm differential
+(0.7 uA under the carrier). For a step of stage two's input common mode
+alone the output common mode settles within 0.25 mV in 0.23 to 0.61 us
+against 25 to 30 us before (scratch runs). A supply step of 10 mV, with a
+9 MHz LO running, gives the records in the table below (scratch copies of
+the power bench, output common mode averaged over 1 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - corner
+     - reference
+     - peak excursion (mV)
+     - final shift (mV)
+     - within 0.25 mV
+     - power-up, LO running
+   * - tt
+     - 16 kHz
+     - 5.49
+     - +2.09
+     - 34.6 us
+     - 73.2 us
+   * - tt
+     - 0.14 us
+     - 2.07
+     - +2.07
+     - 6.4 us
+     - 19.0 us
+   * - fs_tt
+     - 16 kHz
+     - 7.20
+     - -7.18
+     - 39.3 us
+     - 78.7 us
+   * - fs_tt
+     - 0.14 us
+     - 7.61
+     - -7.61
+     - 9.2 us
+     - 22.0 us
+
+The faster reference did not bring the power bench's power-up inside its
+window by itself. The output common mode now follows the IF nodes' common
+mode at unity, and the bench's 10 us of slow LO left the IF nodes about
+7 mV short while the RF pin's divider and its 82 pF (about 2.2 us) were
+still settling; they then crept through the 11 Mohm bias elements, which
+set 131.3 us at fs_tt. The bench's slow LO now runs at 9 MHz from 2 to
+40 us.
+
+Stage two's output common mode sits above its input common mode by 22,
+18 and 32 mV at tt, ss_cold and ff_hot, and by 92, 144 and 162 mV at
+ff_hot_hv_rchigh, fs_tt and ff_hot_lv (scratch operating points). The
+servo's common-mode amplifier M9 runs in triode (source-drain 220 mV at
+tt, 75 mV at fs_tt), because CMO sits near 0.95 V, so CMS settles 54 mV
+under CMREF at fs_tt and R6/R5 multiplies it by 2.71. Up to 16 uA per
+side of common-mode current then flows into the filter's input network at
+ff_hot_lv, against none planned, and a 10 mV supply step moves the output
+common mode by 7.6 mV at fs_tt. At ff_hot_lv the stability bench keeps
+63.3 degrees, and a scratch run of stage two alone compresses a -30 dBm
+tag by 0.03 dB with -55 dBc of HD3 there. The repair, drain headroom for
+the servo's common-mode amplifier, is left open.
+
+13.3 Benches
+------------
+
+The receiver cell now holds ``rxfront`` (both paths to stage two with the
+shared references) and a ``bessel`` on each path. The conversion and
+settle benches run ``rxfront`` or ``channel`` with ``bessel_load`` on
+stage two's outputs, so the 900 MHz transients that carry the locked rows
+hold the filter's input network but not its 130 transistors. The noise
+and stability benches load the I path with the filter itself and the Q
+path with ``bessel_load``. The ac, iq and power benches run the whole
+receiver. The ac bench reads the locked flatness at stage two's outputs
+and the receiver's flatness at the pins from one sweep.
+
+The stability bench builds the filter from its two biquads, so that each
+op-amp's outputs open at its pins (loops f1 to f4), and it runs them at
+the quiescent point and under the carrier in the open speed-up state
+alone, since no switch reaches them. The lowest margin of the receiver is
+now the filter's output op-amp's common-mode loop under the carrier
+(62.7, 65.1 and 62.4 degrees at tt, ss_cold and ff_hot). The Miller
+capacitor's planted fault is aimed at a typical-corner copy of the
+phase-margin row (phase_margin_tt), as the Q path's fault is at
+iq_phase_error_tt.
+
+The model bench runs a block run of the filter at its corner (operating
+points at 0 and 10 mV, an ac sweep and .noise) and carries the channel's
+gain, noise and sensitivity through it to the pins. The offset bench runs
+only the filter's operating point in each of 16 fixed-seed samples and
+adds the worst of the channel's settling residuals of a recorded sign-off
+run (model/channel_residual.csv, 3.25 mV, sign-off run of commit 0608e62)
+at the filter's DC gain. After the sign-off runs, ``make test`` compares
+the model's gain at the pins with the iq bench's gains of the same run
+(model/agreement.py, at most 1 dB).
+
+The measurement and model tests were checked against the one-line slips
+of design review R24 by applying each slip to a copy of the code and
+running the unit tests. The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - slip
+     - caught before
+     - caught now by
+   * - the clear channel's settling read as the loaded one
+     - yes
+     - the conversion tests of each figure's own window and instant
+   * - the clear channel's gain read as the loaded one
+     - yes
+     - the same, and seven older tests
+   * - noise read at 2 MHz in the noise bench
+     - no
+     - a sloped noise density (noise bench test)
+   * - noise read at 2 MHz in the model
+     - no
+     - a sloped density and the filter's noise tests
+   * - phase noise interpolated in linear frequency
+     - no
+     - a phase-noise point between table entries, and the end-to-end
+       sensitivity test
+   * - sensitivity without the carrier's phase noise
+     - no
+     - the end-to-end sensitivity, the delay table and the filter tests
+   * - reciprocal-mixing noise doubled inside its function
+     - yes
+     - the 1 MHz known answer and four more
+   * - reciprocal-mixing noise doubled where it is added
+     - no
+     - the end-to-end sensitivity test
+   * - the model's loaded gain taken from the quiet run
+     - no
+     - a test whose carrier and quiet runs differ
+   * - the model's noise taken from the quiet chain
+     - no
+     - the same test
+
+13.4 Crossed corners
+--------------------
+
+The ac, noise, stability and filter benches ran at the eight crossed
+corners with the filter in place (``signoff sim sweeps/crossed.toml``
+on the cells and benches of commit 50e4801, runs of 2026-12-21). The stability run at fs_tt and the settle runs at ff_hot_lv
+and fs_tt were stopped unfinished to leave the machine to the timed CI
+runs, and the power bench was not run at the crossings with the filter.
+The power bench with the new stage two and a stand-in load of 10 kohm and
+0.2 pF, and the old 10 us slow LO, gave 98 to 125 us of power-up at every
+crossing but fs_tt (131.3 us); with the 9 MHz slow LO to 40 us it gave
+40.1 to 41.9 us at all eleven corners (scratch copies). The table gives
+the figures that ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 12 12
+
+   * - crossing
+     - noise, carrier (nV/rtHz)
+     - flatness, stage two (dB)
+     - flatness, pins (dB)
+     - margin (deg)
+     - cut-off (MHz)
+     - rejection (dB)
+     - delay error (%)
+     - filter noise (nV/rtHz)
+   * - ss_cold_hv
+     - 6.96
+     - 0.80
+     - 2.98
+     - 64.7
+     - 2.275
+     - 37.6
+     - 0.81
+     - 45.7
+   * - ss_hot_lv
+     - 10.04
+     - 1.19
+     - 3.45
+     - 66.7
+     - 2.237
+     - 39.9
+     - 1.03
+     - 62.2
+   * - ff_cold_lv
+     - 7.46
+     - 0.51
+     - 1.20
+     - 59.9
+     - 3.770
+     - 22.1
+     - 1.37
+     - 47.9
+   * - ff_hot_lv
+     - 10.83
+     - 0.74
+     - 1.53
+     - 63.3
+     - 3.631
+     - 24.2
+     - 3.92
+     - 59.5
+   * - ss_cold_lv_rclow
+     - 7.37
+     - 0.50
+     - 1.05
+     - 58.7
+     - 4.100
+     - 20.0
+     - 1.77
+     - 48.0
+   * - ff_hot_hv_rchigh
+     - 10.03
+     - 1.19
+     - 4.00
+     - 69.8
+     - 2.035
+     - 42.1
+     - 1.28
+     - 59.7
+   * - sf_tt
+     - 8.75
+     - 0.81
+     - 2.12
+     - 61.9
+     - 2.840
+     - 31.1
+     - 0.71
+     - 54.1
+   * - fs_tt
+     - 9.00
+     - 0.83
+     - 2.22
+     - not finished
+     - 2.812
+     - 31.2
+     - 1.29
+     - 53.1
+
+The specification's rows hold at every crossing that ran (noise at most
+10.83 nV/rtHz, stage two's flatness at most 1.19 dB, margin at least
+58.7 degrees). The filter's own rows do not. Its cut-off spans 2.03 to
+4.10 MHz, 2.0 times, because the crossings put the passives' spread
+against the temperature that the locked corners pair with it (high RC at
+85 C, low RC at -40 C), and the filter is untrimmed. With it the
+rejection falls to 20.0 dB at ss_cold_lv_rclow, and at the two hot
+crossings with high RC the Bessel's loss at 2 MHz (2.3 and 2.8 dB) and
+stage two's own droop (1.19 dB) put the pins' flatness at 3.45 and
+4.00 dB. At ff_hot_lv the op-amps' bias line, (VDD - VSG) / R, falls with
+the 1.62 V supply while the RC does not, so their bandwidth drops and
+the group-delay error reaches 3.92 %. A trim of the cut-off (a switched
+capacitor bank set once per part) and a bias line that follows only the
+resistors are the repairs. They are not made, and the item stays in
+signoff/pending.
+
+13.5 CPU time
+-------------
+
+One iq run through both filters at tt, timed before the other benches
+moved, took 1,096.2 s user and 8.5 s sys (18 min 30 s) on this machine,
+with other simulations running beside it. The last sign-off run of the
+receiver without the filter (commit 0608e62) took 399 s of wall time for
+the same run. The first 1.2 us of the iq deck, run alone with and without
+the filters, took the same 48,146 time points and 165,435 iterations, in
+336 s against 125 s, so the filters' 130 transistors cost 2.7 times per
+iteration, and no numerical setting is behind it. Device bypass
+(``.option bypass=1``) saved about a quarter of that and was not taken,
+since it changes every transient's numerics.
+
+The stability bench took 535 s at tt with the filter's loops added in
+both speed-up states, against 148 s before. Every ac sweep redoes the
+operating point, and gmin stepping took 4,587 iterations for it; source
+stepping takes about 770, and where it fails (about half the points at
+ff_hot) the bench's transient fallback finds the point in under a second.
+With the filter's loops in the open state alone and gmin stepping
+skipped, the bench takes 130 s at tt with the same margins within
+0.002 degrees. In the sign-off run of commit 50e4801 it took 135, 228 and
+922 s at tt, ss_cold and ff_hot: at ff_hot about half the points come
+from the transient fallback, which there takes longer than gmin stepping
+did, and signoff notes that an operating point converged only by it. The
+points are checked against their targets within 1 mV. The power bench
+took 905 s at tt with the filters and the 10 us slow LO, against 368 s
+without the filters, and 563 s with the 9 MHz slow LO in the sign-off run.
+The iq runs took 1,041 to 1,076 s there against 365 to 399 s in the last
+sign-off run without the filter.
+
+The whole ``.ci/run`` of commit 50e4801, on a clean clone with an empty
+HOME and nothing else running, took 17,644.4 s user and 318.1 s sys,
+17,962 CPU s (1 h 14 min 13 s), and ended in SIGNOFF PASS on both
+configurations, with the model within 0.124 dB of the iq bench. The
+landed receiver (commit 7ce892b) was started right after it for the
+back-to-back pair, and that run had not ended when this record was
+written, so the pair is not complete and the budget of 1.10 times is not
+shown. Against the landed receiver's earlier runs on this machine the
+ratio would be 1.47 (12,175 CPU s at 06:29), 1.04 (17,193 CPU s at
+08:57) and 1.18 (15,164 CPU s at 00:57), so the machine's drift alone
+spans the budget. From the run folders, the iq runs (three corners and
+the Q path's fault) add about 2,700 s, the power bench about 200 s, and
+the stability bench at ff_hot in both configurations about 1,500 s,
+where its transient fallback is slow; at tt the stability runs took
+about as long as before and at ss_cold 20 to 50 % longer. The wall time is set by those two ff_hot stability
+runs and the settle samples.
+

@@ -229,10 +229,10 @@ R41 to R45 from the second. The table keeps each finding, its fix and the
 test or run that covers it, and states whether that has run on the
 receiver as it stands. Unless a row names another run, a figure comes from
 the sign-off run of ``.ci/run`` on a clean clone of commit 33cc988 (design
-notes, section 11.4). R24, R25,
-R31, R33 and R36 to R39 belong to later work (the filter and the second
-drawn core) and are open. R35 and R42 were run again on the repaired
-receiver (section 3).
+notes, section 11.4). R24, R25, R31, R33, R43 and R44 were run with the
+Bessel filter (design notes, section 13), and their rows name those runs.
+R36 to R39 belong to later work (the second drawn core) and are open. R35
+and R42 were run again on the repaired receiver (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -281,15 +281,22 @@ receiver (section 3).
      - medium
      - tests with unequal channels, sloped densities and an end-to-end
        sensitivity check
-     - unit tests
-     - open, later work with the filter's measurements
+     - unit tests; each slip applied to a copy of the code by hand
+     - run: of the ten slips, the clear channel's settling and gain and
+       the doubled reciprocal noise were caught before; tests with unequal
+       channels, sloped noise densities, a phase-noise point between table
+       entries and an end-to-end sensitivity figure now catch every slip
+       (design notes, section 13.3; unit tests pass) (met)
    * - R25
      - The sensitivity estimate hangs on an unstated 2 ns leakage delay.
      - medium
      - the leakage model and a table of sensitivity against delay in the
        datasheet
      - model record
-     - open, later work with the filter's model
+     - run: the model bench prints the sensitivity at 2, 5, 10 and 20 ns
+       and the delay of the stretch row (2 ns); -79.1, -71.6, -65.6 and
+       -59.6 dBm at tt through the filter, the same within 0.2 dB at
+       ss_cold and ff_hot (datasheet, section 5)
    * - R26
      - The ac bench and the model's stage runs could take a fallback
        operating point unseen.
@@ -345,7 +352,10 @@ receiver (section 3).
      - the filter's input network as stage two's load; stage two's output
        stage sized for it
      - conversion with a -30 dBm tag; stability with the filter's load
-     - open, later work with the filter
+     - run: every bench that runs the channel loads stage two with the
+       filter or its input network; 70 uA pull-up; a -30 dBm tag under
+       the carrier compresses by at most 0.012 dB at tt, ss_cold and
+       ff_hot (R51); stability with the filter met at every corner (met)
    * - R32
      - The schematics missed bottom-plate and wire capacitance.
      - medium
@@ -361,7 +371,12 @@ receiver (section 3).
      - medium
      - a faster common-mode reference kept out of the loops
      - power-up time; a supply-step record
-     - open, later work with stage two's drive (power-up now 107 us at tt)
+     - run: 250 kohm and 1 pF (0.14 us) from stage two's inputs; a step of
+       the input common mode settles in 0.23 to 0.61 us; a 10 mV supply
+       step recovers within 0.25 mV in 6.4 us at tt and 9.2 us at fs_tt
+       against 34.6 and 39.3 us (design notes, section 13.2); power-up of
+       stage two's common mode 40.2 us at tt (met); the servo's
+       common-mode offset stays open
    * - R34
      - The extraction gave each shorted dummy transistor its node's whole
        junction area (4,579 um2 on a tail drawn with 417.6 um2).
@@ -438,13 +453,20 @@ receiver (section 3).
      - high
      - about 0.8 mW per path with class-AB outputs
      - filter benches
-     - open, later work with the filter
+     - run: four 16-transistor class-AB op-amps of 68 MHz, 0.89 mW per
+       filter at tt and 3.08 mW per path; Q and f0 predistorted at tt;
+       group-delay error 0.49, 0.60 and 1.58 % at tt, ss_cold and ff_hot;
+       filter noise at most 55.6 nV/rtHz (met at the three corners; the
+       crossed corners miss, design notes section 13.4)
    * - R44
      - The filter's untrimmed cut-off spread broke the response row.
      - medium
      - nominal cut-off near 2.85 MHz
      - filter ac at every corner
-     - open, later work with the filter
+     - run: cut-off 2.829, 2.322 and 3.569 MHz and rejection at least
+       23.5 dB at tt, ss_cold and ff_hot (met); at the crossed corners the
+       cut-off spans 2.03 to 4.10 MHz and needs a trim (open,
+       signoff/pending)
    * - R45
      - The 3 dB carrier margin fails at ss_cold as first planned.
      - medium
@@ -461,8 +483,8 @@ with its conversion waveforms, and its plan for the benches and the
 filter's budget was worked again. R54 and R55 come from its first run at
 the eight crossed corners. Unless a row names another run, a figure comes
 from the sign-off run of ``.ci/run`` on a clean clone of commit 7d39690
-(design notes, section 12.5). R51 to R53 and R55 belong to the Bessel
-filter's work and are open.
+(design notes, section 12.5). R51 to R53 and R55 were run with the
+Bessel filter (design notes, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -531,21 +553,32 @@ filter's work and are open.
      - medium
      - the filter's input network as the load, -30 dBm under 1 dB
      - a -30 dBm run at every corner with the filter's load
-     - open, later work with the filter
+     - run: with a stand-in of the filter's input network (10 kohm to
+       VDD/4 and 0.2 pF) a -30 dBm tag under the carrier loses 0.007,
+       -0.011 and 0.012 dB at tt, ss_cold and ff_hot, HD3 -71.0, -71.4 and
+       -67.1 dBc (met); at -20 dBm 0.31, 0.13 and 0.72 dB by the bench's
+       single-tone fit, HD3 -30 to -33 dBc, outputs 0.02 to 0.97 V
+       (record; design notes, section 13.2)
    * - R52
      - The filter's CPU allowance is used up by the iq bench alone.
      - medium
      - one iq run through both filters timed first; the clear I path's
        removal pays for part of it
      - the timed iq run; both CI runs timed
-     - open, later work with the filter
+     - run: one iq run through both filters at tt took 1,105 CPU s before
+       the other benches moved (2.7 times per iteration, same time points);
+       the sign-off run of commit 50e4801 took 17,962 CPU s; the landed
+       receiver's run after it had not ended at this record, so the 1.10
+       budget is not shown (open, signoff/pending cpu_budget; design
+       notes, section 13.5)
    * - R53
      - A wall-time target cannot come from the longest run.
      - medium
      - budgets on CPU time, wall time recorded
      - both CI runs timed on one machine
-     - open, later work with the filter; the repaired receiver's CI wall
-       time is recorded beside its CPU time (design notes, section 12.5)
+     - run: budgets on CPU time; the filter's CI took 1 h 14 min 13 s of
+       wall time, set by the two stability runs at ff_hot and the settle
+       samples (design notes, section 13.5)
    * - R54
      - Under the carrier at low supply, stage one's N-side input pair
        left saturation and the noise row lost its margin.
@@ -565,5 +598,10 @@ filter's work and are open.
      - medium
      - the faster common-mode reference of R33
      - power at every crossing
-     - open, later work with the filter; the two crossings still print no
-       power (130.2 and 133.3 us, ``make crossed`` on commit d2035cc)
+     - run: with the faster reference of R33 alone the power bench still
+       read 131.3 us at fs_tt, because its 10 us slow LO left the IF nodes
+       7 mV short; with the slow LO at 9 MHz to 40 us, power-up took 40.1
+       to 41.9 us at the three corners and the eight crossings (scratch
+       runs with a stand-in for the filter's input network) and 40.2 us at
+       tt in the sign-off run (met at the locked corners; the bench was
+       not run at the crossings with the filter)
