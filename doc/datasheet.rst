@@ -570,10 +570,9 @@ block at the same corner as the transistor run that it is compared with.
 
 The Q path has the I path's stages and its own mixer's Gmix, so the model
 prints its gain (q_gain_db) and the imbalance of the two. The model's
-figures at the three corners of the sign-off run are listed below. The
-transistor gain is the I path's in a 2.55 us transient without the
-carrier, with the conversion bench's tone and step limit; the Q path's
-model gain is compared with the iq bench's gain of the same run.
+figures at the three corners of the sign-off run of commit 50e4801 are
+listed below. The transistor gain is the I path's in a 2.55 us transient
+without the carrier, with the conversion bench's tone and step limit.
 
 .. list-table::
    :header-rows: 1
@@ -583,30 +582,30 @@ model gain is compared with the iq bench's gain of the same run.
      - tt
      - ss_cold
      - ff_hot
-   * - gain at 500 kHz, model, I path (dB)
-     - 28.90
-     - 28.90
-     - 28.92
-   * - gain at 500 kHz, transistors, I path (dB)
-     - 28.90
+   * - gain at 500 kHz, model, I path at stage two's outputs (dB)
      - 28.93
      - 28.92
-   * - gain at 500 kHz, model, Q path (dB)
-     - 28.90
-     - 28.90
+     - 28.96
+   * - gain at 500 kHz, transistors, I path at stage two's outputs (dB)
+     - 28.93
+     - 28.94
+     - 28.96
+   * - gain at 500 kHz, model, Q path at stage two's outputs (dB)
+     - 28.93
      - 28.92
+     - 28.96
    * - mixer conversion factor (dB) and duty
      - 5.56, 0.179
      - 5.61, 0.168
      - 5.51, 0.188
    * - high-pass corner (kHz)
-     - 3.83
+     - 3.84
      - 3.18
-     - 4.76
+     - 4.78
    * - noise at 200 kHz under the carrier, pin-referred (nV/rtHz)
-     - 4.68
-     - 3.89
-     - 5.43
+     - 4.86
+     - 4.00
+     - 5.67
    * - of which folded mixer noise (nV/rtHz)
      - 1.93
      - 1.80
@@ -615,21 +614,17 @@ model gain is compared with the iq bench's gain of the same run.
      - 14.4
      - 14.4
      - 14.4
-   * - sensitivity with the -5 dBm carrier (dBm)
-     - -79.2
+   * - sensitivity at stage two's outputs, -5 dBm carrier (dBm)
+     - -79.1
      - -79.3
      - -79.0
    * - sensitivity without phase noise (dBm)
-     - -89.4
-     - -91.0
-     - -88.1
-   * - Q path's gain, iq bench (dB)
-     - 28.89
-     - 28.91
-     - 28.90
+     - -88.5
+     - -90.0
+     - -87.2
 
 The model's pin-referred noise is lower than the noise row's .noise
-estimate (4.7 against 8.5 nV/rtHz at tt), because the switching path
+estimate (4.9 against 8.9 nV/rtHz at tt), because the switching path
 converts the tone with Gmix (about 1.9 with the 25 % LO) while the held-on
 bench passes it at unity, and because the held-off IF node's 11 Mohm bias
 element, which the bench sees, is shunted by the switches in operation.
