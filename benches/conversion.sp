@@ -18,8 +18,7 @@
 .include cells/stage2.spice
 .include cells/channel.spice
 .include cells/rxfront.spice
-.include cells/opamp_fd.spice
-.include cells/bessel.spice
+.include benches/bessel_load.inc
 
 * The reset's window ends on the first clock edge after release (0.375 us).
 * The tone then runs alone from clear_on, and an equal and opposite source

@@ -17,8 +17,7 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
-.include cells/opamp_fd.spice
-.include cells/bessel.spice
+.include benches/bessel_load.inc
 
 VDD      vdd 0 {vdd}
 

@@ -13,8 +13,7 @@
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include cells/channel.spice
-.include cells/opamp_fd.spice
-.include cells/bessel.spice
+.include benches/bessel_load.inc
 
 .param rx_start  = 0.5u
 .param run_end   = {rx_start + 8.05u}

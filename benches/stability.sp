@@ -20,6 +20,7 @@
 .include cells/channel.spice
 .include cells/opamp_fd.spice
 .include cells/bessel.spice
+.include benches/bessel_load.inc
 
 VDD      vdd 0 {vdd}
 
@@ -65,10 +66,7 @@ CWFAP    f2_ap 0 10f
 CWFAN    f2_an 0 10f
 
 * output pole and the pins' load, as in the filter cell
-XFROP    f4_ap foutp 0 sky130_fd_pr__res_high_po w=0.35 l=2.05
-XFRON    f4_an foutn 0 sky130_fd_pr__res_high_po w=0.35 l=2.05
-XFCOP    foutp foutn sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
-XFCON    foutn foutp sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
+XFOUT    f4_ap f4_an foutp foutn 0 bessel_output
 CLP      foutp 0 1p
 CLN      foutn 0 1p
 

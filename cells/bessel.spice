@@ -105,6 +105,24 @@ XRBT  BT    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35 l=125.7
 CWBT  BT    VSS   20f
 .ends bessel_bias
 
+* ----------------------------------------------------------------------------
+* Output pole
+* ----------------------------------------------------------------------------
+* 3 kohm per side and 2.7 pF across, 10 MHz with the pins' 1 pF. The output
+* op-amp's impedance lets C2 feed biquad B's input through at 10 MHz, and
+* the pole restores the rejection there at ff_hot. It also moves the -3 dB
+* point down by 2 %, which the predistortion includes.
+
+.subckt bessel_output INP INN OUTP OUTN VSS
+XROP  INP   OUTP  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.05
+XRON  INN   OUTN  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.05
+XCOP  OUTP  OUTN       sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
+XCON  OUTN  OUTP       sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
+
+* bottom plates of the output capacitors, one on each side
+CBOP  OUTP  VSS   8f
+CBON  OUTN  VSS   8f
+.ends bessel_output
 
 * ----------------------------------------------------------------------------
 * Filter
@@ -114,39 +132,13 @@ CWBT  BT    VSS   20f
 XA    INP   INN   A1P  A1N  A1P  A1N  A2P  A2N  A2P  A2N  VCM IB BT VDD VSS  bessel_biquad_a
 XB    A2P   A2N   B1P  B1N  B1P  B1N  B2P  B2N  B2P  B2N  VCM IB BT VDD VSS  bessel_biquad_b
 
-* Output pole, 3 kohm per side and 2.7 pF across, 10 MHz with the pins'
-* 1 pF. The output op-amp's impedance lets C2 feed biquad B's input through
-* at 10 MHz, and the pole restores the rejection there at ff_hot. It also
-* moves the -3 dB point down by 2 %, which the predistortion includes.
-XROP  B2P   OUTP  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.05
-XRON  B2N   OUTN  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.05
-XCOP  OUTP  OUTN       sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
-XCON  OUTN  OUTP       sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
+* output pole
+XOUT  B2P   B2N   OUTP OUTN VSS  bessel_output
 
 * tail bias
 XBT   BT    VDD   VSS  bessel_bias
-
-* bottom plates of the output capacitors, one on each side
-CBOP  OUTP  VSS   8f
-CBON  OUTN  VSS   8f
 
 * wire load estimate
 CWAP  A2P   VSS   10f
 CWAN  A2N   VSS   10f
 .ends bessel
-
-* ----------------------------------------------------------------------------
-* Input network alone
-* ----------------------------------------------------------------------------
-* The load that the filter puts on stage two, for benches without the
-* filter's transistors: biquad A's input resistors, whose far ends the
-* op-amp holds at VCM.
-
-.subckt bessel_load INP INN VCM VSS
-XR1P  INP   VG    VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
-XR1N  INN   VG    VSS  sky130_fd_pr__res_high_po  w=0.35 l=9.08
-
-* Ideal buffer for the virtual ground. The op-amp holds it at VCM with no
-* current from the VCM line, which has 34 kohm of source resistance.
-EVG   VG    VSS   VCM  VSS  1
-.ends bessel_load

@@ -60,8 +60,9 @@ XRB8  IB    G8    VSS           sky130_fd_pr__res_high_po   w=0.35 l=502
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 0.53 pF and 3.9 kohm: 68 MHz at tt, and at least 60 degrees in every loop
-* of the filter at every corner
+* 0.53 pF and 3.9 kohm: 68 MHz at tt, and at least 62 degrees in every
+* loop of the filter at tt, ss_cold and ff_hot (58.7 at the crossed
+* ss_cold_lv_rclow)
 XRZ1  D1    CZ1   VSS           sky130_fd_pr__res_high_po   w=0.35 l=3
 XRZ2  D2    CZ2   VSS           sky130_fd_pr__res_high_po   w=0.35 l=3
 XCC1  CZ1   OUTN                sky130_fd_pr__cap_mim_m3_1  w=16 l=16

@@ -407,6 +407,19 @@ repository. The channel-level figures come from the benches in benches/.
      - Gmin stepping is skipped: source stepping takes about 770, and
        where it fails the bench's transient fallback finds the point
        (130 s at tt, the same margins within 0.002 degrees).
+   * - The stability bench's copy of the filter's output pole had no
+       bottom-plate capacitors
+     - The pole was written out twice, in the filter cell and in the
+       bench, and the bench's copy left out the 8 fF on each output.
+     - The pole is the subcircuit bessel_output, which both use; the
+       margin at tt moved from 62.73 to 62.70 degrees.
+   * - The first stability run with the filter read VCM at 0.56 V, and
+       its operating-point check refused the run
+     - Not established. The run used an intermediate copy of the filter's
+       cells, and the Q path's input-network stand-in returned its
+       resistors to the VCM line itself.
+     - The stand-in's resistors return to an ideal buffer of VCM, and the
+       bench takes the filter's merged cells; the next run read 0.450 V.
    * - The filter misses its cut-off, rejection and group delay at six of
        the eight crossed corners, and the path's flatness at two
      - Temperature crossed against the passives moves the untrimmed cut-off
@@ -1672,8 +1685,12 @@ shared references) and a ``bessel`` on each path. The conversion and
 settle benches run ``rxfront`` or ``channel`` with ``bessel_load`` on
 stage two's outputs, so the 900 MHz transients that carry the locked rows
 hold the filter's input network but not its 130 transistors. The noise
-and stability benches load the I path with the filter itself and the Q
-path with ``bessel_load``. The ac, iq and power benches run the whole
+bench loads both paths with ``bessel_load``, since the filter's own noise
+is the filter bench's row, and the stability bench loads the I path with
+the filter itself and the Q path with ``bessel_load``. The load lives in
+benches/bessel_load.inc with the same resistor devices as the filter's
+input, because its virtual ground is an ideal buffer of VCM and no ideal
+element belongs in a cell. The ac, iq and power benches run the whole
 receiver. The ac bench reads the locked flatness at stage two's outputs
 and the receiver's flatness at the pins from one sweep.
 
@@ -1692,8 +1709,11 @@ points at 0 and 10 mV, an ac sweep and .noise) and carries the channel's
 gain, noise and sensitivity through it to the pins. The offset bench runs
 only the filter's operating point in each of 16 fixed-seed samples and
 adds the worst of the channel's settling residuals of a recorded sign-off
-run (model/channel_residual.csv, 3.25 mV, sign-off run of commit 0608e62)
-at the filter's DC gain. After the sign-off runs, ``make test`` compares
+run (model/channel_residual.csv) at the filter's DC gain. The file first
+held the run of commit 0608e62 (3.251 mV) and now holds that of commit
+50e4801 (3.257 mV), the first with stage two's new drive. It must be
+written again (``make residual``) whenever the channel changes, since the
+offset bench does not run the channel. After the sign-off runs, ``make test`` compares
 the model's gain at the pins with the iq bench's gains of the same run
 (model/agreement.py, at most 1 dB).
 

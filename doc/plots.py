@@ -90,6 +90,15 @@ def axes(rows=1):
     return plt, figure, panels
 
 
+def save_panels(figure, panels, output):
+    """Grid and legend on each log-frequency panel, then the stamped PNG."""
+    for panel in panels:
+        panel.grid(True, which="both", alpha=0.3)
+        panel.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=80, metadata=STAMP)
+
+
 def gain_noise(folder, output):
     plt, figure, (top, bottom) = axes(2)
     for corner in CORNERS:
@@ -103,11 +112,7 @@ def gain_noise(folder, output):
     top.set_title("Model: gain without the carrier, noise under -5 dBm")
     bottom.set_ylabel("noise (nV/rtHz)")
     bottom.set_xlabel("offset from the LO (Hz)")
-    for panel in (top, bottom):
-        panel.grid(True, which="both", alpha=0.3)
-        panel.legend()
-    figure.tight_layout()
-    figure.savefig(output, dpi=80, metadata=STAMP)
+    save_panels(figure, (top, bottom), output)
 
 
 def sensitivity(folder, output):
@@ -173,11 +178,7 @@ def path(folder, output):
     top.set_title("Receiver's pins through the filter, P switch held on")
     bottom.set_ylabel("group delay (ns)")
     bottom.set_xlabel("frequency (Hz)")
-    for panel in (top, bottom):
-        panel.grid(True, which="both", alpha=0.3)
-        panel.legend()
-    figure.tight_layout()
-    figure.savefig(output, dpi=80, metadata=STAMP)
+    save_panels(figure, (top, bottom), output)
 
 
 def main(argv):

@@ -29,7 +29,7 @@ def write_residual(values_path, run, output):
     if len(samples) != SAMPLES:
         raise ResidualError(f"{ROW}: {len(samples)} samples, not {SAMPLES}")
     with open(output, "w") as handle:
-        handle.write(f"# {ROW} of {run.strip()}, settle_mv at tt\n")
+        handle.write(f"# {ROW} of {run.strip()}, settle_mv at tt, written by model/residual.py\n")
         handle.write(HEADER + "\n")
         for number, value in enumerate(samples, start=1):
             handle.write(f"{number},{value:.6g}\n")

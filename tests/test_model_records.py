@@ -142,7 +142,7 @@ def test_residual_round_trip(tmp_path):
     output = tmp_path / "residual.csv"
     residual.write_residual(str(source), "the sign-off run of commit 0123abc", str(output))
     assert output.read_text().splitlines()[0] == \
-        "# settling_mismatch of the sign-off run of commit 0123abc, settle_mv at tt"
+        "# settling_mismatch of the sign-off run of commit 0123abc, settle_mv at tt, written by model/residual.py"
     assert residual.read_residual(str(output)) == pytest.approx(SAMPLES)
 
 
@@ -177,4 +177,4 @@ def test_garbled_residual_fails(tmp_path, change):
 def test_committed_residual():
     samples = residual.read_residual(os.path.join(ROOT, "model", "channel_residual.csv"))
     assert len(samples) == 16
-    assert max(samples) == pytest.approx(3.25144)
+    assert max(samples) == pytest.approx(3.25658)

@@ -218,12 +218,12 @@ The repository is laid out by the usual design-flow folders.
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit for each block: mixer, rfbias, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, opamp_fd, bessel (with its biquads and its input network alone), and the levels channel (one path), rxfront (both paths) and receiver (top) |
+| `cells/` | one hand-written SPICE subcircuit for each block: mixer, rfbias, opamp_ln, stage1, opamp, servo, stage2, bias, swdrv, opamp_fd, bessel (with its biquads, output pole and tail bias), and the levels channel (one path), rxfront (both paths) and receiver (top) |
 | `layout/` | the klayout.db script of the stage-one core (`stage1.py` with its op-amp and network parts), its extraction (`extract.py`) and its picture |
 | `rtl/` | `speedup_counter.sv`, the speed-up window counter |
 | `flow/` | the counter's settings, constraints and final checks for the stock OpenROAD flow |
 | `model/` | `channel.py`, the model of gain, noise, offset and sensitivity through the filter; `agreement.py`, the model against the iq bench; `residual.py` and its output `channel_residual.csv`, the channel's settle samples of a named sign-off run |
-| `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures; `filter.sp` with `filter_measure.py`; `model.py` with its decks in `model/`; `logic.py` with the counter's testbenches in `logic/`; `flow.py`, which runs the flow and reads its reports |
+| `benches/` | ngspice decks of the specification's rows and `measure.py`, which turns their data files into figures; `filter.sp` with `filter_measure.py`; `bessel_load.inc`, the filter's input network as stage two's load; `model.py` with its decks in `model/`; `logic.py` with the counter's testbenches in `logic/`; `flow.py`, which runs the flow and reads its reports |
 | `signoff/` | `isar.toml` (receiver), `stage1.toml` (drawn core), their locked limits and the open items `pending` |
 | `sweeps/` | `crossed.toml`, the crossed corners, `model.toml`, the model's block runs for the records, and `iq.toml`, the iq bench's rows under mismatch, which CI does not run |
 | `tests/` | unit tests of the measurements, the model, the extraction and the counter's and flow's report readers; `tests/cases/` holds the project's own test inputs, `tests/faults/` the planted faults |
