@@ -186,6 +186,10 @@ The receiver works from one supply over the conditions in the table below.
      - VCM settles within 1 mV in 6.0 us, and stage two's and the pins'
        common mode by 40.2 us at tt, when the power bench's slow LO stops
        (sign-off run of commit 50e4801)
+   * - tag signal
+     - starts after the speed-up window ends; a signal present while S1
+       and S2 open is held on Cf and C2 as a DC error comparable to its
+       own amplitude at the output, which fails the settling rows
 
 The width is set a few percent under 25 % so that adjacent phases never
 conduct together. The overlap bench (``signoff sim signoff/isar.toml overlap``)
@@ -224,7 +228,8 @@ matched 50 ohm port would put on the pin: -5 dBm is 178 mV peak and
 The switched hold capacitors load the pin, and the conversion bench prints
 the carrier's amplitude that reaches it (carrier_pin_ratio: 0.965 of
 the source's amplitude at tt, 0.965 to 0.972 over the corners). The tag tone of
-the conversion and iq benches is -40 dBm (3.16 mV peak). With the 25 % LO a
+the conversion and iq benches is -40 dBm (3.16 mV peak), and in the
+conversion bench it starts where the speed-up window ends. With the 25 % LO a
 -5 dBm carrier at the worst phase puts 166 to 171 mV of DC on each IF node
 of the I path and almost none on the Q path.
 
@@ -1546,7 +1551,8 @@ also gives the failing cases in full.
    * - R5
      - a tone present while the switches open is frozen as DC
      - the tone starts at the end of the window
-     - conversion stimulus; the frozen-tone case was not simulated
+     - conversion stimulus; with the tone on while the switches open the
+       settling row fails
    * - R6
      - CI time did not close
      - CPU budget per run and for the whole CI

@@ -708,8 +708,9 @@ section 12.1, is in section 6 of the datasheet.
   80 us of power-up sees an output common mode that is still moving.
 * opamp_ln's 10 pF Miller capacitor keeps a full met4 plate, so its
   extraction carries 4 % more capacitance than the device (section 1).
-* The frozen-tone case (tone on while the switches open) was not
-  simulated.
+* A tone on while the switches open is held as DC comparable to its own
+  amplitude and fails the settling row, so the benches start the tone
+  where the window ends.
 
 9. Carrier tolerance
 ====================

@@ -68,13 +68,14 @@ otherwise, the figure comes from that channel's sign-off run (commit
        and S2 closed
    * - R5
      - A tone present while S1 and S2 open is frozen on Cf and C2 as a DC
-       step of 7 to 9.5 mV.
+       error comparable to its own amplitude at the output, which fails
+       the settling row.
      - medium
      - the tone starts at the end of the window, because a tag answers no
        earlier than the link's T1 after the reader stops
      - conversion stimulus (tone from 5.875 us, where the window ends)
-     - run as the conversion stimulus; the frozen-tone case itself (tone
-       on while the switches open) was not simulated
+     - conversion stimulus, tone from the end of the window; with the
+       tone on while the switches open the settling row fails
    * - R6
      - CI time did not close: about 310 us of 900 MHz transients, past
        120 minutes on 2 cores with a fault on the settling row.

@@ -79,6 +79,7 @@ reference from outside, as the table below gives them.
 | bias reference | 10 uA drawn out of IBIAS |
 | RF coupling | 82 pF on the board (2.2 ohm at 900 MHz); RF is biased at VDD/4 inside by its own divider |
 | power-up | VCM settles within 1 mV in 6 us, and stage two's and the outputs' common mode by 40 us at tt, when the power bench's slow LO stops |
+| tag signal | starts after the speed-up window ends; a signal present while S1 and S2 open is held on Cf and C2 as a DC error comparable to its own amplitude at the output, which fails the settling rows |
 
 A level is the open-circuit voltage of the bench's 50 ohm source, which a
 matched 50 ohm port would put on the pin: -5 dBm is 178 mV peak and
@@ -88,7 +89,8 @@ tt), because the switched hold capacitors load it. With the 25 % LO each
 IF node averages the RF over its quarter period, so at the worst phase a
 -5 dBm carrier puts 166 to 171 mV of DC on each IF node (noise and
 stability benches at tt). The tag tone of the conversion and iq benches is
--40 dBm (3.16 mV peak).
+-40 dBm (3.16 mV peak), and in the conversion bench it starts where the
+speed-up window ends.
 
 ## 3 Results
 
